@@ -6,11 +6,12 @@
 
 * hard reset
 * A thick-oxide device is used because an sg13_lv_pmos 0.13 to 1 um long
-* leaks 25 to 340 pA into pd at ff_hot, as much as the photocurrent. The
-* sg13_hv_pmos still leaks 9.7 pA there at 0.6 um long, which drifts the
-* column by 2 mV/us, and 0.76 pA at 2 um.
-xmrst pd rst_n vdd vdd sg13_hv_pmos w=0.15u l=2u ng=1
-+     as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* leaks 25 to 340 pA into pd at ff_hot, as much as the photocurrent. At the
+* kit's least thick-oxide width of 0.3 um, 2 um of length sets W/L so that its
+* leakage into pd at ff_hot about balances the photodiode's own near the
+* bottom of the swing. The reset kick is then about 65 mV at tt.
+xmrst pd rst_n vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
++     as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * source follower
 * gm/ID 22 at 1 uA, ss_cold (lookup nmos 0.5 20 --corner ss_cold gives W 0.66 um).
