@@ -13,7 +13,7 @@ cds bench: CDS gain over 100 judged rows
 .param first = {ramp + 2.4u}
 .param rows = 100
 .param tstop = {first + (rows + 2) * row + 0.5u}
-.param light_low = 145p
+.param light_low = 160p
 .param light_high = 780p
 .csparam tstop = {tstop}
 .csparam rows = {rows}

@@ -40,6 +40,26 @@ cwb    outb  0     50f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+
+* buffer devices by role
+* Every probe of a buffer device goes through these lists, because an
+* extracted netlist renames devices and may split one into parallel fingers.
+* benches/loop_run.py puts the netlist's own names in their place.
+set inp_side        = ( xm1 xm3 )
+set direct_tail     = ( xm5 )
+set shifted_tail    = ( xm6 )
+set path_pmos       = ( xmf1 xmf2 xmc1 xmc2 xmo )
+set path_nmos       = ( xmnc1 xmnc2 xmn1 xmn2 xml )
+set direct_nmos     = ( xm1 xm2 )
+set shifted_nmos    = ( xm3 xm4 xm6 )
+set shifted_pmos    = ( xmlb1 xmlb2 xmls1 xmls2 )
+set shifter         = ( xmls2 )
+set shifter_bias    = ( xmlb2 )
+set shifter_clamp   = ( xmk2 )
+set shifted_input   = ( xm4 )
+set output          = ( xmo )
+set mirror_driver   = ( xmlf )
+set mirror_gates    = ( xmn1 xmn2 )
 save v(outa) v(inna) i(vtb) v(xa.inns)
 
 * supply ramp
@@ -72,22 +92,32 @@ while k < $points
   alter vcm dc = $&vin
 
   * operating point of copy A
+  * Figures of a role add up over its devices, and margins take the least.
   op
   set opplot = $curplot
-  let gm_in = @n.xa.xm1.nsg13_lv_nmos[gm] + @n.xa.xm3.nsg13_lv_nmos[gm]
-  let i_direct = @n.xa.xm5.nsg13_lv_nmos[ids]
-  let i_shifted = @n.xa.xm6.nsg13_lv_nmos[ids]
+  let gm_in = 0
+  foreach dev $inp_side
+    let gm_in = gm_in + @n.xa.{$dev}.nsg13_lv_nmos[gm]
+  end
+  let i_direct = 0
+  foreach dev $direct_tail
+    let i_direct = i_direct + @n.xa.{$dev}.nsg13_lv_nmos[ids]
+  end
+  let i_shifted = 0
+  foreach dev $shifted_tail
+    let i_shifted = i_shifted + @n.xa.{$dev}.nsg13_lv_nmos[ids]
+  end
   let i_tail = i_direct + i_shifted
 
   * least VDS - VDSsat over the signal path
   let sat = 1
-  foreach dev xmf1 xmf2 xmc1 xmc2 xmo
+  foreach dev $path_pmos
     let margin = @n.xa.{$dev}.nsg13_lv_pmos[vds] - @n.xa.{$dev}.nsg13_lv_pmos[vdss]
     if margin < sat
       let sat = margin
     end
   end
-  foreach dev xmnc1 xmnc2 xmn1 xmn2 xml
+  foreach dev $path_nmos
     let margin = @n.xa.{$dev}.nsg13_lv_nmos[vds] - @n.xa.{$dev}.nsg13_lv_nmos[vdss]
     if margin < sat
       let sat = margin
@@ -97,7 +127,7 @@ while k < $points
   * A pair and its drivers count only while its tail carries a tenth of the
   * sum, because each pair is meant to be cut off at one end of the range.
   if i_direct > 0.1*i_tail
-    foreach dev xm1 xm2
+    foreach dev $direct_nmos
       let margin = @n.xa.{$dev}.nsg13_lv_nmos[vds] - @n.xa.{$dev}.nsg13_lv_nmos[vdss]
       if margin < sat
         let sat = margin
@@ -105,13 +135,13 @@ while k < $points
     end
   end
   if i_shifted > 0.1*i_tail
-    foreach dev xm3 xm4 xm6
+    foreach dev $shifted_nmos
       let margin = @n.xa.{$dev}.nsg13_lv_nmos[vds] - @n.xa.{$dev}.nsg13_lv_nmos[vdss]
       if margin < sat
         let sat = margin
       end
     end
-    foreach dev xmlb1 xmlb2 xmls1 xmls2
+    foreach dev $shifted_pmos
       let margin = @n.xa.{$dev}.nsg13_lv_pmos[vds] - @n.xa.{$dev}.nsg13_lv_pmos[vdss]
       if margin < sat
         let sat = margin
@@ -120,16 +150,47 @@ while k < $points
   end
 
   * level shifter on the inn side, whose body is tied to its source
-  let ls_gm = @n.xa.xmls2.nsg13_lv_pmos[gm]
-  let ls_cgs = abs(@n.xa.xmls2.nsg13_lv_pmos[cgs]) + abs(@n.xa.xmls2.nsg13_lv_pmos[cgb])
-  let ls_cl = abs(@n.xa.xm4.nsg13_lv_nmos[cgg]) + abs(@n.xa.xmlb2.nsg13_lv_pmos[cjd]) + abs(@n.xa.xmls2.nsg13_lv_pmos[cjd]) + abs(@n.xa.xmk2.nsg13_lv_pmos[cjs])
-  let ls_rl = 1/(@n.xa.xmlb2.nsg13_lv_pmos[gds] + @n.xa.xmls2.nsg13_lv_pmos[gds] + @n.xa.xmk2.nsg13_lv_pmos[gds])
+  let ls_gm = 0
+  let ls_cgs = 0
+  let ls_cl = 0
+  let ls_gds = 0
+  foreach dev $shifted_input
+    let ls_cl = ls_cl + abs(@n.xa.{$dev}.nsg13_lv_nmos[cgg])
+  end
+  foreach dev $shifter_bias
+    let ls_cl = ls_cl + abs(@n.xa.{$dev}.nsg13_lv_pmos[cjd])
+    let ls_gds = ls_gds + @n.xa.{$dev}.nsg13_lv_pmos[gds]
+  end
+  foreach dev $shifter
+    let ls_gm = ls_gm + @n.xa.{$dev}.nsg13_lv_pmos[gm]
+    let ls_cgs = ls_cgs + abs(@n.xa.{$dev}.nsg13_lv_pmos[cgs]) + abs(@n.xa.{$dev}.nsg13_lv_pmos[cgb])
+    let ls_cl = ls_cl + abs(@n.xa.{$dev}.nsg13_lv_pmos[cjd])
+    let ls_gds = ls_gds + @n.xa.{$dev}.nsg13_lv_pmos[gds]
+  end
+  foreach dev $shifter_clamp
+    let ls_cl = ls_cl + abs(@n.xa.{$dev}.nsg13_lv_pmos[cjs])
+    let ls_gds = ls_gds + @n.xa.{$dev}.nsg13_lv_pmos[gds]
+  end
+  let ls_rl = 1/ls_gds
 
   * output and mirror poles for the hand estimate
-  let out_gm = @n.xa.xmo.nsg13_lv_pmos[gm]
-  let out_c = 2.05e-12 + abs(@n.xa.xmo.nsg13_lv_pmos[cgg])
-  let mirror_gm = @n.xa.xmn1.nsg13_lv_nmos[gm]
-  let mirror_c = abs(@n.xa.xmn1.nsg13_lv_nmos[cgg]) + abs(@n.xa.xmn2.nsg13_lv_nmos[cgg]) + abs(@n.xa.xmnc1.nsg13_lv_nmos[cjd]) + abs(@n.xa.xmc1.nsg13_lv_pmos[cjd])
+  * The mirror's gates are driven by the follower xmlf, so its pole is that
+  * follower's gm over the gate capacitance.
+  let out_gm = 0
+  let out_c = 2.05e-12
+  foreach dev $output
+    let out_gm = out_gm + @n.xa.{$dev}.nsg13_lv_pmos[gm]
+    let out_c = out_c + abs(@n.xa.{$dev}.nsg13_lv_pmos[cgg])
+  end
+  let mirror_gm = 0
+  let mirror_c = 0
+  foreach dev $mirror_driver
+    let mirror_gm = mirror_gm + @n.xa.{$dev}.nsg13_lv_nmos[gm] + @n.xa.{$dev}.nsg13_lv_nmos[gmb]
+    let mirror_c = mirror_c + abs(@n.xa.{$dev}.nsg13_lv_nmos[cgs]) + abs(@n.xa.{$dev}.nsg13_lv_nmos[cjs])
+  end
+  foreach dev $mirror_gates
+    let mirror_c = mirror_c + abs(@n.xa.{$dev}.nsg13_lv_nmos[cgg])
+  end
 
   echo "$vin $&gm_in $&sat $&ls_gm $&ls_cgs $&ls_cl $&ls_rl $&out_gm $&out_c $&mirror_gm $&mirror_c" >> loop_op.txt
 

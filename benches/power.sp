@@ -4,6 +4,9 @@ power bench: analog supply over whole rows
 * ==============================================================================
 
 .include $ROOT/benches/rowlogic.spice
+.include $ROOT/cells/pixel3t.spice
+.include $ROOT/cells/colsource.spice
+.include $ROOT/cells/sample.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/column_bench.spice
 

@@ -3,6 +3,9 @@ settle bench: 0.3 V pixel steps at the top and the bottom of the swing
 * settle.sp   pixel steps settling on the hold capacitor
 * ==============================================================================
 
+.include $ROOT/cells/pixel3t.spice
+.include $ROOT/cells/colsource.spice
+.include $ROOT/cells/sample.spice
 .include $ROOT/cells/column.spice
 
 .param ramp      = 5u

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from settle import measure, settle_step
+from settle import measure, settle_step, track_step
 from tables import MeasureError
 
 STEP = 5e-9
@@ -76,6 +76,8 @@ def test_worst_of_two_places(order):
     figures = measure(table, plan)
     assert figures["rise_us"] == pytest.approx(0.4 * np.log(320), rel=0.02)
     assert figures["fall_us"] == pytest.approx(0.25 * np.log(320), rel=0.02)
+    assert figures["buffer_rise_us"] > figures["buffer_fall_us"]
+    assert figures["buffer_rise_us"] < figures["rise_us"]
 
 
 def test_plan_without_falling_step_fails():
@@ -83,3 +85,37 @@ def test_plan_without_falling_step_fails():
     table = {"time": time, "v(col_top)": column, "v(hold_top)": hold}
     with pytest.raises(MeasureError):
         measure(table, {"tstop": 30e-6, "final_after": 6e-6, "check_at": 3e-6, "rise_top": 2e-6})
+
+
+def drifting_waves(tau_hold, drift, end=20e-6, t0=2e-6, levels=(0.5, 0.82)):
+    """A column step that drifts afterwards, and a hold that follows it with an exponential lag."""
+    time = np.arange(0, end, STEP)
+    after = time >= t0
+    column = np.full_like(time, levels[0])
+    column[after] = levels[1] + drift * (time[after] - t0)
+    lag = np.zeros_like(time)
+    lag[after] = (levels[0] - levels[1]) * np.exp(-(time[after] - t0) / tau_hold)
+    return time, column, column + lag
+
+
+def test_buffer_settling_leaves_out_column_drift():
+    # A drift of 0.3 mV/us puts the final value 1.8 mV away after 6 us, so the
+    # row's figure waits 2.7 us for the column while the buffer's own is
+    # tau * ln(320).
+    time, column, hold = drifting_waves(0.3e-6, 300.0)
+    tracking = track_step(time, column, hold, 2e-6, 6e-6)
+    assert tracking == pytest.approx(0.3e-6 * np.log(320), rel=0.02)
+    seconds, _, _ = settle_step(time, column, hold, 2e-6, 6e-6, 3e-6, +1)
+    assert seconds == pytest.approx(0.8e-3 / 300.0, rel=0.05)
+
+
+def test_buffer_settling_of_a_falling_step():
+    time, column, hold = drifting_waves(0.6e-6, -100.0, levels=(0.82, 0.5))
+    tracking = track_step(time, column, hold, 2e-6, 6e-6)
+    assert tracking == pytest.approx(0.6e-6 * np.log(320), rel=0.02)
+
+
+def test_buffer_that_never_lags_fails():
+    time, column, _ = drifting_waves(0.3e-6, 0.0)
+    with pytest.raises(MeasureError):
+        track_step(time, column, column.copy(), 2e-6, 6e-6)

@@ -35,24 +35,43 @@ def settle_step(time, column, hold, t0, final_after, check_at, direction):
         raise MeasureError(f"held step {1e3 * held_step:.1f} mV against column step {1e3 * column_step:.1f} mV")
 
     window = (time >= t0) & (time <= t0 + final_after)
-    t = time[window]
-    error = np.abs(hold[window] - final)
-    outside = np.nonzero(error > TOLERANCE)[0]
-    if len(outside) == 0:
-        raise MeasureError("hold never left the 1 mV band")
-    last = outside[-1]
-    if last + 1 < len(t):
-        fraction = (error[last] - TOLERANCE) / (error[last] - error[last + 1])
-        leaves = t[last] + fraction * (t[last + 1] - t[last])
-    else:
-        leaves = t[last]
+    try:
+        seconds = last_outside(time[window], hold[window] - final, t0)
+    except MeasureError:
+        raise MeasureError("hold never left the 1 mV band") from None
     residue = abs(value_at(time, hold, t0 + check_at) - final)
-    return leaves - t0, residue, column_step
+    return seconds, residue, column_step
+
+
+def last_outside(time, error, t0):
+    """Last time after t0 at which |error| leaves the 1 mV band, in s after t0."""
+    outside = np.nonzero(np.abs(error) > TOLERANCE)[0]
+    if len(outside) == 0:
+        raise MeasureError("the error never left the 1 mV band")
+    last = outside[-1]
+    if last + 1 < len(time):
+        magnitude = np.abs(error)
+        fraction = (magnitude[last] - TOLERANCE) / (magnitude[last] - magnitude[last + 1])
+        return time[last] + fraction * (time[last + 1] - time[last]) - t0
+    return time[last] - t0
+
+
+def track_step(time, column, hold, t0, final_after):
+    """Buffer's own settling in s: hold minus column within 1 mV of its final difference.
+
+    The column's slow drift after a step (leakage at hot corners) moves the
+    column and the hold together, so it is left out of this figure.
+    """
+    window = (time >= t0) & (time <= t0 + final_after)
+    difference = hold[window] - column[window]
+    final = value_at(time, hold, t0 + final_after) - value_at(time, column, t0 + final_after)
+    return last_outside(time[window], difference - final, t0)
 
 
 def measure(table, plan):
     """Worst rise and fall times (us) and residue (mV) over the planned steps."""
     results = {"rise": [], "fall": []}
+    tracking = {"rise": [], "fall": []}
     residues, steps = [], []
     for name, t0 in plan.items():
         direction, _, place = name.partition("_")
@@ -65,6 +84,9 @@ def measure(table, plan):
             table["time"], table[f"v(col_{place})"], table[f"v(hold_{place})"], t0,
             plan["final_after"], plan["check_at"], +1 if direction == "rise" else -1)
         results[direction].append(seconds)
+        tracking[direction].append(track_step(
+            table["time"], table[f"v(col_{place})"], table[f"v(hold_{place})"], t0,
+            plan["final_after"]))
         residues.append(residue)
         steps.append(abs(step))
     if not results["rise"] or not results["fall"]:
@@ -72,6 +94,8 @@ def measure(table, plan):
     return {
         "rise_us": 1e6 * max(results["rise"]),
         "fall_us": 1e6 * max(results["fall"]),
+        "buffer_rise_us": 1e6 * max(tracking["rise"]),
+        "buffer_fall_us": 1e6 * max(tracking["fall"]),
         "residue_mv": 1e3 * max(residues),
         "step_min_v": min(steps),
     }
