@@ -1,0 +1,1 @@
+.option seed=2 method=gear reltol=1e-4
