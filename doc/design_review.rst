@@ -33,11 +33,16 @@ Where a run is still missing, the row says so.
        8 or less.
      - loop bench, pm_min_deg, ls_pole_mhz and ls_zero_mhz at all four
        corners; sizing/levelshift.py compares the pole and zero with equations
-       3.10 and 3.11 of the thesis. The output pole stands at 2.49 times at
-       ff_hot in `signoff run signoff/readout.toml` (schematic), short of the
-       plan's 3 times. Two attempts and an analysis show
-       that 3 times needs about 21% more output gm, which costs either the
-       12 uW stretch row or the 1.0 MHz bandwidth at ss_hot (open item).
+       3.10 and 3.11 of the thesis. In `signoff run signoff/readout.toml`
+       (extracted buffer) the phase margin is 73.1 deg or more, the output
+       pole 2.50 times the unity-gain frequency at ff_hot, short of the plan's
+       3 times, and the level shifter's pole 17.2 times at ff_hot and 18.1
+       times at tt, short of the plan's 20 times (24.5 and 25.3 on the
+       schematic). Two attempts and an analysis show that 3 times for the
+       output pole needs about 21% more output gm, which costs either the
+       12 uW stretch row or the 1.0 MHz bandwidth at ss_hot. The level
+       shifter's pole lost its margin to about 40 fF of wiring on each
+       shifted gate (open items).
    * - R2
      - Charge injection alone took the 1% CDS gain allowance at 50 mV.
      - Serious
@@ -82,8 +87,9 @@ Where a run is still missing, the row says so.
      - Risk
      - Hand-over placed low, level-shifter followers sized for matching.
      - The project's stretch row function_mismatch, the column bench with 30
-       mismatch samples at ss_cold, printed in CI (worst 0.74 % gain error in
-       `signoff run signoff/readout.toml`, schematic).
+       mismatch samples at ss_cold, printed in CI (worst 0.41 % gain error in
+       `signoff run signoff/readout.toml`, extracted buffer, and 0.65 % in the
+       schematic run named in the README).
    * - R8
      - No headroom above the first-stage output at ff_hot.
      - Risk
@@ -91,15 +97,19 @@ Where a run is still missing, the row says so.
      - loop bench, sat_margin_low_mv and sat_margin_high_mv, held at 0 mV or
        more by the project rows sat_margin_low and sat_margin_high at every
        corner. The least margin is 2.7 mV (ff_hot, VDD - 0.15 V, in
-       `signoff run signoff/readout.toml`, schematic).
+       `signoff run signoff/readout.toml`, extracted buffer). With mismatch,
+       see F4.
    * - S1
      - Rows that must hold on the extracted buffer are judged on the schematic,
        so layout wiring could remove phase margin unseen.
      - Serious
      - A second configuration of kind analog for rrbuf, with the power,
        bandwidth, phase margin and settling rows at the same limits, run on the
-       extracted netlist.
-     - Not built yet: the buffer has no layout. Listed as pending.
+       extracted netlist, and the buffer's layout key in the column's
+       configuration.
+     - signoff/rrbuf.toml (DRC, LVS, extraction and the six rows at every
+       corner) and signoff/readout.toml, where every row now runs on the
+       extracted buffer. Closed.
    * - S2
      - Settling and gain figures could pass on a column that never made a
        0.3 V swing, as at ss_cold with a low reset level.
@@ -109,7 +119,73 @@ Where a run is still missing, the row says so.
      - benches/post/settle.py and benches/post/cds.py with their tests
        (test_small_step_fails, test_cds_unreached_range_fails).
 
-2. Changes since the review
+2. Findings on the first transistor cut
+---------------------------------------
+
+The first transistor cut was reviewed once it ran at every corner. The table
+below holds each finding, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The offset row read 2.51 mV at the configured seed and 3.00 mV at
+       another, against 3 mV.
+     - Serious
+     - The cascode mirror xmn1/xmn2, 1.95 of the 2.32 mV of the budget at tt,
+       went from 0.25/4 to 0.5/8 um at the same gm/ID. The budget is now 1.60
+       mV at tt and at most 1.94 mV at any corner and common mode.
+     - offset_spread as locked; sizing/offset_budget.py with its table in
+       doc/offset.rst; `make offset-seeds`, the offset bench at seeds 2, 3
+       and 4 (1.79, 1.23 and 1.27 mV, least margin 1.21 mV, schematic).
+   * - F2
+     - The pixel's thick-oxide reset switch was 0.15 um wide, under the kit's
+       0.30 um.
+     - Serious
+     - Every device at or above the kit's least W and L. The reset switch is
+       0.3/2 um, chosen from four lengths by the settle bench at ff_hot
+       (doc/failures.rst, note 5.2).
+     - tests/test_cells.py, which reads the kit's PCell minimums; the settle,
+       column and reset_level rows at every corner.
+   * - F3
+     - The settle figure at ff_hot was the column's leakage drift, not the
+       buffer.
+     - Risk
+     - The settle bench also prints the buffer's own settling (hold minus
+       column within 1 mV of its final difference).
+     - settle.buffer_rise_us and settle.buffer_fall_us, schematic and
+       extracted, in the README's results; tests/test_settle.py.
+   * - F4
+     - A few mV of saturation margin at the top of the range at ff_hot could
+       be lost to mismatch.
+     - Risk
+     - A mismatch run of the loop bench at ff_hot. Two of 12 samples lose
+       saturation at 0.15 V (xmc2, down to -1.8 mV), while the unity-gain
+       ratios, phase margin and loop gain hold in every sample, so the
+       circuit is unchanged.
+     - `make loop-mismatch` and doc/loop_mismatch.rst (schematic).
+   * - F5
+     - Slow transistors with fast passives, and the reverse, were never run.
+     - Risk
+     - A configuration of the project's own outside signoff/ with those
+       corners at both supply ends.
+     - corners/crossings.toml, `make crossings` and doc/crossings.rst
+       (schematic).
+   * - F6
+     - The pending item for own rule scripts stood for a check that signoff's
+       DRC already makes with the kit's whole deck.
+     - Process
+     - The item is removed and no DRC script is written. The drawn buffer
+       passes the kit's deck, latch-up and metal spacing rules included.
+     - signoff/pending; the drc check of signoff/rrbuf.toml.
+
+3. Changes since the review
 ---------------------------
 
 The first transistor cut changed the plan in the places below. They have not
@@ -126,7 +202,7 @@ been through a review of their own yet.
      - At ff_hot the saturated level shifter drove the shifted gates to VDD,
        the shifted pair went into triode and shorted the fold nodes, and the
        unity-gain frequency fell 25% above 1.0 V.
-   * - Thick-oxide reset switch in the pixel (sg13_hv_pmos, 0.15/2 um)
+   * - Thick-oxide reset switch in the pixel (sg13_hv_pmos, 0.3/2 um)
      - Thin-oxide PMOS switches leaked 25 to 340 pA into the photodiode at
        ff_hot, as much as the photocurrent.
    * - Bench photodiode as the kit's p+ diode, 4 by 4 um
@@ -136,8 +212,8 @@ been through a review of their own yet.
      - shr rose 86 ps before the pixel reset line was released at tick 36.
    * - Output stage at 2.9 uA instead of 2.5 uA, input pairs at gm/ID near 30
      - Output pole, and bandwidth at ss_hot with Cc near 1.45 pF.
-   * - NMOS follower (xmlf, xmlk, 0.2 uA) between c1 and the cascode mirror's
-       gates
+   * - NMOS follower (xmlf, xmlk and xmlk2, 0.4 uA) between c1 and the
+       cascode mirror's gates
      - With the gates on c1 the mirror and its cascode could not both
        saturate at ff_hot (margins of -25 and -18 mV), because the mirror's
        VGS less its VDSsat never exceeds 0.11 V there.
@@ -145,6 +221,10 @@ been through a review of their own yet.
      - Its VDSsat must stay under 0.15 V at the top of the swing, where its
        current is 1.44 times that at the bottom at ff_hot, while its VSG
        still covers the fold source and cascode.
-   * - Estimated wire loads of 5 fF on the shifted gates, fold nodes and
-       output gate
-     - Schematic runs carry estimated wiring until the layout is extracted.
+   * - Cascode mirror xmn1/xmn2 at 0.5/8 um
+     - Offset (F1); the follower that drives its gates runs at 0.4 uA so
+       that their pole stays near 20 times the unity-gain frequency.
+   * - Level-shifter current sources xmlb1 and xmlb2 drawn side by side in
+       their own row, not beside the fold sources
+     - Interleaving them with the fold sources doubled the wire on the
+       shifted gates.

@@ -2,8 +2,8 @@
 
 enkindle-readout is the column readout of an always-on vision chip on IHP
 SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
-unity-gain buffer and correlated double sampling, at 11.65 uW a column
-(power bench at tt, schematic).
+unity-gain buffer and correlated double sampling, at 11.93 uW a column
+(power bench at tt, with the buffer as extracted from its layout).
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
 with a current-sensing switch that hands the tail current from the shifted
@@ -29,9 +29,9 @@ sequencer, which is synthesisable SystemVerilog.
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| pixel3t | cells/pixel3t.spice | pd col sel rst_n vdd vss | Thick-oxide PMOS hard reset to VDD, NMOS source follower and select at L = 0.5 um |
+| pixel3t | cells/pixel3t.spice | pd col sel rst_n vdd vss | Thick-oxide PMOS hard reset to VDD (0.3/2 um), NMOS source follower and select at L = 0.5 um |
 | colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror at L = 4 um, 250 nA reference to 1.2 to 1.4 uA (pixel bench, schematic) |
-| rrbuf | cells/rrbuf.spice | inp inn out ibias vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference |
+| rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; drawn |
 | sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (1/0.5 um a device), complement inverter, 2 pF cap_cmim |
 | sequencer | rtl/sequencer.sv | clk rst_n en sel pix_rst_n shs shr row | 10 MHz, 70 clocks a row, pix_rst_n held low in reset |
 
@@ -42,112 +42,186 @@ in ngspice through d_cosim and Icarus and drives the row lines through XSPICE
 bridges, a two-pixel decoder of kit gates and kit buffers on a separate logic
 supply.
 
-## 2. Results
+## 2. Layout
+
+The buffer is the drawn block. layout/rrbuf.py places the kit's PCells one
+at a time and draws straight wires on fixed tracks, and `make layout` writes
+build/gds/rrbuf.gds from it (never committed). The cell measures 173.3 by
+129.5 um, 22,452 um² (rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`),
+and its extracted wiring adds 773 fF.
+
+The rows are laid out as follows, from the bottom.
+
+| Row | Devices | Matching |
+|---|---|---|
+| NMOS bias and tails | 29 unit fingers of 1.4/4 um | mirror-symmetric about the reference, a dummy at each end |
+| NMOS fold | xmn1/xmn2, xmnc1/xmnc2, xmlf, xmnt, xmnb | mirror with dummies, cascodes common-centroid |
+| PMOS cascodes and bias | xmc1/xmc2, sensing-switch mirrors, xmcp, xmo, xmbp, xmb3 | cascodes common-centroid |
+| PMOS fold sources | xmf1/xmf2, 32 unit fingers | common-centroid |
+| NMOS input pairs | xm1/xm2, xm3/xm4, replica xms1/xms2 | each pair common-centroid in one row, replica split to both ends, dummies outside |
+| PMOS level-shifter sources | xmlb1, xmlb2, clamps xmk1/xmk2 | side by side, clamps between them |
+| Output | xmls1, xmls2, xrz, xcc | each follower in its own n-well with its body on its source, rppd in four straight segments, cap_cmim top plate on c2 |
+
+The level-shifter sources are placed in a row of their own, next to the
+followers, because interleaving them with the fold sources doubled the wire
+on the shifted gates. Substrate and well ties lie within reach of every
+device. Ports are labelled on Metal3 in the top cell. doc/plots/rrbuf_layout.png
+shows the cell (`make layout-plot`).
+
+![rrbuf layout](doc/plots/rrbuf_layout.png)
+
+## 3. Results
 
 The table below holds every row of the specification and of the project's own
-configuration. Each figure comes from one run of `signoff run
-signoff/readout.toml` on the schematic netlists (transistors, with junction
-areas and estimated wire loads, no layout), except the logic and flow rows,
-which come from Icarus and from the OpenROAD flow. Rows marked typical are
-judged at tt alone. The cds rows were run once more after the bench's light
-profile was widened (`signoff sim signoff/readout.toml cds --corner
-tt,ss_cold,ss_hot,ff_hot`) and gave the same gains to within 0.0001.
+configuration. Each cell gives the schematic figure, then the figure with the
+buffer as extracted from its layout. The extracted figures come from one run
+of `signoff run signoff/readout.toml` (every row, the buffer extracted, the
+pixel, column source and sample switches as schematics) and agree with
+`signoff run signoff/rrbuf.toml` on its six rows. The schematic figures come
+from `signoff sim signoff/readout.toml power loop settle offset cds column
+noise --schematic`, run from the same sources. The logic and flow rows come
+from Icarus and the OpenROAD flow in the first run. Rows marked typical are
+judged at tt alone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| power (uW, typical) | <= 24 | 11.65 | | | |
-| ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.977 | 0.916 | 0.985 | 0.955 |
-| ugb_flat_high | <= 1.2 | 1.041 | 1.087 | 1.050 | 1.010 |
-| phase_margin (deg) | >= 55 | 86.2 | 91.8 | 87.3 | 78.3 |
-| settle_rise (us) | <= 3 | 0.94 | 1.13 | 1.20 | 0.77 |
-| settle_fall (us) | <= 3 | 0.98 | 1.18 | 1.20 | 1.35 |
-| offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 2.51 | | | |
-| cds_gain_low | >= 0.99 | 1.0023 | 1.0014 | 1.0016 | 1.0029 |
-| cds_gain_high | <= 1.01 | 1.0024 | 1.0017 | 1.0018 | 1.0030 |
-| function_typical (% gain error) | <= 1 | 0.24 | | | |
-| function (% gain error) | <= 1 | 0.24 | 0.16 | 0.18 | 0.29 |
+| power (uW, typical) | <= 24 | 11.93 / 11.93 | | | |
+| ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.978 / 0.980 | 0.916 / 0.916 | 0.986 / 0.989 | 0.956 / 0.956 |
+| ugb_flat_high | <= 1.2 | 1.041 / 1.041 | 1.088 / 1.087 | 1.050 / 1.050 | 1.010 / 1.010 |
+| phase_margin (deg) | >= 55 | 86.4 / 80.9 | 92.1 / 87.3 | 87.5 / 82.7 | 78.5 / 73.1 |
+| settle_rise (us) | <= 3 | 0.95 / 0.90 | 1.14 / 1.09 | 1.19 / 1.13 | 0.78 / 0.71 |
+| settle_fall (us) | <= 3 | 1.00 / 1.03 | 1.19 / 1.25 | 1.20 / 1.21 | 1.30 / 1.28 |
+| offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 1.61 / 1.80 | | | |
+| cds_gain_low | >= 0.99 | 1.0022 / 1.0022 | 1.0014 / 1.0014 | 1.0016 / 1.0016 | 1.0029 / 1.0029 |
+| cds_gain_high | <= 1.01 | 1.0024 / 1.0024 | 1.0017 / 1.0017 | 1.0018 / 1.0018 | 1.0032 / 1.0032 |
+| function_typical (% gain error) | <= 1 | 0.24 / 0.24 | | | |
+| function (% gain error) | <= 1 | 0.24 / 0.24 | 0.15 / 0.15 | 0.18 / 0.18 | 0.29 / 0.30 |
 | model_agreement (mV) | <= 2 | not built | | | |
 | logic_bench (failures) | 0 | not built | | | |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | |
 | flow_routed (router violations) | 0 | 0 | | | |
 | flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.19 | | | |
 | flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.142 | | | |
-| power_low (uW, stretch) | <= 12 | 11.65 | | | |
-| noise (uV rms, stretch, .noise estimate) | <= 500 | 222 | 204 | 233 | 254 |
-| reset_level (V, project row) | >= 0.5 | 0.766 | 0.596 | 0.635 | 0.951 |
-| sat_margin_low (mV, project row) | >= 0 | 14.3 | 16.1 | 6.8 | 6.4 |
-| sat_margin_high (mV, project row) | >= 0 | 17.2 | 20.5 | 5.0 | 2.7 |
-| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.74 | | |
+| power_low (uW, stretch) | <= 12 | 11.93 / 11.93 | | | |
+| noise (uV rms, stretch, .noise estimate) | <= 500 | 221 / 230 | 204 / 211 | 232 / 239 | 253 / 264 |
+| reset_level (V, project row) | >= 0.5 | 0.771 / 0.771 | 0.600 / 0.600 | 0.641 / 0.641 | 0.958 / 0.958 |
+| sat_margin_low (mV, project row) | >= 0 | 14.3 / 14.3 | 16.2 / 16.2 | 6.8 / 6.8 | 6.5 / 6.5 |
+| sat_margin_high (mV, project row) | >= 0 | 17.2 / 17.2 | 20.6 / 20.6 | 5.0 / 5.0 | 2.7 / 2.7 |
+| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.65 / 0.41 | | |
 
-Other figures of the same run, not rows: the unity-gain frequency at VDD/2 is
-1.48, 1.39, 1.05 and 1.47 MHz at tt, ss_cold, ss_hot and ff_hot, the least
-loop gain 93, 95, 89 and 83 dB, the level shifter's pole 35, 36, 29 and
-33 MHz (23 to 30 times the unity-gain frequency at 0.15 V), and the output
-pole 2.64, 2.93, 3.18 and 2.49 times the unity-gain frequency. The settling
-residue at 3 us is at most 0.62 mV (ff_hot). The cds bench's column
-differences span 39 to 346 mV over the four corners. doc/plots/gm_ugb_vs_vcm.png
-shows the input gm and the unity-gain frequency against common mode at tt
-(`make plots`, schematic).
+The extracted offset and function_mismatch figures draw their samples
+device by device on the drawn fingers, so they are other draws than the
+schematic's and differ within the spread of a 30-sample sigma.
+
+Other figures of the same two runs, not rows, schematic then extracted: the
+unity-gain frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and
+1.47 / 1.46 MHz at tt, ss_cold, ss_hot and ff_hot, and the least loop gain
+93 / 93, 95 / 95, 89 / 89 and 83 / 83 dB. The level shifter's pole lies 25.3
+/ 18.1, 29.5 / 21.0, 29.3 / 20.7 and 24.5 / 17.2 times above the unity-gain
+frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and 2.48 /
+2.50 times, and the pole at the mirror gates 23.0 / 23.2, 26.1 / 26.3, 28.4 /
+28.7 and 19.9 / 20.1 times. The buffer's own settling (hold minus column
+within 1 mV of its final difference) is at most 1.20 / 1.25 us rising or
+falling, and the row's figure at ff_hot (1.30 / 1.28 us falling) includes the
+column's own drift after the step. The settling residue at 3 us is at most
+0.59 mV (ff_hot). The cds bench's column differences span 32 to 335 mV over
+the four corners. doc/plots/gm_ugb_vs_vcm.png shows the input gm and the
+unity-gain frequency against common mode at tt (`make plots`, schematic).
 
 The level shifter's pole and zero are compared with equations 3.10 and 3.11
 of the reference thesis (Low-voltage rail-to-rail operational amplifier with
 constant operation, section 3.4.2) by `python3 sizing/levelshift.py
-build/signoff/readout/spec/loop/CORNER` on the run folders of the same run.
-At 0.15 V the hand pole lies 10 to 16% above the simulated one and the hand
-zero 6 to 10% below it at the four corners. The hand model leaves out the
-n-well capacitance of the followers. `python3
-sizing/headroom.py` evaluates the plan's headroom inequalities with values
-from the gm/ID tables that `make tables` builds from sg13_lv sweeps, and gives a level-shift window of 0.129 to 0.771 V at tt and
-0.192 to 0.594 V at ss_cold, with the design's shift of 0.341 V and 0.408 V
-inside both.
+RUN_FOLDER` on a loop run folder. `python3 sizing/headroom.py` evaluates the
+plan's headroom inequalities with values from the gm/ID tables that `make
+tables` builds from sg13_lv sweeps, and gives a level-shift window of 0.129
+to 0.771 V at tt and 0.192 to 0.594 V at ss_cold, with the design's shift of
+0.341 V and 0.408 V inside both.
 
-## 3. Open items
+The buffer's offset is broken down by device in doc/offset.rst (`make
+offset-budget`, schematic operating points). The budget is 1.60 mV at tt and
+at most 1.94 mV at any corner and common mode, against the plan's 2.2 mV.
+The offset bench at three more seeds (`make offset-seeds`, schematic) gave
+1.79, 1.23 and 1.27 mV, a least margin of 1.21 mV to the 3 mV row.
+
+## 4. Open items
 
 signoff/pending lists every row not met and every part not built, with its
-reason, and CI prints it. In short, the model, the logic bench around it,
-the buffer's layout with its own rule scripts and its extracted
-configuration, the datasheet, the crossings runs and two of the four planted
-faults (in the model and in the layout) are not built. Further plan targets
-not met, none of them a row: the output pole is 2.49 times the unity-gain
-frequency at ff_hot against 3 (two attempts, and more output gm would cost
-the 12 uW stretch row or the bandwidth at ss_hot), the column current is 1.2
-to 1.4 uA against 1 uA (`signoff sim signoff/readout.toml pixel` at the four
-corners, schematic), and the cds bench takes longer than its aim
-(section 4). The supply crossings (fast and hot at 1.08 V, slow and cold at
-1.32 V) meet every row's limit (doc/crossings.rst).
+reason, and CI prints it. The model, the logic bench around it, the
+datasheet and the planted fault that moves the model are not built. Plan
+targets not met, none of them a row:
 
-## 4. Verification
+- The level shifter's pole lies 17.2 times above the unity-gain frequency at
+  ff_hot and 18.1 times at tt on the extracted buffer, against the plan's 20.
+  The wiring on the shifted gates (about 40 fF each) lowered it from 24.5 and
+  25.3 times on the schematic. Restoring it needs more follower current,
+  which would cost the 12 uW stretch row, or smaller input pairs, which would
+  cost offset. Phase margin stays at 73.1 deg or more.
+- The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
+  against 3 (two attempts, and more output gm would cost the 12 uW stretch
+  row or the bandwidth at ss_hot).
+- The column current is 1.2 to 1.4 uA against 1 uA.
+- The cds bench takes longer than its aim (section 5).
+- In a 12-sample mismatch run of the loop bench at ff_hot, two samples put the
+  output-side fold cascode xmc2 up to 1.8 mV into triode at 0.15 V, while
+  the unity-gain ratios, phase margin and loop gain hold in every sample
+  (doc/loop_mismatch.rst).
+
+The crossings of the supply range with the corners and of passives against
+transistors meet every row's limit (doc/crossings.rst, schematic).
+
+## 5. Verification
 
 The project's sign-off is `signoff`, a tool that the project needs and does
 not contain. It judges each figure against the locked limits in
-signoff/readout.limits.toml, which signoff/readout.toml includes. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in signoff/pending.
+signoff/readout.limits.toml and signoff/rrbuf.limits.toml, which
+signoff/readout.toml and signoff/rrbuf.toml include. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending. signoff/rrbuf.toml judges
+the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
+the power, bandwidth, phase margin and settling rows on the extracted
+netlist. signoff/readout.toml gives the buffer its layout, so every one of
+its rows runs on the extracted buffer too.
 
 Set-up and use, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer and simulates the whole column at typical, printing its figures |
-| `make test` | the project's own tests (pytest) and `signoff run` on each configuration in signoff/ |
-| `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at four corners (sizing/tables/, not committed) |
+| `make` | builds the sequencer and simulates the whole column at typical, printing its figures (no mismatch samples) |
+| `make test` | the project's own tests (pytest) and `signoff run` on each configuration in signoff/, side by side |
+| `make layout` | build/gds/rrbuf.gds from layout/rrbuf.py |
+| `make layout-plot` | doc/plots/rrbuf_layout.png from the built GDS |
+| `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at four corners, L from 0.13 to 8 um (sizing/tables/, not committed) |
 | `make plots` | the loop bench at tt and doc/plots/gm_ugb_vs_vcm.png |
+| `make offset-seeds` | the offset bench at tt at seeds 2, 3 and 4, outside CI |
+| `make offset-budget` | doc/offset.rst, the offset budget by device at four corners and the seed runs |
+| `make loop-mismatch` | the loop bench at ff_hot with 12 mismatch samples and doc/loop_mismatch.rst, outside CI |
+| `make crossings` | the shortest benches at the supply crossings and at the passives crossings of corners/crossings.toml, and doc/crossings.rst, outside CI |
 
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
-OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with NumPy, matplotlib and
-pytest, and the IHP SG13G2 kit under $PDK_ROOT. `make crossings` runs the
-shortest benches at the supply crossings, outside CI. .ci/run installs the Python packages, builds the gm/ID tables and
-the sequencer from source, prints signoff/pending and runs `make test`.
+OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module in
+$PYTHON_EXE, Python 3 with NumPy, matplotlib and pytest, and the IHP SG13G2
+kit under $PDK_ROOT. .ci/run installs the Python packages, builds the gm/ID
+tables, the buffer's GDS and the sequencer from source, prints
+signoff/pending and runs `make test`.
 
 Every bench starts from a supply ramp. The whole-column benches (power, cds,
 column) run the co-simulated sequencer, discard each pixel's first read and
-print no figure with fewer rows than stated. Each Python measurement in
-benches/post/ has tests in tests/ with known answers, worst picks in both
-orders, and missing or garbled inputs that must fail. Two planted faults are
-run by signoff in a copy of the project: tests/faults/sample_pmos_phase.patch
-takes the sample switch's PMOS gate from the wrong phase and must fail
-function_typical, and tests/faults/row_counter_unreset.patch leaves the row
-counter out of the sequencer's reset and must fail logic_reset.
+print no figure with fewer rows than stated. The loop bench is a command
+(benches/loop_run.py) that finds the buffer's devices in the netlist that is
+simulated, by type and terminals, and fills their names into the probes of
+benches/loop.sp, because an extracted netlist renumbers devices and splits
+fingers. Each Python measurement in benches/post/ has tests in tests/ with
+known answers, worst picks in both orders, and missing or garbled inputs
+that must fail. tests/test_cells.py fails on any device under the kit's least
+width or length for its type, read from the kit's PCell parameters.
+
+Three planted faults are run by signoff in a copy of the project:
+tests/faults/sample_pmos_phase.patch takes the sample switch's PMOS gate from
+the wrong phase and must fail function_typical,
+tests/faults/row_counter_unreset.patch leaves the row counter out of the
+sequencer's reset and must fail logic_reset, and
+tests/faults/rrbuf_mim_plates.patch swaps the Miller capacitor's plate
+connections in the layout script and must fail LVS.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
