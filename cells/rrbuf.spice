@@ -91,4 +91,39 @@ xml    out   ibias vss   vss   sg13_lv_nmos w=16.8u  l=4u    ng=12 as=5.712p ad=
 xcc    c2    cz    cap_cmim w=31u l=31u                                                                  ; about 1.45 pF, unity gain near 1.5 MHz at tt
 xrz    cz    out   vss   rppd w=0.5u l=100u b=0                                                          ; 52 kOhm, zero near the output pole
 
+* ------------------------------------------------------------------------------
+* Dummies
+* ------------------------------------------------------------------------------
+* One at each end of every matched row of the layout, all terminals on the rail
+* bias row
+xdbias_left        vss vss vss vss sg13_lv_nmos w=1.4u l=4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xdbias_right       vss vss vss vss sg13_lv_nmos w=1.4u l=4u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* input pair row
+xdpair_left        vss vss vss vss sg13_lv_nmos w=1.3u l=2u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xdpair_right       vss vss vss vss sg13_lv_nmos w=1.3u l=2u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+* mirror
+xdmirror_left      vss vss vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdmirror_right     vss vss vss vss sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* mirror cascodes
+xdmcas_left        vss vss vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdmcas_right       vss vss vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fold sources
+xdfold_left        vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+xdfold_right       vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+* bias PMOS
+xdpbias_left       vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+xdpbias_right      vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+* shifter sources
+xdshift_left       vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+xdshift_right      vdd vdd vdd vdd sg13_lv_pmos w=1.175u l=4u ng=1 as=0.3995p ad=0.3995p ps=3.03u pd=3.03u
+* fold cascodes
+xdpcas_left        vdd vdd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdpcas_right       vdd vdd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* switch mirrors
+xdsense_left       vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdsense_right      vdd vdd vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output
+xdout_left         vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdout_right        vdd vdd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 .ends
