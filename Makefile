@@ -101,15 +101,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, because the column's cds runs hold
-# only four cores for most of its run. Output is printed per configuration.
-SIGNOFF_JOBS_rrbuf := 2
-
 signoff: rtl layout
-	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(addprefix signoff-,$(basename $(notdir $(CONFIGS))))
-
-signoff-%:
-	$(SIGNOFF) run $(if $(SIGNOFF_JOBS_$*),-j $(SIGNOFF_JOBS_$*)) signoff/$*.toml
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:
 	rm -rf build

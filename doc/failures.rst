@@ -157,6 +157,14 @@ runs is kept.
    already extracted, so both corners saw 0.458 pF of wiring. The scaling now
    follows the extraction, giving 0.519 pF at slow and 0.416 pF at fast.
 
+4.2 Flow stopped under a parallel make
+   With the two sign-off configurations started side by side from one make
+   with -j 2, the flow's own make inherited the job server through MAKEFLAGS,
+   ran its steps out of order and stopped on a missing floorplan file.
+   flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL before the flow,
+   and the configurations run one after the other again, which was also
+   faster (the column's run keeps all cores busy until its cds runs end).
+
 5. Corners, mismatch and drawing
 --------------------------------
 
@@ -198,3 +206,31 @@ The notes below come from development runs on the schematic netlists
    The light profile now starts at 160 pA instead of 145 pA, which gives 32 to
    44 mV for the darkest row and 305 to 335 mV for the brightest at the four
    corners, so both ends of the 50 to 300 mV range are still crossed.
+
+5.4 Figures before and after
+   The changes of notes 5.1 to 5.3 and the removal of the estimated wire
+   loads moved the schematic figures as below. Before is the last
+   `signoff run signoff/readout.toml` on the schematic of the earlier
+   design; after is `signoff sim signoff/readout.toml power loop settle
+   offset cds column noise --schematic` of the present one. Each figure is
+   the worst over the corners of its row.
+
+   ======================== ========== ========== ==========
+   Row                      Limit      Before     After
+   ======================== ========== ========== ==========
+   power (uW)               <= 24      11.65      11.93
+   ugb_flat_low             >= 0.8     0.916      0.916
+   ugb_flat_high            <= 1.2     1.087      1.088
+   phase_margin (deg)       >= 55      78.3       78.5
+   settle_rise (us)         <= 3       1.20       1.19
+   settle_fall (us)         <= 3       1.35       1.30
+   offset_spread (mV)       <= 3       2.51       1.61
+   cds_gain_low             >= 0.99    1.0014     1.0014
+   cds_gain_high            <= 1.01    1.0030     1.0032
+   function (%)             <= 1       0.29       0.29
+   noise (uV rms)           <= 500     254        253
+   reset_level (V)          >= 0.5     0.596      0.600
+   sat_margin_low (mV)      >= 0       6.4        6.5
+   sat_margin_high (mV)     >= 0       2.7        2.7
+   function_mismatch (%)    <= 1       0.74       0.65
+   ======================== ========== ========== ==========

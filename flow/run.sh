@@ -28,6 +28,10 @@ mkdir -p "$work"
 # Yosys's abc can hang with a long TMPDIR when TERM is unset or dumb.
 export TMPDIR=/tmp
 
+# The flow's own make must not join the job server of a make that runs
+# signoff, because its steps then race and a floorplan file goes missing.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 start=$SECONDS
 if ! timeout 1200 make -C "$work" -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \

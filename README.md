@@ -187,7 +187,7 @@ Set-up and use, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer and simulates the whole column at typical, printing its figures (no mismatch samples) |
-| `make test` | the project's own tests (pytest) and `signoff run` on each configuration in signoff/, side by side |
+| `make test` | the project's own tests (pytest) and `signoff run` on each configuration in signoff/ |
 | `make layout` | build/gds/rrbuf.gds from layout/rrbuf.py |
 | `make layout-plot` | doc/plots/rrbuf_layout.png from the built GDS |
 | `make tables` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at four corners, L from 0.13 to 8 um (sizing/tables/, not committed) |
