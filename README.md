@@ -238,14 +238,16 @@ Run times, each from one run on this 8-core machine:
 
 | Run | Time |
 |---|---|
-| cds bench, 102 rows (714 us), one corner | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
-| `signoff run signoff/readout.toml`, whole | 501 s of wall time for the rows, 30 s for the faults |
-| .ci/run in a fresh clone, empty HOME | 518 s of wall time from the gm/ID tables to the verdict (rows 484 s, faults 29 s) |
+| cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
+| cds bench, one corner, the buffer extracted | about 18 minutes of wall time, the four corners side by side (11:39:21 to 11:57:43 by the run folders' file times in the .ci/run below) |
+| .ci/run in a fresh clone, empty HOME | 1457 s of wall time from start to verdict, 1449 s from the gm/ID tables on (readout rows 1250 s, readout faults 91 s, rrbuf DRC, LVS, extraction, rows and fault about 110 s) |
 
-The cds times are the user time of `signoff sim signoff/readout.toml cds
---corner C` under /usr/bin/time, the four corners run side by side, measured
-before the bench's light profile was last widened (the number of rows and
-time points per row did not change). The cds
-bench misses its aim of 5 CPU minutes a corner. Each clock edge
-restarts ngspice's time step, about 28 time points a clock period, on about
-125 PSP devices.
+The schematic cds times are the user time of `signoff sim
+signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
+run side by side, measured before the bench's light profile was last widened
+(the number of rows and time points per row did not change). The .ci/run
+time was taken while another single-threaded simulation ran at low priority
+beside it. The cds bench misses its aim of 5 CPU minutes a corner, and on
+the extracted buffer it is the longest part of CI. Each clock edge restarts
+ngspice's time step, about 28 time points a clock period, on about 125 PSP
+devices.
