@@ -202,9 +202,9 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
-def simulate(folder, deck_text):
-    deck_path = folder / "run.sp"
-    log_path = folder / "run.log"
+def simulate(folder, deck_text, name="run"):
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
     deck_path.write_text(deck_text)
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,

@@ -10,6 +10,8 @@ pixel bench: reset level and signal swing on the column line
 .param t_dark   = 27u
 .param t_reset2 = 28u
 .param i_photo  = 300p
+.param i_ref    = 250n
+.csparam i_ref = {i_ref}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -17,7 +19,7 @@ pixel bench: reset level and signal swing on the column line
 
 vdd     vdd       0 pwl(0 0 {t_ramp} {vdd})
 vlogic  vdd_logic 0 pwl(0 0 {t_ramp} {vdd_logic})
-iref    vdd       ibias 250n
+iref    vdd       ibias {i_ref}
 
 * ------------------------------------------------------------------------------
 * Row lines through kit buffers
@@ -109,6 +111,8 @@ let reset2_from_v = pd_low
 let column_reset_ua = 4e6 * i_unit_reset
 let column_signal_ua = 4e6 * i_unit
 let supply_ua = -1e6 * i_supply
+* The supply feeds the reference and the column line, through the pixel.
+let column_ua = supply_ua - 1e6 * i_ref
 echo "reset_level_v = $&reset_level_v"
 echo "signal_end_v = $&signal_end_v"
 echo "source_margin_v = $&source_margin_v"
@@ -121,6 +125,7 @@ echo "pd_drift_mv_per_us = $&pd_drift_mv_per_us"
 echo "column_reset_ua = $&column_reset_ua"
 echo "column_signal_ua = $&column_signal_ua"
 echo "supply_ua = $&supply_ua"
+echo "column_ua = $&column_ua"
 .endc
 
 .end

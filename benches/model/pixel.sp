@@ -1,0 +1,137 @@
+model block run: pixel transfer, photodiode integration and column settling
+* ==============================================================================
+* pixel.sp   pixel and column line for the model's parameters
+* ==============================================================================
+
+* The model bench puts the run's header, netlist and the kit's standard cells
+* below the title line.
+
+.param ramp    = 5u
+.param t_sel   = 5.5u
+.param t_rel   = 6u
+.param top     = {vdd + 0.1}
+.param bottom  = {vdd - 0.85}
+.param level   = {vdd - 0.2}
+.param t_down  = 6u
+.param t_up    = 28u
+.param sweep   = 20u
+.param t_fall  = 50u
+.param t_rise  = 55u
+.param t_small = 58u
+.param t_back  = 60u
+.param t_first = 12.5u
+.param period  = 14u
+.param lit     = 7u
+.param cycles  = 7
+.param i_step  = 220p
+.param t_sig   = 3u
+.param t_pulse = 3.1u
+.param t_rst   = 6.6u
+.param tstop   = {t_first + cycles * period}
+.csparam tstop = {tstop}
+.csparam t_down = {t_down}
+.csparam t_up = {t_up}
+.csparam sweep = {sweep}
+.csparam t_fall = {t_fall}
+.csparam t_rise = {t_rise}
+.csparam t_small = {t_small}
+.csparam t_back = {t_back}
+.csparam t_first = {t_first}
+.csparam period = {period}
+.csparam lit = {lit}
+.csparam cycles = {cycles}
+.csparam i_step = {i_step}
+.csparam t_sig = {t_sig}
+.csparam t_rst = {t_rst}
+
+* ------------------------------------------------------------------------------
+* Supplies, references and row lines
+* ------------------------------------------------------------------------------
+
+vdd   vdd_source  0 pwl(0 0 {ramp} {vdd})
+rvdd  vdd_source  vdd 1
+vddl  vddl_source 0 pwl(0 0 {ramp} {vdd_logic})
+rvddl vddl_source vddl 1
+
+* Row lines pass through the kit's buffers with the column's wire loads.
+vsel_on  sel_on  0 pwl(0 0 {t_sel} 0 {t_sel + 1n} {vdd_logic})
+vrst_off rst_off 0 pwl(0 0 {ramp} {vdd_logic})
+xbsela   sela   sel_on   vddl 0 sg13g2_buf_4
+xbrsta   rsta_n rst_off  vddl 0 sg13g2_buf_4
+vlow     low    0 0
+
+* Pixel b runs the column's cycle of two rows: read for 7 us, with its reset
+* from 3.1 to 3.6 us into the read, then integrating for 7 us while the other
+* row is read. The first read starts at t_first - period / 2.
+vsel_b   selb_in 0 pulse(0 {vdd_logic} {t_first - lit} 1n 1n {lit - 1n} {period})
+vrst_b   rstb_in 0 pulse({vdd_logic} 0 {t_first - lit + t_pulse} 1n 1n 0.5u {period})
+xbselb   selb   selb_in  vddl 0 sg13g2_buf_4
+xbrstb   rstb_n rstb_in  vddl 0 sg13g2_buf_4
+cwselb   selb   0 50f
+cwrstb   rstb_n 0 50f
+
+* ------------------------------------------------------------------------------
+* Pixel a: photodiode node driven, column line, buffer and one sample
+* ------------------------------------------------------------------------------
+
+* Down and up sweeps from above the reset level to below the column's floor
+* give the static transfer from their average, which cancels the column's
+* and the buffer's lag. Then a 0.36 V fall and rise, and a 10 mV fall and
+* rise, in the middle of the range give the column's slew and time constant.
+vpda  pda 0 pwl(0 {top} {t_down} {top} {t_down + sweep} {bottom}
++               {t_up} {bottom} {t_up + sweep} {top}
++               {t_fall - 1u} {level} {t_fall} {level} {t_fall + 5n} {level - 0.36}
++               {t_rise} {level - 0.36} {t_rise + 5n} {level}
++               {t_small} {level} {t_small + 5n} {level - 0.01} {t_back} {level - 0.01} {t_back + 5n} {level})
+iba   vdd biasa 250n
+ibb   vdd bufa_bias 200n
+xpxa  pda cola sela rsta_n vdd 0 pixel3t
+xpxo  pdo cola low  rsto_n vdd 0 pixel3t
+vpdo  pdo 0 {vdd - 0.1}
+vrsto rsto_n 0 {vdd_logic}
+cla   cola 0 1p
+xsrca cola biasa vdd 0 colsource
+xbufa cola bufa bufa bufa_bias vdd 0 rrbuf
+cwa   bufa 0 20f
+xsmpa bufa holda sela vdd 0 sample
+xsmpo bufa holdo low  vdd 0 sample
+
+* ------------------------------------------------------------------------------
+* Pixel b: photodiode, lit in steps of i_step while the other row is read
+* ------------------------------------------------------------------------------
+
+* Cycle k, from t_first + k period, integrates k i_step for 7 us, so cycle 0
+* is dark.
+ibb2  vdd biasb 250n
+xdpb  0 pdb dpantenna w=4u l=4u
+xpxb  pdb colb selb rstb_n vdd 0 pixel3t
+clb   colb 0 1p
+xsrcb colb biasb vdd 0 colsource
+blight pdb 0 i = (time > {t_first}) * {i_step} * floor((time - {t_first}) / {period})
++                * (1 - v(selb_in) / {vdd_logic})
+
+.control
+set num_threads=1
+option num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(pda) v(cola) v(bufa) v(pdb) v(selb_in)
+echo "tstop = $&tstop" > pixel_plan.txt
+echo "t_down = $&t_down" >> pixel_plan.txt
+echo "t_up = $&t_up" >> pixel_plan.txt
+echo "sweep = $&sweep" >> pixel_plan.txt
+echo "t_fall = $&t_fall" >> pixel_plan.txt
+echo "t_rise = $&t_rise" >> pixel_plan.txt
+echo "t_small = $&t_small" >> pixel_plan.txt
+echo "t_back = $&t_back" >> pixel_plan.txt
+echo "t_first = $&t_first" >> pixel_plan.txt
+echo "period = $&period" >> pixel_plan.txt
+echo "lit = $&lit" >> pixel_plan.txt
+echo "cycles = $&cycles" >> pixel_plan.txt
+echo "i_step = $&i_step" >> pixel_plan.txt
+echo "t_sig = $&t_sig" >> pixel_plan.txt
+echo "t_rst = $&t_rst" >> pixel_plan.txt
+tran 5n $&tstop 0 20n
+wrdata pixel.txt v(pda) v(cola) v(bufa) v(pdb)
+.endc
+.end

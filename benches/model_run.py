@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_run.py   model parameters, model rows and transistor rows
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import light as light_schedule  # noqa: E402
+import model_fit as fit  # noqa: E402
+from loop_run import NetlistError, environment, simulate  # noqa: E402
+from model_compare import compare, read_model_rows  # noqa: E402
+from rows import WAVES, read_rows  # noqa: E402
+from tables import MeasureError, read_table, read_values, report  # noqa: E402
+from waves import check_finished, value_at  # noqa: E402
+
+PIXEL_DECK   = ROOT / "benches" / "model" / "pixel.sp"
+BUFFER_DECK  = ROOT / "benches" / "model" / "buffer.sp"
+COLUMN_DECK  = ROOT / "benches" / "column.sp"
+COLUMN_BENCH = ROOT / "benches" / "column_bench.spice"
+MODEL_FILES  = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column.sv", ROOT / "model" / "rows_tb.sv"]
+STDCELLS     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+# The follower fit stops where the column nears the rated 0.15 V floor.
+COLUMN_FLOOR = 0.12
+
+# The dark hold's slope starts this long after the pixel is reselected, once
+# the select switch's kick has settled.
+HOLD_SETTLE = 0.5e-6
+
+# Parameters in SI units, and how each is printed as a figure.
+PRINTED = [
+    ("pd_reset_v",    "pd_reset_v",           1.0),
+    ("c_pd",          "c_pd_ff",              1e15),
+    ("c_pd_slope",    "c_pd_slope_ff_per_v",  1e15),
+    ("i_dark",        "i_dark_fa",            1e15),
+    ("i_dark_slope",  "i_dark_slope_fa_per_v", 1e15),
+    ("col_line_v",    "col_line_v",           1.0),
+    ("sf_gain",       "sf_gain",              1.0),
+    ("sf_curve",      "sf_curve_per_v",       1.0),
+    ("col_clamp_v",   "col_clamp_v",          1.0),
+    ("col_knee_v",    "col_knee_mv",          1e3),
+    ("col_tau",       "col_tau_ns",           1e9),
+    ("col_slew",      "col_slew_v_per_us",    1e-6),
+    ("buf_offset",    "buf_offset_mv",        1e3),
+    ("buf_gain",      "buf_gain",             1.0),
+    ("buf_tau",       "buf_tau_ns",           1e9),
+    ("buf_slew_rise", "buf_slew_rise_v_per_us", 1e-6),
+    ("buf_slew_fall", "buf_slew_fall_v_per_us", 1e-6),
+    ("inj_offset",    "inj_offset_mv",        1e3),
+    ("inj_slope",     "inj_slope",            1.0),
+]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def with_includes(deck_text, includes, folder):
+    """The deck with includes below its title line, and each $ROOT include
+    replaced by a copy in folder whose own $ROOT references are resolved."""
+    lines = deck_text.splitlines()
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match:
+            source = ROOT / match.group(1)
+            if not source.is_file():
+                raise NetlistError(f"included file {source} not found")
+            copy = folder / source.name
+            copy.write_text(source.read_text().replace("$ROOT", str(ROOT)))
+            line = f".include {copy}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join([lines[0]] + [f".include {path}" for path in includes] + body) + "\n"
+
+
+def run_deck(folder, name, deck_text, includes):
+    errors = simulate(folder, with_includes(deck_text, includes, folder), name)
+    if errors:
+        raise MeasureError(f"{name} run failed: " + "; ".join(errors[:5]))
+
+
+def column_deck(text):
+    """The column bench's deck, which must write the table that rows.py reads."""
+    if "wrdata column.txt" not in text:
+        raise MeasureError("the column deck writes no column.txt")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+def pixel_parameters(folder):
+    plan = read_values(folder / "pixel_plan.txt",
+                       ["tstop", "t_down", "t_up", "sweep", "t_fall", "t_rise", "t_small", "t_back",
+                        "t_first", "period", "lit", "cycles", "i_step", "t_sig", "t_rst"])
+    table = read_table(folder / "pixel.txt", ["time", "v(pda)", "v(cola)", "v(bufa)", "v(pdb)"])
+    time = table["time"]
+    check_finished(time, plan["tstop"], "pixel run")
+
+    # Photodiode b, read as the column reads it: its reset level 6.6 us into
+    # each read, its signal 3 us into the next read, after integrating cycle
+    # k's light for 7 us while the other row was read. Between reselection
+    # and the signal's sample it holds in the dark, which gives the dark
+    # discharge at each cycle's level.
+    cycles = int(plan["cycles"])
+    first, period, pd = plan["t_first"], plan["period"], table["v(pdb)"]
+    resets, signals, charges, windows, holds, rates = [], [], [], [], [], []
+    for k in range(cycles):
+        start = first + k * period
+        reselect = start + plan["lit"]
+        windows.append((start - plan["lit"] + plan["t_rst"], reselect + plan["t_sig"]))
+        resets.append(value_at(time, pd, windows[-1][0]))
+        signals.append(value_at(time, pd, windows[-1][1]))
+        charges.append(k * plan["i_step"] * plan["lit"])
+        holds.append(value_at(time, pd, reselect + HOLD_SETTLE))
+        rates.append(fit.drop_rate(time, pd, reselect + HOLD_SETTLE, windows[-1][1]))
+    pd_reset = float(np.mean(resets))
+    reset_spread = 1e3 * float(np.ptp(resets))
+    dark_time = windows[0][1] - windows[0][0]
+    rate0, rate1 = fit.fit_dark([pd_reset - v for v in holds], rates)
+    dark_drops = [rate0 * dark_time + rate1 * fit.drop_area(time, pd, pd_reset, *window) for window in windows]
+    c_pd, c_pd_slope, charge_residual = fit.fit_charge(
+        [pd_reset - v for v in resets], [pd_reset - v for v in signals], charges, dark_drops)
+    # the discharge current c(d) r(d), to first order in the drop d
+    i_dark = c_pd * rate0
+    i_dark_slope = c_pd * rate1 + c_pd_slope * rate0
+
+    # follower transfer from the two sweeps
+    down = (plan["t_down"], plan["t_down"] + plan["sweep"])
+    up = (plan["t_up"], plan["t_up"] + plan["sweep"])
+    pd_grid, column = fit.sweep_average(time, table["v(pda)"], table["v(cola)"], down, up)
+    follower = fit.fit_follower(pd_grid, column, pd_reset, COLUMN_FLOOR)
+
+    # column settling
+    col_slew = fit.step_slew(time, table["v(cola)"], plan["t_fall"], plan["t_rise"], "column fall")
+    col_tau = np.mean([
+        fit.step_tau(time, table["v(cola)"], plan["t_small"], plan["t_back"], "column small fall"),
+        fit.step_tau(time, table["v(cola)"], plan["t_back"], plan["tstop"], "column small rise"),
+    ])
+
+    parameters = {
+        "pd_reset_v": pd_reset, "c_pd": c_pd, "c_pd_slope": c_pd_slope, "i_dark": i_dark,
+        "i_dark_slope": i_dark_slope,
+        "col_line_v": follower["col_line_v"], "sf_gain": follower["sf_gain"],
+        "sf_curve": follower["sf_curve"], "col_clamp_v": follower["col_clamp_v"],
+        "col_knee_v": follower["col_knee_v"], "col_tau": float(col_tau), "col_slew": col_slew,
+    }
+    checks = {"sf_fit_residual_mv": follower["sf_fit_residual_mv"],
+              "sf_fit_span_v": follower["sf_fit_span_v"],
+              "pd_reset_spread_mv": reset_spread,
+              "charge_fit_residual_fc": 1e15 * charge_residual}
+    return parameters, checks
+
+
+def buffer_parameters(folder):
+    plan = read_values(folder / "buffer_plan.txt",
+                       ["tstop", "small", "large", "t_up", "t_down", "t_fall", "t_rise",
+                        "t_level", "dwell", "t_open"])
+    table = read_table(folder / "buffer.txt", ["time", "v(in)", "v(out)", "v(hold_sig)"])
+    time, out = table["time"], table["v(out)"]
+    check_finished(time, plan["tstop"], "buffer run")
+
+    buf_tau = np.mean([
+        fit.step_tau(time, out, plan["t_up"], plan["t_down"], "follower small rise"),
+        fit.step_tau(time, out, plan["t_down"], plan["t_fall"] - 3e-6, "follower small fall"),
+    ])
+    slew_fall = fit.step_slew(time, out, plan["t_fall"], plan["t_rise"], "follower fall")
+    slew_rise = fit.step_slew(time, out, plan["t_rise"], plan["t_level"], "follower rise")
+
+    # levels: follower input and output just before the switch opens, and the
+    # held step 0.4 us after
+    inputs, outputs, held, steps = [], [], [], []
+    for index in range(5):
+        opens = plan["t_level"] + index * plan["dwell"] + plan["t_open"]
+        before = opens - fit.BEFORE
+        inputs.append(value_at(time, table["v(in)"], before))
+        outputs.append(value_at(time, out, before))
+        hold = value_at(time, table["v(hold_sig)"], opens + 0.4e-6)
+        held.append(value_at(time, table["v(hold_sig)"], before))
+        steps.append(hold - held[-1])
+    buf_offset, buf_gain = fit.fit_line(inputs, outputs, "follower levels")
+    inj_offset, inj_slope = fit.fit_line(held, steps, "switch injection")
+
+    return {
+        "buf_offset": buf_offset, "buf_gain": buf_gain, "buf_tau": float(buf_tau),
+        "buf_slew_rise": slew_rise, "buf_slew_fall": slew_fall,
+        "inj_offset": inj_offset, "inj_slope": inj_slope,
+    }
+
+
+def write_parameters(path, parameters):
+    lines = ["# column model parameters from the block runs, SI units"]
+    for name, _, _ in PRINTED:
+        value = parameters[name]
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {name} is not finite")
+        lines.append(f"{name} = {value:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Model rows
+# ------------------------------------------------------------------------------
+def run_model(folder, names, light_text, stop):
+    steps = light_schedule.schedule(light_text, names, stop)
+    (folder / "light.txt").write_text("".join(f"{t:.12e} {amperes:.6e}\n" for t, amperes in steps))
+    program = folder / "rows_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_FILES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError("the model does not compile: " + compiled.stderr.strip()[:400])
+    with open(folder / "model_rows.txt", "w") as output:
+        ran = subprocess.run(["vvp", "-n", str(program), f"+model_params={folder / 'model_params.txt'}",
+                              f"+light={folder / 'light.txt'}", f"+stop={stop:.9e}"],
+                             cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = (folder / "model_rows.txt").read_text()
+    if ran.returncode != 0 or "FATAL" in text.upper() or "model_end" not in text:
+        raise MeasureError("the model run failed; see model_rows.txt")
+    return read_model_rows(text)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+def main():
+    try:
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
+        stdcells = pathlib.Path(environment("PDK_ROOT")) / STDCELLS
+        for path in (header, netlist, stdcells):
+            if not path.is_file():
+                raise NetlistError(f"{path} not found")
+    except NetlistError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    includes = [header, netlist, stdcells]
+
+    def compute():
+        # block runs and parameters
+        run_deck(folder, "pixel", PIXEL_DECK.read_text(), includes)
+        run_deck(folder, "buffer", BUFFER_DECK.read_text(), includes)
+        parameters, checks = pixel_parameters(folder)
+        parameters.update(buffer_parameters(folder))
+        write_parameters(folder / "model_params.txt", parameters)
+
+        # transistor column over the column bench's rows
+        column_text = COLUMN_DECK.read_text()
+        run_deck(folder, "column", column_deck(column_text), includes)
+        plan = read_values(folder / "column_plan.txt", ["tstop", "rows", "vdd_logic"])
+        table = read_table(folder / "column.txt", ["time"] + WAVES)
+        check_finished(table["time"], plan["tstop"], "column run")
+        transistor_rows = read_rows(table, plan["vdd_logic"])
+
+        # model over the same rows
+        names, light_text = light_schedule.read_deck([COLUMN_BENCH.read_text(), column_text])
+        model_rows = run_model(folder, names, light_text, plan["tstop"])
+
+        figures = compare(transistor_rows, model_rows, int(plan["rows"]))
+        for name, printed, scale in PRINTED:
+            figures[printed] = parameters[name] * scale
+        figures.update(checks)
+        return figures
+
+    return report("model", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+deck whose include is missing, for the include test
+.include $ROOT/tests/cases/model/no_such_file.spice
+.end
