@@ -150,7 +150,7 @@ datasheet: layout
 	    --run "signoff run signoff/readout.toml" --rst doc/model_transfer.rst --png doc/plots/cds_transfer.png
 	$(PYTHON) doc/characteristics.py --extracted $(DATASHEET_RUN) --extracted-run "signoff run signoff/readout.toml" \
 	    --schematic $(SCHEMATIC_RUN) --schematic-run "signoff sim signoff/readout.toml $(SCHEMATIC_BENCHES) --schematic" \
-	    --rst doc/characteristics.rst
+	    --rst doc/characteristics.rst --model-rst doc/model_parameters.rst
 	$(PYTHON_EXE) doc/plots/plot_layout.py
 
 # ------------------------------------------------------------------------------

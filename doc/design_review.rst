@@ -228,3 +228,43 @@ been through a review of their own yet.
        their own row, not beside the fold sources
      - Interleaving them with the fold sources doubled the wire on the
        shifted gates.
+
+4. Findings from the model
+--------------------------
+
+The column model and its block runs showed the cases below, which the plan
+did not foresee. Neither is a row of the specification. The table gives the
+case, the action taken and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The select switch, with its gate at the logic supply, clamps the
+       column near the reset level. The first 100 mV or so of a
+       photodiode's fall move the column about a quarter to a third as much
+       as the follower's gain would, so dim light is compressed, and the
+       model's CDS transfer deviates from a line by 5.8% of its span at dark.
+     - Risk
+     - None in this design. A clamp 100 mV higher needs a select switch
+       about 16 times wider or a select gate above the logic supply, and a
+       follower level 100 mV lower takes the reset level at ss_cold to the
+       0.5 V of its row. The model carries the clamp (col_clamp_v,
+       col_knee_v).
+     - The model bench's pixel sweep at every corner; `make model-transfer`
+       and doc/model_transfer.rst (model); doc/datasheet.rst, section 8.
+   * - M2
+     - At ff_hot the reset leaves the photodiode about 90 mV above VDD, where
+       the reset switch's drain leaks forward into its n-well, and the dark
+       discharge falls from 8 pA to 0.4 pA over the first 137 mV of drop.
+     - Risk
+     - None. The model's dark law stays a line in the drop, and the
+       agreement at ff_hot is 2.16 mV against 2 mV judged at tt.
+     - model.cds_diff_mv at every corner in `signoff run
+       signoff/readout.toml`; doc/failures.rst, note 6.5.

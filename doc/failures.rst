@@ -234,3 +234,61 @@ The notes below come from development runs on the schematic netlists
    sat_margin_high (mV)     >= 0       2.7        2.7
    function_mismatch (%)    <= 1       0.74       0.65
    ======================== ========== ========== ==========
+
+6. Column model
+---------------
+
+The notes below come from development runs of the model bench,
+`signoff sim signoff/readout.toml model pixel` at the four corners of the
+lock (the buffer extracted from build/gds/rrbuf.gds, the other cells as
+schematics), none of which is kept. model.cds_diff_mv is the worst
+difference of the settled CDS output between the model and the transistor
+column over the column bench's rows.
+
+6.1 Follower fit extrapolated above the sweep
+   The first pixel run swept the photodiode only below its reset level, and
+   the fitted quadratic gave the column 10 mV or more above the transistor
+   column for the brightest pixel's reset read. The select switch, with its
+   gate at the logic supply, clamps the column near the reset level: a
+   photodiode at 1.2664 V gave a column of 0.7715 V, at 1.2462 V 0.7677 V and
+   at 1.174 V 0.7399 V at tt, so the top 100 mV of the photodiode are
+   compressed. The sweep now starts 0.1 V above VDD, and the model's follower
+   is a line bent smoothly into a clamp (col_clamp_v, col_knee_v) fitted
+   over the whole sweep.
+
+6.2 Dark current read from the deselection kick
+   Deselecting a pixel lifts its photodiode by about 22 mV at tt through the
+   follower's gate-source capacitance, and reselecting it undoes the lift.
+   A dark current fitted from one long hold across a deselection took the
+   kick for a discharge. The pixel run now takes the photodiode through the
+   column's cycle of two rows, so that each read sees the same kick twice,
+   once each way.
+
+6.3 Negative photodiode capacitance from the charge fit
+   Fitting capacitance, its slope, dark current and its slope in one least
+   squares over the cycles gave -42 fF at tt and -15 to -35 fF at the other
+   corners: the integral of each cycle's drop, which carried the dark
+   current's slope, grows almost in proportion to the drop itself, so the
+   columns of the fit were nearly collinear. The dark discharge is now
+   measured apart, as the photodiode's slope in the 2.5 us after each
+   reselection, where it holds unlit at that cycle's level, and fitted as a
+   line in the drop; the capacitance fit then takes that dark drop off each
+   cycle. The fit gives 11.27 fF at tt and 11.30 to 11.70 fF at the other
+   corners, with charge residuals of 0.007 to 0.10 fC.
+
+6.4 Buffer levels not settled at the slow corners
+   The buffer run's first level fell from 0.6 to 0.15 V and was read 1.5 us
+   later, still 7 mV short at ss_cold, so the fitted buffer gain came out at
+   0.9927. The levels now descend from VDD - 0.15 V in quarter steps with
+   3 us each, and the fitted gain is 0.99999 to 1.00000 at the four corners.
+
+6.5 Agreement at ff_hot
+   At ff_hot the reset leaves the photodiode about 90 mV above VDD, where the
+   reset switch's drain junction to its n-well leaks forward. The dark
+   discharge there falls from 8.0 pA at a 10 mV drop to 0.4 pA at 137 mV,
+   and turns into a charging current of 1.1 pA at 770 mV, where the reset
+   switch's leakage from VDD wins. The model's dark law is a line in the
+   drop, which cannot follow the exponential top, and the agreement at
+   ff_hot is 2.16 mV against 0.44 to 0.68 mV at the other corners (the row
+   judges tt alone, with 2 mV). Before notes 6.3 and 6.4 the agreement was
+   0.33, 2.58, 1.96 and 3.62 mV at tt, ss_cold, ss_hot and ff_hot.

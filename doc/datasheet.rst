@@ -1,0 +1,315 @@
+.. ==============================================================================
+.. datasheet.rst   column readout datasheet
+.. ==============================================================================
+
+enkindle-readout column readout
+===============================
+
+enkindle-readout is the column readout of an always-on vision chip on IHP
+SG13G2. A 3T pixel drives a 1 pF column line against an NMOS current source,
+a rail-to-rail unity-gain buffer copies the column onto two sample switches,
+and correlated double sampling gives the difference of the held reset and
+signal levels. The buffer's input stage is the dual n-channel constant-gm
+stage, so its bandwidth and the column's settling stay alike from the reset
+level down to black. A sequencer in synthesisable SystemVerilog runs the row
+select, the pixel reset and both samples from a 10 MHz clock.
+
+Every figure below names the run that made it and says whether it comes
+from the schematic, from the buffer as extracted from its layout, or from
+the model. Tables and curves marked extracted come from one whole
+`signoff run signoff/readout.toml`, in which the buffer is the netlist
+extracted from build/gds/rrbuf.gds and the pixel, column source and sample
+switches are schematics with junction areas.
+
+1. Features
+-----------
+
+- Input stage of two identical NMOS pairs, one behind a PMOS source-follower
+  level shifter, with a current-sensing switch that hands the tail current
+  to the direct pair as the common mode rises
+- Unity-gain frequency within 20% of its value at VDD/2 from 0.15 V to
+  VDD - 0.15 V at every corner
+- Phase margin of 73 deg or more with 2 pF on the output
+- A 0.3 V column step settles on the hold capacitor to 1 mV within 1.3 us
+- CDS gain within 0.4% of unity for column differences of 32 to 335 mV
+- 11.93 uW a column at 1.2 V and 27 C, under the stretch target of 12 uW
+- Buffer drawn in 173.3 by 129.5 um, DRC clean with the kit's whole deck
+  and LVS matched
+- Real-number SystemVerilog model whose parameters come from block runs at
+  each corner, within 0.6 mV of the transistor column at typical
+
+2. Block diagram and pins
+-------------------------
+
+The column is drawn below with the two pixels of the bench. The pixels,
+column source, buffer and sample switches are SPICE subcircuits in cells/,
+and the sequencer is rtl/sequencer.sv.
+
+.. code-block:: text
+
+    photodiode  +--------+   col   +-----------+  buf  +----------+  hold_sig
+    (bench) --->| pixel3t|---+---->|  rrbuf    |--+--->| sample   |---||--- CDS out =
+                +--------+   |     | follower  |  |    +----------+        hold_rst - hold_sig
+                         1 pF line +-----------+  +--->| sample   |---||---
+                             |                         +----------+  hold_rst
+                       +-----------+        sel, pix_rst_n, shs, shr
+                       | colsource |        <------ sequencer through kit buffers
+                       +-----------+
+
+The table below lists the ports of the column (cells/column.spice).
+
+============ ========= =============================================================
+Pin          Direction Function
+============ ========= =============================================================
+pd0, pd1     analog    photodiode nodes of the two bench pixels
+sel0, sel1   input     row select of each pixel, logic supply levels
+prst0_n,     input     hard reset of each pixel's photodiode to VDD, active low
+prst1_n
+shs          input     signal sample switch, tracking while high
+shr          input     reset sample switch, tracking while high
+ibias_col    input     column source reference, 250 nA into the pin
+ibias_buf    input     buffer reference, 200 nA into the pin
+col          analog    column line, 1 pF
+buf          output    buffer output
+hold_sig     output    held signal level, 2 pF cap_cmim
+hold_rst     output    held reset level, 2 pF cap_cmim
+vdd, vss     supply    analog supply and ground
+============ ========= =============================================================
+
+The table below lists the ports of the buffer (cells/rrbuf.spice and its
+layout), which is used as a follower with out tied to inn.
+
+====== ========= ============================================
+Pin    Direction Function
+====== ========= ============================================
+inp    input     non-inverting input, the column line
+inn    input     inverting input
+out    output    output, 2 pF of hold capacitor when sampling
+ibias  input     reference current, 200 nA into the pin
+vdd    supply    analog supply
+vss    supply    ground
+====== ========= ============================================
+
+The table below lists the ports of the sequencer (rtl/sequencer.sv).
+
+========= ========= ==========================================================
+Pin       Direction Function
+========= ========= ==========================================================
+clk       input     10 MHz clock
+rst_n     input     asynchronous reset, active low
+en        input     runs the rows while high
+sel       output    column driven, high whenever the sequencer runs
+pix_rst_n output    pixel reset, active low, held low in reset
+shs       output    signal sample
+shr       output    reset sample
+row[7:0]  output    row counter, advanced at tick 0 of each row
+========= ========= ==========================================================
+
+3. Operating conditions
+-----------------------
+
+The column is specified over the conditions below. The four corners of the
+sign-off are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 85 C)
+and ff_hot (1.32 V, 85 C), with passives slow at the slow corners and fast
+at the fast one.
+
+================================== ========== ========== ========== =====
+Parameter                          Min        Typ        Max        Unit
+================================== ========== ========== ========== =====
+Analog supply VDD                  1.08       1.2        1.32       V
+Logic supply                       1.08       1.2        1.32       V
+Temperature                        0          27         85         C
+Buffer input common mode           0.15                  VDD - 0.15 V
+Column source reference                       250                   nA
+Buffer reference                              200                   nA
+Sequencer clock                               10                    MHz
+Row time                                      7                     us
+Column line capacitance                       1                     pF
+Hold capacitors, each                         2                     pF
+================================== ========== ========== ========== =====
+
+4. Electrical characteristics
+-----------------------------
+
+The tables in this section are written by doc/characteristics.py from the
+figures that each bench printed in its run folder (`make datasheet`). The
+first comes from the run with the buffer extracted, the second from the
+same benches on the schematic.
+
+.. include:: characteristics.rst
+
+5. Timing of a row
+------------------
+
+One row takes 70 clock periods (7 us at 10 MHz). The table below gives the
+tick of each edge, counted from the start of the row. shs and shr are never
+high together, and the pixel reset never overlaps a sample. The sequencer's
+bench (tb/sequencer_tb.sv) checks each edge at its tick over several rows
+and an enable cycle.
+
+==== ==========================================================
+Tick Event
+==== ==========================================================
+0    row advances to the next pixel, shs rises
+30   shs falls, signal sampled 3 us after the column step
+31   pix_rst_n falls, hard reset of the photodiode
+36   pix_rst_n rises, shr rises
+66   shr falls, reset sampled 3 us after the reset ends
+==== ==========================================================
+
+The pixel read at a row therefore gives its signal at tick 30 and, after
+its reset, its reset level at tick 66, and the CDS output of that row is
+hold_rst minus hold_sig. Each pixel integrates for the 7 us in which the
+other row is read.
+
+6. Typical curves
+-----------------
+
+The curves below are made by the scripts beside them in doc/plots/ from the
+run folders of `signoff run signoff/readout.toml` (buffer extracted), except
+where a caption says otherwise. Each plot's title names its run.
+
+.. figure:: plots/loop_corners.png
+
+   Input gm and unity-gain frequency against common mode at every corner
+   (loop bench).
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain and phase with 2 pF at 0.15 V, VDD/2 and VDD - 0.15 V of common
+   mode at tt (loop bench).
+
+.. figure:: plots/settle.png
+
+   Settling of a 0.3 V step on the hold capacitor, rising and falling, at tt
+   (settle bench).
+
+.. figure:: plots/cds_gain.png
+
+   CDS gain against the column difference, every row at every corner (cds
+   bench).
+
+.. figure:: plots/offset_histogram.png
+
+   Follower offset at each common mode, mismatch samples at tt (offset
+   bench).
+
+.. figure:: plots/noise_density.png
+
+   Output noise density at the signal hold node at every corner (noise
+   bench, .noise estimate, reset kT/C excluded).
+
+.. figure:: plots/cds_transfer.png
+
+   CDS output against photocurrent over the whole swing, from the column
+   model with the tt parameters of the same run (doc/model_transfer.py).
+
+The model's gain over the swing is 66.4 mV/fC by a best-fit line, and its
+worst deviation from that line is 5.8% of the span, at dark (section 8).
+doc/model_transfer.rst holds the table of the transfer, row by row.
+
+7. Layout and area
+------------------
+
+The buffer is the drawn block. layout/rrbuf.py places the kit's PCells and
+draws straight wires on fixed tracks, and `make layout` writes
+build/gds/rrbuf.gds. The cell measures 173.3 by 129.5 um, 22,452 um²
+(rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`), with zero DRC errors
+against the kit's whole deck and an LVS match in the same run. The input
+pairs are common-centroid in one row with dummies outside, the mirrors are
+interleaved unit fingers, and each level-shifter follower has its own
+n-well with its body on its source.
+
+.. figure:: plots/rrbuf_layout.png
+
+   The drawn buffer (doc/plots/plot_layout.py from build/gds/rrbuf.gds).
+
+8. Column model
+---------------
+
+model/column.sv is a real-number model of the column for simulation. It
+takes the sequencer's sel, pix_rst_n, shs and shr, the pixel row and a
+photocurrent, and gives both held levels and their difference. It steps
+every 1 ns by the equations below, in which d = pd_reset_v - pd is the
+photodiode's drop below its reset level.
+
+==================== ==============================================================
+Part                 Equation
+==================== ==============================================================
+photodiode           C(d) dpd/dt = -(i_light + i_dark + i_dark_slope d),
+                     C(d) = c_pd + c_pd_slope d, pd = pd_reset_v while reset
+source follower      line = col_line_v - sf_gain d - sf_curve d² / 2,
+                     column target = (line + col_clamp_v - sqrt((line - col_clamp_v)² + col_knee_v²)) / 2
+column line          first-order step to the target with col_tau, falling no faster than col_slew
+buffer               first-order step to buf_offset + buf_gain column with buf_tau,
+                     within buf_slew_rise and buf_slew_fall
+sample and hold      hold follows the buffer while its switch is on, and steps by
+                     inj_offset + inj_slope hold when the switch opens
+CDS                  cds = hold_rst - hold_sig
+==================== ==============================================================
+
+The parameters come from the model bench, a command bench
+(benches/model_run.py) that simulates short decks through the run's own
+netlist at each corner. The pixel deck sweeps a driven photodiode down and
+up through its whole range for the follower's transfer and steps it for the
+column's time constant and slew, and takes a second pixel through the
+column's cycle of two rows with seven levels of light for the photodiode's
+capacitance and dark discharge. The buffer deck steps the follower for its
+time constant and slews and holds it at five levels for its gain, offset
+and the sample switch's injection. The bench then runs the model in Icarus
+and the transistor column in ngspice over the column bench's rows, and
+prints the worst difference of the settled CDS output (model.cds_diff_mv)
+beside every parameter.
+
+The table below gives the parameters by corner.
+
+.. include:: model_parameters.rst
+
+The model agrees with the transistor column within the figures of the
+model row in section 4 (at most 2 mV at tt). At ff_hot the photodiode is
+left about 90 mV above VDD by the reset, where the reset switch's drain
+leaks forward into its n-well, and the model's dark law, a line in the
+drop, cannot follow that exponential top, so the agreement there is the
+weakest of the four corners.
+
+The select switch, whose gate stands at the logic supply, clamps the column
+near the reset level, and the model's clamp term carries it. In the pixel
+run of the model bench at tt in the run of section 4, the swept photodiode
+gave a column of 0.7717 V at its reset level of 1.2662 V, 0.7677 V 20 mV
+lower, 0.7355 V 100 mV lower and 0.6663 V 200 mV lower, while the next 100
+mV moved the column 80 mV. The first 100 mV or so of a photodiode's fall
+therefore move the column far less than the follower's gain would, and dim
+light is compressed accordingly. The model's CDS transfer above gives 6.6 mV
+for the first 0.33 fC, a slope of 20 mV/fC against 69 mV/fC in the middle of
+the swing, and its worst deviation from a straight line, 5.8% of the span,
+lies at dark. This is a property of the pixel as specified, not a row.
+Raising the clamp by the 100 mV it would take would take a select switch
+about 16 times wider, if it stays in weak inversion where each tenfold width
+gives some 80 mV, or a select gate above the logic supply, and lowering the
+follower's level by as much would take the reset level at ss_cold from 0.600
+V to the 0.5 V of its row. Deselecting a pixel lifts its photodiode by 22 mV
+at tt in the same run through the follower's gate capacitance, and
+reselecting it takes 21 mV back, so the model leaves that out.
+
+9. Sign-off status
+------------------
+
+`signoff run signoff/rrbuf.toml` judges the drawn buffer alone (DRC, LVS,
+extraction, power, unity-gain flatness, phase margin and settling on the
+extracted netlist at every corner) and ends SIGNOFF PASS.
+`signoff run signoff/readout.toml` judges every row of the specification and
+the project's own rows with the buffer extracted, the sequencer's bench,
+reset test and flow, and its three planted faults, and ended SIGNOFF PASS in
+the run that made the tables of section 4. The README gives every row's
+figure at every corner, on the schematic and with the buffer extracted.
+
+signoff/pending, which CI prints, is empty. The plan targets below are not
+rows and are not met.
+
+- The level shifter's pole lies 17.2 times above the unity-gain frequency at
+  ff_hot on the extracted buffer, against the plan's 20.
+- The output pole lies 2.50 times above it at ff_hot, against 3.
+- The whole-column cds bench takes about 18 minutes of wall time a corner on
+  the extracted buffer, against an aim of 5 CPU minutes.
+- The model agrees with the transistor column within 2.16 mV at ff_hot (the
+  row judges tt alone), because its dark law is a line in the drop.

@@ -9,7 +9,7 @@ NMOS pair and an identical pair behind a PMOS source-follower level shifter,
 with a current-sensing switch that hands the tail current from the shifted
 pair to the direct pair as the common mode rises. Its bandwidth therefore
 stays flat from 0.15 V to VDD - 0.15 V, and the column settles alike from the
-reset level down to black.
+reset level down to black. doc/datasheet.rst is the column's datasheet.
 
 ## 1. Block diagram
 
@@ -76,11 +76,12 @@ The table below holds every row of the specification and of the project's own
 configuration. Each cell gives the schematic figure, then the figure with the
 buffer as extracted from its layout. The extracted figures come from one run
 of `signoff run signoff/readout.toml` (every row, the buffer extracted, the
-pixel, column source and sample switches as schematics) and agree with
-`signoff run signoff/rrbuf.toml` on its six rows. The schematic figures come
-from `signoff sim signoff/readout.toml power loop settle offset cds column
-noise --schematic`, run from the same sources. The logic and flow rows come
-from Icarus and the OpenROAD flow in the first run. Rows marked typical are
+pixel, column source and sample switches as schematics), which ended SIGNOFF
+PASS, and agree with `signoff run signoff/rrbuf.toml` on its six rows. The
+schematic figures come from `make schematic-run`, which is `signoff sim
+signoff/readout.toml power loop settle offset cds column noise pixel model
+--schematic`, run from the same sources. The logic and flow rows come from
+Icarus and the OpenROAD flow in the first run. Rows marked typical are
 judged at tt alone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
@@ -96,8 +97,8 @@ judged at tt alone.
 | cds_gain_high | <= 1.01 | 1.0024 / 1.0024 | 1.0017 / 1.0017 | 1.0018 / 1.0018 | 1.0032 / 1.0032 |
 | function_typical (% gain error) | <= 1 | 0.24 / 0.24 | | | |
 | function (% gain error) | <= 1 | 0.24 / 0.24 | 0.15 / 0.15 | 0.18 / 0.18 | 0.29 / 0.30 |
-| model_agreement (mV) | <= 2 | not built | | | |
-| logic_bench (failures) | 0 | not built | | | |
+| model_agreement (mV, judged at tt) | <= 2 | 0.55 / 0.45 | 0.70 / 0.68 | 0.46 / 0.44 | 2.08 / 2.16 |
+| logic_bench (failures, Icarus) | 0 | 0 | | | |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | |
 | flow_routed (router violations) | 0 | 0 | | | |
 | flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.19 | | | |
@@ -107,11 +108,24 @@ judged at tt alone.
 | reset_level (V, project row) | >= 0.5 | 0.771 / 0.771 | 0.600 / 0.600 | 0.641 / 0.641 | 0.958 / 0.958 |
 | sat_margin_low (mV, project row) | >= 0 | 14.3 / 14.3 | 16.2 / 16.2 | 6.8 / 6.8 | 6.5 / 6.5 |
 | sat_margin_high (mV, project row) | >= 0 | 17.2 / 17.2 | 20.6 / 20.6 | 5.0 / 5.0 | 2.7 / 2.7 |
+| column_current (uA, project row) | >= 1.0 | 1.285 / 1.285 | 1.177 / 1.177 | 1.214 / 1.214 | 1.381 / 1.381 |
+| column_slew (V/us, model's block run, project row) | >= 0.857 | 1.027 / 1.004 | 0.916 / 0.894 | 0.950 / 0.928 | 1.119 / 1.093 |
 | function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.65 / 0.41 | | |
 
 The extracted offset and function_mismatch figures draw their samples
 device by device on the drawn fingers, so they are other draws than the
 schematic's and differ within the spread of a 30-sample sigma.
+
+The model row compares model/column.sv, with the parameters that the model
+bench fits at that corner, against the transistor column over the column
+bench's four judged rows (section 6). The specification judges it at tt,
+and it is printed at every corner. At ff_hot the reset leaves the
+photodiode about 90 mV above VDD, where the reset switch's drain leaks
+forward into its n-well, and the model's dark law, a line in the drop,
+misses that exponential top (doc/failures.rst, note 6.5). The project row
+column_current holds the column line current at the reset level (pixel
+bench) at the settling budget's 1 uA, and column_slew holds the column's
+fall slew in the model's block run at 0.3 V in that budget's 0.35 us.
 
 Other figures of the same two runs, not rows, schematic then extracted: the
 unity-gain frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and
@@ -146,8 +160,7 @@ The offset bench at three more seeds (`make offset-seeds`, schematic) gave
 ## 4. Open items
 
 signoff/pending lists every row not met and every part not built, with its
-reason, and CI prints it. The model, the logic bench around it, the
-datasheet and the planted fault that moves the model are not built. Plan
+reason, and CI prints it. It is empty now. Plan
 targets not met, none of them a row:
 
 - The level shifter's pole lies 17.2 times above the unity-gain frequency at
@@ -159,12 +172,23 @@ targets not met, none of them a row:
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
   against 3 (two attempts, and more output gm would cost the 12 uW stretch
   row or the bandwidth at ss_hot).
-- The column current is 1.2 to 1.4 uA against 1 uA.
+- The column current is 1.2 to 1.4 uA, above the plan's 1 uA, which the
+  project row column_current holds as a floor.
 - The cds bench takes longer than its aim (section 5).
 - In a 12-sample mismatch run of the loop bench at ff_hot, two samples put the
   output-side fold cascode xmc2 up to 1.8 mV into triode at 0.15 V, while
   the unity-gain ratios, phase margin and loop gain hold in every sample
   (doc/loop_mismatch.rst).
+- The model agrees with the transistors within 2.16 mV at ff_hot, where the
+  row, judged at tt, allows 2 mV (section 3).
+
+The pixel's select switch, whose gate stands at the logic supply, clamps the
+column near the reset level, so the first 100 mV or so of a photodiode's
+fall move the column far less than the follower's gain would and dim light
+is compressed. The model's CDS transfer (doc/model_transfer.rst) deviates
+from a straight line by 5.8% of its span at dark. This follows from the
+pixel as specified and is no row. doc/datasheet.rst, section 8, gives the
+figures and what a fix would cost.
 
 The crossings of the supply range with the corners and of passives against
 transistors meet every row's limit (doc/crossings.rst, schematic).
@@ -196,6 +220,11 @@ Set-up and use, from the project's root:
 | `make offset-budget` | doc/offset.rst, the offset budget by device at four corners and the seed runs |
 | `make loop-mismatch` | the loop bench at ff_hot with 12 mismatch samples and doc/loop_mismatch.rst, outside CI |
 | `make crossings` | the shortest benches at the supply crossings and at the passives crossings of corners/crossings.toml, and doc/crossings.rst, outside CI |
+| `make model-params` | the model bench at tt, and model/params_tt.txt from its fitted parameters, which the sequencer's bench reads |
+| `make model-transfer` | the model bench at tt, then the model's CDS transfer over the whole swing, doc/model_transfer.rst and doc/plots/cds_transfer.png |
+| `make model-fault` | the column-source fault planted in a copy of the project, and the model bench at tt on it, outside CI |
+| `make schematic-run` | the datasheet's benches on the schematic at every corner, in build/schematic |
+| `make datasheet` | the datasheet's curves and tables from build/signoff/readout (a whole `signoff run signoff/readout.toml`) and build/schematic |
 
 The tools are ngspice 45 with the kit's OSDI models, Icarus Verilog 13,
 OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module in
@@ -215,13 +244,36 @@ known answers, worst picks in both orders, and missing or garbled inputs
 that must fail. tests/test_cells.py fails on any device under the kit's least
 width or length for its type, read from the kit's PCell parameters.
 
-Three planted faults are run by signoff in a copy of the project:
+Four planted faults are run by signoff in a copy of the project:
 tests/faults/sample_pmos_phase.patch takes the sample switch's PMOS gate from
 the wrong phase and must fail function_typical,
 tests/faults/row_counter_unreset.patch leaves the row counter out of the
-sequencer's reset and must fail logic_reset, and
+sequencer's reset and must fail logic_reset,
+tests/faults/colsource_one_finger.patch leaves the column source one of its
+four output fingers and must fail column_current (pixel bench), and
 tests/faults/rrbuf_mim_plates.patch swaps the Miller capacitor's plate
-connections in the layout script and must fail LVS.
+connections in the layout script and must fail LVS. The column-source fault
+also moves the model. In `make model-fault` (the model bench at tt, buffer
+extracted) the column's fall slew went from 1.004 to 0.267 V/us and its time
+constant from 43 to 118 ns, so column_slew fails too, while the model,
+refitted on the faulty column, still agreed with it within 0.70 mV.
+
+The model bench (benches/model_run.py) is one command. It simulates the
+short decks in benches/model/ through the run's own header and netlist (the
+pixel's transfer, integration and column settling, and the buffer's steps,
+levels and sample switch), fits the model's parameters with
+benches/post/model_fit.py, runs model/column.sv in Icarus over the column
+bench's rows, simulates the transistor column over the same rows, and prints
+cds_diff_mv with every parameter as a figure. It shares no results with
+other benches and writes no cache. tests/test_model.py checks the model's
+integration, dark discharge, follower, buffer levels, injection, time
+constant and slew against their closed forms, and that a missing or garbled
+parameter file stops it. The sequencer's bench
+(tb/sequencer_tb.sv) runs the sequencer with the model and
+model/params_tt.txt over twelve rows and an enable cycle. It checks the tick
+of every edge of sel, pix_rst_n, shs and shr, that the samples and the pixel
+reset never overlap, the row counter, and each row's CDS output against the
+light it was given, and prints failures, which the logic_bench row reads.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
@@ -240,6 +292,7 @@ Run times, each from one run on this 8-core machine:
 |---|---|
 | cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
 | cds bench, one corner, the buffer extracted | about 18 minutes of wall time, the four corners side by side (11:39:21 to 11:57:43 by the run folders' file times in the .ci/run below) |
+| model bench, one corner, the buffer extracted | 131 to 162 s of wall time (the four corners side by side inside the whole `signoff run signoff/readout.toml` above, by its run folders' file times) |
 | .ci/run in a fresh clone, empty HOME | 1457 s of wall time from start to verdict, 1449 s from the gm/ID tables on (readout rows 1250 s, readout faults 91 s, rrbuf DRC, LVS, extraction, rows and fault about 110 s) |
 
 The schematic cds times are the user time of `signoff sim
