@@ -303,13 +303,15 @@ reset test and flow, and its three planted faults, and ended SIGNOFF PASS in
 the run that made the tables of section 4. The README gives every row's
 figure at every corner, on the schematic and with the buffer extracted.
 
-signoff/pending, which CI prints, is empty. The plan targets below are not
+Both configurations also ended SIGNOFF PASS with --release, the release
+bars, in a clean clone of the same sources. signoff/pending, which CI
+prints, is empty. The plan targets below are not
 rows and are not met.
 
 - The level shifter's pole lies 17.2 times above the unity-gain frequency at
   ff_hot on the extracted buffer, against the plan's 20.
 - The output pole lies 2.50 times above it at ff_hot, against 3.
-- The whole-column cds bench takes about 18 minutes of wall time a corner on
+- The whole-column cds bench takes about 16 minutes of wall time a corner on
   the extracted buffer, against an aim of 5 CPU minutes.
 - The model agrees with the transistor column within 2.16 mV at ff_hot (the
   row judges tt alone), because its dark law is a line in the drop.

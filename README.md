@@ -204,7 +204,10 @@ everything that failed stands in signoff/pending. signoff/rrbuf.toml judges
 the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
-its rows runs on the extracted buffer too.
+its rows runs on the extracted buffer too. With signoff/pending empty, `signoff run
+signoff/rrbuf.toml --release` and `signoff run signoff/readout.toml
+--release`, run in a clean clone of the commit that added the datasheet,
+both ended SIGNOFF PASS.
 
 Set-up and use, from the project's root:
 
@@ -291,16 +294,16 @@ Run times, each from one run on this 8-core machine:
 | Run | Time |
 |---|---|
 | cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
-| cds bench, one corner, the buffer extracted | about 18 minutes of wall time, the four corners side by side (11:39:21 to 11:57:43 by the run folders' file times in the .ci/run below) |
-| model bench, one corner, the buffer extracted | 131 to 162 s of wall time (the four corners side by side inside the whole `signoff run signoff/readout.toml` above, by its run folders' file times) |
-| .ci/run in a fresh clone, empty HOME | 1457 s of wall time from start to verdict, 1449 s from the gm/ID tables on (readout rows 1250 s, readout faults 91 s, rrbuf DRC, LVS, extraction, rows and fault about 110 s) |
+| cds bench, one corner, the buffer extracted | about 16 minutes of wall time, the four corners side by side (12:58:11 to 13:13:55 by the run folders' file times in the .ci/run below) |
+| model bench, one corner, the buffer extracted | 87 to 91 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
+| .ci/run in a fresh clone, empty HOME | 1248 s of wall time from start to verdict, 1246 s from the gm/ID tables on (readout rows 1083 s, readout faults 59 s, rrbuf rows 93 s) |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
 run side by side, measured before the bench's light profile was last widened
 (the number of rows and time points per row did not change). The .ci/run
-time was taken while another single-threaded simulation ran at low priority
-beside it. The cds bench misses its aim of 5 CPU minutes a corner, and on
+time is that of the commit that added the datasheet, with nothing else
+running on the machine. The cds bench misses its aim of 5 CPU minutes a corner, and on
 the extracted buffer it is the longest part of CI. Each clock edge restarts
 ngspice's time step, about 28 time points a clock period, on about 125 PSP
 devices.
