@@ -66,7 +66,6 @@ meas tran supply_v find v(vdd) at=4.5u
 meas tran pd_release find v(pd) at=4.5u
 meas tran pd_reset find v(pd) at=7u
 meas tran reset_level_v find v(col) at=7u
-meas tran i_unit_reset find @n.xsrc.xmout1.nsg13_lv_nmos[ids] at=7u
 meas tran i_supply avg i(vdd) from=6u to=7u
 let pd_kick_mv = 1e3 * (pd_release - supply_v)
 let pd_drift_mv_per_us = (pd_reset - pd_release) / 2.5e-3
@@ -108,11 +107,12 @@ let reset2_from_v = pd_low
 * Figures
 * ------------------------------------------------------------------------------
 
-let column_reset_ua = 4e6 * i_unit_reset
-let column_signal_ua = 4e6 * i_unit
 let supply_ua = -1e6 * i_supply
 * The supply feeds the reference and the column line, through the pixel.
 let column_ua = supply_ua - 1e6 * i_ref
+* While the column falls, its capacitance carries part of the supply current,
+* so the signal's figure takes the sink from one of its four unit devices.
+let column_signal_ua = 4e6 * i_unit
 echo "reset_level_v = $&reset_level_v"
 echo "signal_end_v = $&signal_end_v"
 echo "source_margin_v = $&source_margin_v"
@@ -122,10 +122,9 @@ echo "reset_repeat_mv = $&reset_repeat_mv"
 echo "reset2_from_v = $&reset2_from_v"
 echo "pd_kick_mv = $&pd_kick_mv"
 echo "pd_drift_mv_per_us = $&pd_drift_mv_per_us"
-echo "column_reset_ua = $&column_reset_ua"
-echo "column_signal_ua = $&column_signal_ua"
 echo "supply_ua = $&supply_ua"
 echo "column_ua = $&column_ua"
+echo "column_signal_ua = $&column_signal_ua"
 .endc
 
 .end

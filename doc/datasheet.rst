@@ -24,6 +24,10 @@ switches are schematics with junction areas.
 1. Features
 -----------
 
+The figures in this list are the worst over the four corners with the buffer
+extracted, from the run of section 4, except the layout's, which comes from
+`signoff run signoff/rrbuf.toml`.
+
 - Input stage of two identical NMOS pairs, one behind a PMOS source-follower
   level shifter, with a current-sensing switch that hands the tail current
   to the direct pair as the common mode rises
@@ -36,7 +40,7 @@ switches are schematics with junction areas.
 - Buffer drawn in 173.3 by 129.5 um, DRC clean with the kit's whole deck
   and LVS matched
 - Real-number SystemVerilog model whose parameters come from block runs at
-  each corner, within 0.6 mV of the transistor column at typical
+  each corner, within 0.45 mV of the transistor column at typical
 
 2. Block diagram and pins
 -------------------------
@@ -309,9 +313,12 @@ prints, is empty. The plan targets below are not
 rows and are not met.
 
 - The level shifter's pole lies 17.2 times above the unity-gain frequency at
-  ff_hot on the extracted buffer, against the plan's 20.
-- The output pole lies 2.50 times above it at ff_hot, against 3.
+  ff_hot on the extracted buffer (loop bench in the run of section 4),
+  against the plan's 20.
+- The output pole lies 2.50 times above it at ff_hot in the same run,
+  against 3.
 - The whole-column cds bench takes about 16 minutes of wall time a corner on
   the extracted buffer, against an aim of 5 CPU minutes.
-- The model agrees with the transistor column within 2.16 mV at ff_hot (the
-  row judges tt alone), because its dark law is a line in the drop.
+- The model agrees with the transistor column within 2.16 mV at ff_hot in
+  the run of section 4 (the row judges tt alone), because its dark law is a
+  line in the drop.

@@ -248,7 +248,7 @@ case, the action taken and the run that shows it.
    * - M1
      - The select switch, with its gate at the logic supply, clamps the
        column near the reset level. The first 100 mV or so of a
-       photodiode's fall move the column about a quarter to a third as much
+       photodiode's fall move the column a fifth to a third as much
        as the follower's gain would, so dim light is compressed, and the
        model's CDS transfer deviates from a line by 5.8% of its span at dark.
      - Risk
@@ -262,7 +262,9 @@ case, the action taken and the run that shows it.
    * - M2
      - At ff_hot the reset leaves the photodiode about 90 mV above VDD, where
        the reset switch's drain leaks forward into its n-well, and the dark
-       discharge falls from 8 pA to 0.4 pA over the first 137 mV of drop.
+       discharge falls from 8 pA to 0.4 pA over the first 137 mV of drop (a
+       development run of the model bench's pixel deck at ff_hot, buffer
+       extracted).
      - Risk
      - None. The model's dark law stays a line in the drop, and the
        agreement at ff_hot is 2.16 mV against 2 mV judged at tt.

@@ -77,18 +77,6 @@ module sequencer_tb;
         endcase
     endfunction
 
-    // the follower's line bent into the select switch's clamp:
-    // (line - column) (clamp - column) = knee^2 / 4
-    function automatic real follower(real v);
-        real drop;
-        real line;
-        drop = model.pd_reset_v - v;
-        line = model.col_line_v - model.sf_gain * drop - 0.5 * model.sf_curve * drop * drop;
-        return 0.5 * (line + model.col_clamp_v
-                      - $sqrt((line - model.col_clamp_v) * (line - model.col_clamp_v)
-                              + model.col_knee_v * model.col_knee_v));
-    endfunction
-
     // c_pd d + c_pd_slope d^2 / 2 = charge
     function automatic real drop_of(real charge);
         if (model.c_pd_slope == 0.0)
@@ -97,10 +85,12 @@ module sequencer_tb;
                / model.c_pd_slope;
     endfunction
 
-    // The signal sample takes the row's light for one row and dark current
-    // from the reset's end (tick 36) two rows back to the signal sample (tick
-    // 30); the reset sample takes dark current from tick 36 to tick 66. The
-    // dark current's growth with the drop is taken at half the light's drop.
+    // The follower's static transfer is the model's own, which
+    // tests/test_model.py checks against its closed form. The signal sample
+    // takes the row's light for one row and dark current from the reset's
+    // end (tick 36) two rows back to the signal sample (tick 30). The reset
+    // sample takes dark current from tick 36 to tick 66. The dark current's
+    // growth with the drop is taken at half the light's drop.
     function automatic real expected_cds(real amperes);
         real light_charge;
         real signal_charge;
@@ -110,8 +100,8 @@ module sequencer_tb;
                         * (2 * ROW_TICKS - 36 + 30) * TICK_S;
         reset_charge  = model.i_dark * (66 - 36) * TICK_S;
         return (1.0 + model.inj_slope) * model.buf_gain
-               * (follower(model.pd_reset_v - drop_of(reset_charge))
-                  - follower(model.pd_reset_v - drop_of(signal_charge)));
+               * (model.follower(model.pd_reset_v - drop_of(reset_charge))
+                  - model.follower(model.pd_reset_v - drop_of(signal_charge)));
     endfunction
 
     // ------------------------------------------------------------------------------

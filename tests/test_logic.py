@@ -60,6 +60,12 @@ def test_early_signal_sample_is_caught(tmp_path):
     assert figures(result)["failures"] > 0
 
 
+def test_doubled_light_in_the_model_is_caught(tmp_path):
+    result = run_copy(tmp_path, patch="tests/cases/logic/model_light_doubled.patch")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["failures"] > 0
+
+
 @pytest.mark.parametrize("drop, garble", [("model/params_tt.txt", None), ("model/column.sv", None),
                                           (None, "model/params_tt.txt")])
 def test_bench_that_cannot_run_fails(tmp_path, drop, garble):

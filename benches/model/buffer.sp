@@ -48,8 +48,8 @@ ibuf  vdd ibias 200n
 
 * 5 ns edges through 1 kohm are far faster than the follower, so the
 * output shows the follower's own settling and slew. The levels step down
-* from VDD - 0.15 V to 0.15 V, each step short enough to settle to well
-* within 0.1 mV before the switch opens at every corner.
+* from VDD - 0.15 V to 0.15 V in quarter steps, and each is held long enough
+* to settle well within 0.1 mV before the switch opens at every corner.
 vin   source 0 pwl(0 0 {ramp} {mid} {t_up} {mid} {t_up + 5n} {mid + small}
 +                 {t_down} {mid + small} {t_down + 5n} {mid}
 +                 {t_high} {mid} {t_high + 5n} {mid + large / 2}

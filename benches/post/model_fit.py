@@ -29,27 +29,27 @@ def _crossing(time, values, level, direction, t_step, t_end, name):
     return found[0]
 
 
-def step_tau(time, values, t_step, t_end, name="step", least=1e-3):
-    """First-order time constant from the 10% and 90% times of a step."""
+def _fractions(time, values, t_step, t_end, low, high, least, name, purpose):
+    """The step's size and the times at which it passes low and high of it."""
     start, final = _levels(time, values, t_step, t_end)
     change = final - start
     if abs(change) < least:
-        raise MeasureError(f"{name}: step of {1e3 * change:.3g} mV is too small to time")
+        raise MeasureError(f"{name}: step of {1e3 * change:.3g} mV is too small {purpose}")
     direction = 1 if change > 0 else -1
-    t10 = _crossing(time, values, start + 0.1 * change, direction, t_step, t_end, name)
-    t90 = _crossing(time, values, start + 0.9 * change, direction, t_step, t_end, name)
+    t_low = _crossing(time, values, start + low * change, direction, t_step, t_end, name)
+    t_high = _crossing(time, values, start + high * change, direction, t_step, t_end, name)
+    return change, t_low, t_high
+
+
+def step_tau(time, values, t_step, t_end, name="step", least=1e-3):
+    """First-order time constant from the 10% and 90% times of a step."""
+    _, t10, t90 = _fractions(time, values, t_step, t_end, 0.1, 0.9, least, name, "to time")
     return (t90 - t10) / math.log(9)
 
 
 def step_slew(time, values, t_step, t_end, name="step", least=0.05):
     """Slew in V/s between the 30% and 70% points of a large step."""
-    start, final = _levels(time, values, t_step, t_end)
-    change = final - start
-    if abs(change) < least:
-        raise MeasureError(f"{name}: step of {1e3 * change:.3g} mV is too small for a slew")
-    direction = 1 if change > 0 else -1
-    t30 = _crossing(time, values, start + 0.3 * change, direction, t_step, t_end, name)
-    t70 = _crossing(time, values, start + 0.7 * change, direction, t_step, t_end, name)
+    change, t30, t70 = _fractions(time, values, t_step, t_end, 0.3, 0.7, least, name, "for a slew")
     return 0.4 * abs(change) / (t70 - t30)
 
 

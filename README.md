@@ -185,7 +185,8 @@ targets not met, none of them a row:
 The pixel's select switch, whose gate stands at the logic supply, clamps the
 column near the reset level, so the first 100 mV or so of a photodiode's
 fall move the column far less than the follower's gain would and dim light
-is compressed. The model's CDS transfer (doc/model_transfer.rst) deviates
+is compressed. The model's CDS transfer (doc/model_transfer.rst, model, with
+the tt parameters of the whole run above) deviates
 from a straight line by 5.8% of its span at dark. This follows from the
 pixel as specified and is no row. doc/datasheet.rst, section 8, gives the
 figures and what a fix would cost.
