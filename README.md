@@ -277,7 +277,9 @@ parameter file stops it. The sequencer's bench
 model/params_tt.txt over twelve rows and an enable cycle. It checks the tick
 of every edge of sel, pix_rst_n, shs and shr, that the samples and the pixel
 reset never overlap, the row counter, and each row's CDS output against the
-light it was given, and prints failures, which the logic_bench row reads.
+light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early in a copy of
+the sequencer and doubled light in a copy of the model, and the bench must
+count failures for each.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
