@@ -14,7 +14,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 # ------------------------------------------------------------------------------
 
 # The column bench also feeds a mismatch row, so its samples are left out here.
-all: rtl
+all: rtl layout
 	$(SIGNOFF) sim signoff/readout.toml column --corner tt --samples 0
 	$(SIGNOFF) sim signoff/readout.toml power --corner tt
 
@@ -62,16 +62,17 @@ plots: rtl
 	$(PYTHON) doc/plots/plot_gm_ugb.py
 
 # Shortest benches at the crossings, outside CI. The supply crossings use the
-# locked corners with --at. The passives crossings use the project's own
-# corners, which carry their supplies.
+# locked corners with --at, both supplies moved together (SUPPLY) or apart
+# (ANALOG and LOGIC). The passives crossings use the project's own corners,
+# which carry their supplies.
 CROSSINGS       := build/crossings
 CROSSING_CONFIG ?= signoff/readout.toml
-CROSSING_RUN     = $(CROSSINGS)/$(CORNER)$(if $(SUPPLY),_$(SUPPLY))
-CROSSING_AT      = $(if $(SUPPLY),--at vdd=$(SUPPLY))
-CROSSING_LOGIC   = $(if $(SUPPLY),--at vdd_logic=$(SUPPLY))
+CROSSING_RUN     = $(CROSSINGS)/$(CORNER)$(if $(SUPPLY),_$(SUPPLY))$(if $(LOGIC),_$(ANALOG)_logic_$(LOGIC))
+CROSSING_AT      = $(if $(SUPPLY),--at vdd=$(SUPPLY))$(if $(ANALOG),--at vdd=$(ANALOG))
+CROSSING_LOGIC   = $(if $(SUPPLY),--at vdd_logic=$(SUPPLY))$(if $(LOGIC),--at vdd_logic=$(LOGIC))
 JOBS            ?= 2
 
-crossings: rtl
+crossings: rtl layout
 	rm -rf $(CROSSINGS)
 	$(MAKE) crossing CORNER=ff_hot SUPPLY=1.08
 	$(MAKE) crossing CORNER=ss_cold SUPPLY=1.32
@@ -79,11 +80,15 @@ crossings: rtl
 	$(MAKE) crossing CROSSING_CONFIG=corners/crossings.toml CORNER=ss_bcs_1v32
 	$(MAKE) crossing CROSSING_CONFIG=corners/crossings.toml CORNER=ff_wcs_1v08
 	$(MAKE) crossing CROSSING_CONFIG=corners/crossings.toml CORNER=ff_wcs_1v32
+	$(MAKE) crossing CORNER=ff_hot ANALOG=1.32 LOGIC=1.08
+	$(MAKE) crossing CORNER=ff_hot ANALOG=1.08 LOGIC=1.32
+	$(MAKE) crossing CORNER=ss_cold ANALOG=1.32 LOGIC=1.08
+	$(MAKE) crossing CORNER=ss_cold ANALOG=1.08 LOGIC=1.32
 	$(PYTHON) doc/crossings.py $(CROSSINGS) doc/crossings.rst
 
 crossing:
 	$(SIGNOFF) sim $(CROSSING_CONFIG) loop --corner $(CORNER) --samples 0 $(CROSSING_AT) --out $(CROSSING_RUN)_loop
-	$(SIGNOFF) sim $(CROSSING_CONFIG) seqcheck --corner $(CORNER) $(CROSSING_LOGIC) --out $(CROSSING_RUN)_logic
+	$(SIGNOFF) sim $(CROSSING_CONFIG) seqcheck --corner $(CORNER) $(CROSSING_AT) $(CROSSING_LOGIC) --out $(CROSSING_RUN)_logic
 	$(SIGNOFF) sim -j $(JOBS) $(CROSSING_CONFIG) pixel switch settle column --corner $(CORNER) --samples 0 $(CROSSING_AT) $(CROSSING_LOGIC) --out $(CROSSING_RUN)
 
 # Loop bench with mismatch at ff_hot, outside CI. The samples use signoff's
@@ -91,6 +96,17 @@ crossing:
 loop-mismatch: rtl
 	$(SIGNOFF) sim -j $(JOBS) corners/crossings.toml loop --corner ff_hot --samples 12 --out build/loop_mismatch
 	$(PYTHON) doc/loop_mismatch.py build/loop_mismatch doc/loop_mismatch.rst
+
+# Loop bench with the level shifter's n-well junctions added, outside CI
+LOOP_WELL := build/loop_well
+
+.PHONY: loop-well
+
+loop-well: rtl layout
+	rm -rf $(LOOP_WELL)
+	$(SIGNOFF) sim signoff/readout.toml loop --corner tt --out $(LOOP_WELL)/tt
+	$(SIGNOFF) sim signoff/readout.toml loop --corner ff_hot --out $(LOOP_WELL)/ff_hot
+	$(PYTHON_EXE) benches/loop_well.py $(LOOP_WELL)/tt $(LOOP_WELL)/ff_hot --gds build/gds/rrbuf.gds --rst doc/loop_well.rst
 
 # ------------------------------------------------------------------------------
 # Column model
@@ -135,7 +151,7 @@ model-fault:
 # schematic in SCHEMATIC_RUN, which 'make schematic-run' makes outside CI.
 DATASHEET_RUN  ?= build/signoff/readout
 SCHEMATIC_RUN  ?= build/schematic
-SCHEMATIC_BENCHES := power loop settle offset cds column noise pixel model
+SCHEMATIC_BENCHES := power loop settle offset cds column noise pixel seqcheck model
 PLOTS := plot_loop_corners plot_loop_gain plot_settle plot_cds_gain plot_offset plot_noise
 
 .PHONY: schematic-run datasheet

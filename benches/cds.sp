@@ -10,14 +10,15 @@ cds bench: CDS gain over 100 judged rows
 * The photocurrent ramps over the integration rows of the judged reads, so the
 * column differences sweep past both ends of the rated 50 to 300 mV.
 .param row = 7u
-.param first = {ramp + 2.4u}
+.param first = {ramp + 2.6u}
 .param rows = 100
 .param tstop = {first + (rows + 2) * row + 0.5u}
-.param light_low = 160p
-.param light_high = 780p
+.param light_low = 70p
+.param light_high = 700p
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
+.csparam vdd_analog = {vdd}
 .func light(t) = (t > first + row) * (light_low + (light_high - light_low) * min(max((t - first - row) / (rows * row), 0), 1))
 
 .control
@@ -28,6 +29,7 @@ save v(col) v(hold_sig) v(hold_rst) v(shs) v(shr) v(row0)
 echo "tstop = $&tstop" > cds_plan.txt
 echo "rows = $&rows" >> cds_plan.txt
 echo "vdd_logic = $&vdd_logic" >> cds_plan.txt
+echo "vdd_analog = $&vdd_analog" >> cds_plan.txt
 tran 50n $&tstop
 wrdata cds.txt v(col) v(hold_sig) v(hold_rst) v(shs) v(shr) v(row0)
 .endc

@@ -7,15 +7,16 @@ column bench: whole column from photocurrent to CDS output
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/column_bench.spice
 
-* Rows start 0.35 us after the reset release; each pixel's first read is
+* Rows start 0.55 us after the reset release; each pixel's first read is
 * discarded, then the photocurrent steps once a row from dark to bright.
 .param row = 7u
-.param first = {ramp + 2.4u}
+.param first = {ramp + 2.6u}
 .param rows = 4
 .param tstop = {first + (rows + 2) * row + 0.5u}
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
+.csparam vdd_analog = {vdd}
 .func light(t) = 150p * (t > first + 2 * row) + 300p * (t > first + 3 * row) + 300p * (t > first + 4 * row)
 
 .control
@@ -26,6 +27,7 @@ save v(col) v(hold_sig) v(hold_rst) v(shs) v(shr) v(row0)
 echo "tstop = $&tstop" > column_plan.txt
 echo "rows = $&rows" >> column_plan.txt
 echo "vdd_logic = $&vdd_logic" >> column_plan.txt
+echo "vdd_analog = $&vdd_analog" >> column_plan.txt
 tran 50n $&tstop
 wrdata column.txt v(col) v(hold_sig) v(hold_rst) v(shs) v(shr) v(row0)
 .endc

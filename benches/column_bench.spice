@@ -16,6 +16,10 @@ vdd  vdd_source  0 pwl(0 0 {ramp} {vdd})
 rvdd vdd_source vdd 1
 vddl vddl_source 0 pwl(0 0 {ramp} {vdd_logic})
 rvddl vddl_source vddl 1
+* The row drivers sit at the array's edge and serve every column, so they
+* draw from a source of their own at the analog supply's voltage.
+vdda vdda_source 0 pwl(0 0 {ramp} {vdd})
+rvdda vdda_source vdda 1
 icol vdd ibias_col {ibias_col}
 ibuf vdd ibias_buf {ibias_buf}
 
@@ -35,8 +39,8 @@ ven  en 0 pwl(0 0 {ramp} {vdd_logic})
 * Sequencer and column
 * ------------------------------------------------------------------------------
 
-xlogic clk rst_n en sel0 sel1 prst0_n prst1_n shs shr row0 vddl 0 rowlogic
-xcolumn pd0 pd1 sel0 sel1 prst0_n prst1_n shs shr ibias_col ibias_buf
+xlogic clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda 0 rowlogic
+xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
 + col buf hold_sig hold_rst vdd 0 column
 
 * A pixel integrates only while the other pixel is read, so both samples of a

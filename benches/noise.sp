@@ -15,13 +15,13 @@ rvdd vdd_source vdd 1
 icol vdd ibias_col dc 250n pwl(0 0 {ramp} 250n)
 ibuf vdd ibias_buf dc 200n pwl(0 0 {ramp} 200n)
 
-* Pixel 0 is read and the signal branch tracks. The row lines are held by
-* sources, which are silent in .noise.
-vsel0 sel0 0 dc {vdd_logic} pwl(0 0 {ramp} {vdd_logic})
-vsel1 sel1 0 0
-vrst0 prst0_n 0 dc {vdd_logic} pwl(0 0 {ramp} {vdd_logic})
-vrst1 prst1_n 0 dc {vdd_logic} pwl(0 0 {ramp} {vdd_logic})
-vshs shs 0 dc {vdd_logic} pwl(0 0 {ramp} {vdd_logic})
+* Pixel 0 is read and the signal branch tracks. The row lines swing on the
+* analog supply, and are held by sources, which are silent in .noise.
+vsel0 sel0_n 0 0
+vsel1 sel1_n 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vrst0 prst0_n 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vrst1 prst1_n 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vshs shs 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vshr shr 0 0
 
 * The photodiodes are held by sources at a mid-scale signal, which leaves out
@@ -29,7 +29,7 @@ vshr shr 0 0
 vpd0 pd0 0 dc {vdd - 0.25} pwl(0 0 {ramp} {vdd - 0.25}) ac 1
 vpd1 pd1 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-xcolumn pd0 pd1 sel0 sel1 prst0_n prst1_n shs shr ibias_col ibias_buf
+xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
 + col buf hold_sig hold_rst vdd 0 column
 
 .control

@@ -3,6 +3,9 @@ pixel bench: reset level and signal swing on the column line
 * pixel.sp   pixel, column source and line at reset and signal
 * ==============================================================================
 
+.include $ROOT/cells/rowdriver.spice
+.include $ROOT/cells/resetdriver.spice
+
 .param t_ramp   = 2u
 .param t_sel    = 2.5u
 .param t_reset  = 4u
@@ -21,17 +24,23 @@ vdd     vdd       0 pwl(0 0 {t_ramp} {vdd})
 vlogic  vdd_logic 0 pwl(0 0 {t_ramp} {vdd_logic})
 iref    vdd       ibias {i_ref}
 
+* The row drivers draw from a source of their own, so the supply current
+* holds only the reference and the column line.
+vdda    vdda      0 pwl(0 0 {t_ramp} {vdd})
+
 * ------------------------------------------------------------------------------
-* Row lines through kit buffers
+* Row lines through the row drivers
 * ------------------------------------------------------------------------------
 
-* The second reset lasts 0.5 us, as in a row.
-vsel_in  sel_in 0 pwl(0 0 {t_sel} 0 {t_sel+1n} {vdd_logic})
+* The select is active low. The second reset lasts 0.5 us, as in a row.
+vsel_in  sel_in 0 pwl(0 0 {t_ramp} {vdd_logic} {t_sel} {vdd_logic} {t_sel+1n} 0)
 vrst_in  rst_in 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd_logic}
 +                     {t_reset2} {vdd_logic} {t_reset2+1n} 0
 +                     {t_reset2+0.5u} 0 {t_reset2+0.5u+1n} {vdd_logic})
-xbufsel  sel    sel_in vdd_logic 0 sg13g2_buf_1
-xbufrst  rst_n  rst_in vdd_logic 0 sg13g2_buf_1
+xdrvsel  sel_in sel_n vdd_logic vdda 0 rowdriver
+xdrvrst  rst_in rst_n vdd_logic vdda 0 resetdriver
+cwsel    sel_n  0 50f
+cwrst    rst_n  0 50f
 
 * ------------------------------------------------------------------------------
 * Photodiode
@@ -47,7 +56,7 @@ ipd   pd 0  pwl(0 0 {t_photo} 0 {t_photo+1n} {i_photo} {t_dark} {i_photo} {t_dar
 * Pixel and column line
 * ------------------------------------------------------------------------------
 
-xpix   pd col sel rst_n vdd 0 pixel3t
+xpix   pd col sel_n rst_n vdd 0 pixel3t
 xsrc   col ibias vdd 0 colsource
 cline  col 0 1p
 cbuf   col 0 50f
@@ -95,6 +104,28 @@ let source_margin_v = signal_end_v - vdsat
 let source_margin_column_v = col_signal - vdsat_column
 
 * ------------------------------------------------------------------------------
+* Follower slope at the reset level and in mid-swing
+* ------------------------------------------------------------------------------
+
+* Each slope is the column's fall over a 20 mV fall of pd. pd falls at a
+* steady rate, so the column's lag behind it drops out of both differences.
+let pd_top_a = pd_reset - 0.005
+let pd_top_b = pd_reset - 0.025
+let pd_mid_a = pd_reset - 0.14
+let pd_mid_b = pd_reset - 0.16
+meas tran t_top_a when v(pd)=pd_top_a td=7u fall=1
+meas tran t_top_b when v(pd)=pd_top_b td=7u fall=1
+meas tran t_mid_a when v(pd)=pd_mid_a td=7u fall=1
+meas tran t_mid_b when v(pd)=pd_mid_b td=7u fall=1
+meas tran col_top_a find v(col) at=t_top_a
+meas tran col_top_b find v(col) at=t_top_b
+meas tran col_mid_a find v(col) at=t_mid_a
+meas tran col_mid_b find v(col) at=t_mid_b
+let slope_reset = (col_top_a - col_top_b) / 0.02
+let slope_mid = (col_mid_a - col_mid_b) / 0.02
+let reset_slope_ratio = slope_reset / slope_mid
+
+* ------------------------------------------------------------------------------
 * Second reset from the signal level
 * ------------------------------------------------------------------------------
 
@@ -113,11 +144,16 @@ let column_ua = supply_ua - 1e6 * i_ref
 * While the column falls, its capacitance carries part of the supply current,
 * so the signal's figure takes the sink from one of its four unit devices.
 let column_signal_ua = 4e6 * i_unit
+let reset_headroom_v = supply_v - reset_level_v
 echo "reset_level_v = $&reset_level_v"
+echo "reset_headroom_v = $&reset_headroom_v"
 echo "signal_end_v = $&signal_end_v"
 echo "source_margin_v = $&source_margin_v"
 echo "source_margin_column_v = $&source_margin_column_v"
 echo "follower_gain = $&follower_gain"
+echo "slope_reset = $&slope_reset"
+echo "slope_mid = $&slope_mid"
+echo "reset_slope_ratio = $&reset_slope_ratio"
 echo "reset_repeat_mv = $&reset_repeat_mv"
 echo "reset2_from_v = $&reset2_from_v"
 echo "pd_kick_mv = $&pd_kick_mv"

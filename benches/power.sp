@@ -5,6 +5,8 @@ power bench: analog supply over whole rows
 
 .include $ROOT/benches/rowlogic.spice
 .include $ROOT/cells/pixel3t.spice
+.include $ROOT/cells/rowdriver.spice
+.include $ROOT/cells/resetdriver.spice
 .include $ROOT/cells/colsource.spice
 .include $ROOT/cells/sample.spice
 .include $ROOT/cells/column.spice
@@ -23,11 +25,11 @@ power bench: analog supply over whole rows
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vdd) i(vdd) v(shs) v(sel0) v(sel1)
+save v(vdd) i(vdd) v(shs) v(sel0_n) v(sel1_n)
 echo "tstop = $&tstop" > power_plan.txt
 echo "rows = $&rows" >> power_plan.txt
 echo "vdd_logic = $&vdd_logic" >> power_plan.txt
 tran 50n $&tstop
-wrdata power.txt v(vdd) i(vdd) v(shs) v(sel0) v(sel1)
+wrdata power.txt v(vdd) i(vdd) v(shs) v(sel0_n) v(sel1_n)
 .endc
 .end

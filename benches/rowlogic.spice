@@ -2,7 +2,7 @@
 * rowlogic.spice   co-simulated sequencer, decoder and row drivers
 * ==============================================================================
 
-.subckt rowlogic clk rst_n en sel0 sel1 prst0_n prst1_n shs shr row0 vddl vss
+.subckt rowlogic clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda vss
 
 * ------------------------------------------------------------------------------
 * Input buffers and bridges
@@ -55,23 +55,27 @@ xorst1  prst1_d  pixrst_a sel0_d   vddl vss sg13g2_or2_1
 * Line drivers
 * ------------------------------------------------------------------------------
 
-xdsel0  sel0     sel0_d   vddl vss sg13g2_buf_4
-xdsel1  sel1     sel1_d   vddl vss sg13g2_buf_4
-xdrst0  prst0_n  prst0_d  vddl vss sg13g2_buf_4
-xdrst1  prst1_n  prst1_d  vddl vss sg13g2_buf_4
+* Every line that reaches a pixel or a sample switch is driven from the analog
+* supply through a level shifter, so a logic supply below VDD never leaves a
+* reset switch half on. The select lines are active low for the pixels' PMOS
+* select.
+xisel0  sel0n_d  sel0_d            vddl vss sg13g2_inv_1
+xisel1  sel1n_d  sel1_d            vddl vss sg13g2_inv_1
+xdsel0  sel0n_d  sel0_n   vddl vdda vss rowdriver
+xdsel1  sel1n_d  sel1_n   vddl vdda vss rowdriver
+xdrst0  prst0_d  prst0_n  vddl vdda vss resetdriver
+xdrst1  prst1_d  prst1_n  vddl vdda vss resetdriver
 xdrow   row0     row0_a   vddl vss sg13g2_buf_1
 
-* shr rises on the same clock edge that ends the pixel reset. A delay cell
-* holds both sample lines back by about 0.3 ns, so the reset line is past 90%
-* before shr reaches 10% at every corner.
+* Both sample lines pass a delay cell, so that their edges match.
 xyshs   shs_d    shs_a    vddl vss sg13g2_dlygate4sd3_1
 xyshr   shr_d    shr_a    vddl vss sg13g2_dlygate4sd3_1
-xdshs   shs      shs_d    vddl vss sg13g2_buf_4
-xdshr   shr      shr_d    vddl vss sg13g2_buf_4
+xdshs   shs_d    shs      vddl vdda vss rowdriver
+xdshr   shr_d    shr      vddl vdda vss rowdriver
 
 * estimated wire loads
-cwsel0  sel0     vss      50f
-cwsel1  sel1     vss      50f
+cwsel0  sel0_n   vss      50f
+cwsel1  sel1_n   vss      50f
 cwrst0  prst0_n  vss      50f
 cwrst1  prst1_n  vss      50f
 cwshs   shs      vss      20f

@@ -17,6 +17,7 @@ seqcheck: sequencer timing through the row logic
 .csparam t_stop    = {t_stop}
 
 vvddl   vddl    0       pwl(0 0 1u {vdd_logic})
+vvdda   vdda    0       pwl(0 0 1u {vdd})
 
 * clock starts after the ramp, edges at 1.2 us + n x 100 ns
 vclk    clk_src 0       pulse(0 {vdd_logic} 1.2u 1n 1n 49n 100n)
@@ -34,11 +35,11 @@ ren     en_src  en      1k
 * Row logic and its loads
 * ------------------------------------------------------------------------------
 
-xrow    clk rst_n en sel0 sel1 prst0_n prst1_n shs shr row0 vddl 0 rowlogic
+xrow    clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda 0 rowlogic
 
 * pixel select gates, reset switch gates, sample switches with their inverters
-cload_sel0  sel0    0   10f
-cload_sel1  sel1    0   10f
+cload_sel0  sel0_n  0   10f
+cload_sel1  sel1_n  0   10f
 cload_rst0  prst0_n 0   2f
 cload_rst1  prst1_n 0   2f
 cload_shs   shs     0   10f
@@ -51,20 +52,25 @@ cload_row0  row0    0   5f
 
 .control
 set num_threads=1
-save v(vddl) v(sel0) v(sel1) v(prst0_n) v(prst1_n) v(shs) v(shr) v(row0)
+save v(vddl) v(vdda) v(sel0_n) v(sel1_n) v(prst0_n) v(prst1_n) v(shs) v(shr) v(row0)
 tran 20n $&t_stop
 
-* thresholds from the settled logic supply
+* Thresholds from the settled supplies. Every line but row0 swings on the
+* analog supply.
 meas tran vlogic find v(vddl) at=2u >> measures.log
-let mid = 0.5*vlogic
-let low = 0.1*vlogic
-let high = 0.9*vlogic
+meas tran vanalog find v(vdda) at=2u >> measures.log
+let logic_mid = 0.5*vlogic
+let mid = 0.5*vanalog
+let low = 0.1*vanalog
+let high = 0.9*vanalog
 
 * power-on reset, from the end of the ramp to the release
 meas tran hold_rst0 max v(prst0_n) from=1.05u to=2.95u >> measures.log
 meas tran hold_rst1 max v(prst1_n) from=1.05u to=2.95u >> measures.log
-meas tran hold_sel0 max v(sel0) from=1.05u to=2.95u >> measures.log
-meas tran hold_sel1 max v(sel1) from=1.05u to=2.95u >> measures.log
+meas tran hold_sel0_n min v(sel0_n) from=1.05u to=2.95u >> measures.log
+meas tran hold_sel1_n min v(sel1_n) from=1.05u to=2.95u >> measures.log
+let hold_sel0 = vanalog - hold_sel0_n
+let hold_sel1 = vanalog - hold_sel1_n
 meas tran hold_shs max v(shs) from=1.05u to=2.95u >> measures.log
 meas tran hold_shr max v(shr) from=1.05u to=2.95u >> measures.log
 let reset_hold_max_v = hold_rst0
@@ -108,28 +114,28 @@ while row le rows
   meas tran row0_level find v(row0) at=$&t_probe >> measures.log
 
   * the read pixel follows row0, the other one is left alone
-  if row0_level gt mid
+  if row0_level gt logic_mid
     meas tran t_rst_fall when v(prst1_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
     meas tran t_rst_rise when v(prst1_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
     meas tran t_rst_off when v(prst1_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_min min v(sel1) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_max max v(sel0) from=$&t_start to=$&t_end >> measures.log
+    meas tran read_max max v(sel1_n) from=$&t_start to=$&t_end >> measures.log
+    meas tran other_min min v(sel0_n) from=$&t_start to=$&t_end >> measures.log
     meas tran other_rst_min min v(prst0_n) from=$&t_start to=$&t_end >> measures.log
   else
     meas tran t_rst_fall when v(prst0_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
     meas tran t_rst_rise when v(prst0_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
     meas tran t_rst_off when v(prst0_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_min min v(sel0) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_max max v(sel1) from=$&t_start to=$&t_end >> measures.log
+    meas tran read_max max v(sel0_n) from=$&t_start to=$&t_end >> measures.log
+    meas tran other_min min v(sel1_n) from=$&t_start to=$&t_end >> measures.log
     meas tran other_rst_min min v(prst1_n) from=$&t_start to=$&t_end >> measures.log
   end
   meas tran t_shr_on when v(shr)=$&low rise=1 td=$&t_shs_fall >> measures.log
 
   * first row after reset reads row 0, then rows alternate
   let expected = (row + 1) % 2
-  if (row0_level gt mid) eq expected
-    if read_min gt high
-      if other_max lt low
+  if (row0_level gt logic_mid) eq expected
+    if read_max lt low
+      if other_min gt high
         let alternating = alternating + 1
       end
     end
@@ -166,24 +172,29 @@ while row le rows
 end
 
 * Overlap is judged with wide margins: a reset line counts as on until it
-* passes 90% of the supply, a sample line from the moment it passes 10%.
+* passes 90% of the supply, a sample line from the moment it passes 10%. It
+* is judged from the end of the supply ramp, as the power-on figures are,
+* because the shifters' outputs sit at half of a supply of a few hundred mV
+* early in the ramp (0.15 V with the logic at 1.08 V under VDD at 1.32 V).
 let reset_on = ((v(prst0_n) lt high) + (v(prst1_n) lt high)) gt 0
 let sample_on = ((v(shs) gt low) + (v(shr) gt low)) gt 0
 let both_samples = (v(shs) gt low) * (v(shr) gt low)
-let overlap = ((reset_on * sample_on) + both_samples) gt 0
+let supplied = time ge 1.05e-6
+let overlap = (((reset_on * sample_on) + both_samples) gt 0) * supplied
 let points = length(overlap)
 let overlap_starts = overlap[1,points-1] gt overlap[0,points-2]
 let overlap_violations = mean(overlap_starts)*length(overlap_starts)
 
 * disabled: every line inactive, pixel resets released
-let t_idle = t_disable + 300n
-meas tran idle_sel0 max v(sel0) from=$&t_idle to=$&t_stop >> measures.log
-meas tran idle_sel1 max v(sel1) from=$&t_idle to=$&t_stop >> measures.log
+* en passes two synchroniser clocks, and the reset lines are released slowly.
+let t_idle = t_disable + 400n
+meas tran idle_sel0 min v(sel0_n) from=$&t_idle to=$&t_stop >> measures.log
+meas tran idle_sel1 min v(sel1_n) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_shs max v(shs) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_shr max v(shr) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_rst0 min v(prst0_n) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_rst1 min v(prst1_n) from=$&t_idle to=$&t_stop >> measures.log
-let idle_ok = (idle_sel0 lt low) * (idle_sel1 lt low) * (idle_shs lt low) * (idle_shr lt low)
+let idle_ok = (idle_sel0 gt high) * (idle_sel1 gt high) * (idle_shs lt low) * (idle_shr lt low)
 let idle_ok = idle_ok * (idle_rst0 gt high) * (idle_rst1 gt high)
 
 let row_period_us = period_min*1e6

@@ -4,6 +4,8 @@ settle bench: 0.3 V pixel steps at the top and the bottom of the swing
 * ==============================================================================
 
 .include $ROOT/cells/pixel3t.spice
+.include $ROOT/cells/rowdriver.spice
+.include $ROOT/cells/resetdriver.spice
 .include $ROOT/cells/colsource.spice
 .include $ROOT/cells/sample.spice
 .include $ROOT/cells/column.spice
@@ -40,6 +42,8 @@ vdd    vdd_source  0 pwl(0 0 {ramp} {vdd})
 rvdd   vdd_source  vdd 1
 vddl   vddl_source 0 pwl(0 0 {ramp} {vdd_logic})
 rvddl  vddl_source vddl 1
+vdda   vdda_source 0 pwl(0 0 {ramp} {vdd})
+rvdda  vdda_source vdda 1
 
 icol_top     vdd ibias_col_top     250n
 ibuf_top     vdd ibias_buf_top     200n
@@ -51,14 +55,18 @@ ibuf_bottom  vdd ibias_buf_bottom  200n
 * ------------------------------------------------------------------------------
 
 * Pixel 0 is the low level (A) and pixel 1 the high level (B) in both columns.
-* Both select lines change at the same instant, which is the step instant.
-vprst  prst_in 0 pwl(0 0 {release} 0 {release + edge} {vdd_logic})
-vsel0  sel0_in 0 pwl(0 0 {first} 0 {first + edge} {vdd_logic}
-+                    {rise} {vdd_logic} {rise + edge} 0
-+                    {fall} 0 {fall + edge} {vdd_logic})
-vsel1  sel1_in 0 pwl(0 0 {rise} 0 {rise + edge} {vdd_logic}
-+                    {fall} {vdd_logic} {fall + edge} 0)
-vshs   shs_in  0 pwl(0 0 {release} 0 {release + edge} {vdd_logic})
+* Both select lines change at the same instant, which is the step instant. The
+* selects are active low. Pixel 1 is read through the integration, as a row
+* always is in the column, because a column left unselected pulls every
+* follower's channel down with it and bootstraps its photodiode on selection.
+vprst  prst_in  0 pwl(0 0 {release} 0 {release + edge} {vdd_logic})
+vsel0  sel0n_in 0 pwl(0 0 {ramp} {vdd_logic} {first} {vdd_logic} {first + edge} 0
++                     {rise} 0 {rise + edge} {vdd_logic}
++                     {fall} {vdd_logic} {fall + edge} 0)
+vsel1  sel1n_in 0 pwl(0 0 {first} 0 {first + edge} {vdd_logic}
++                     {rise} {vdd_logic} {rise + edge} 0
++                     {fall} 0 {fall + edge} {vdd_logic})
+vshs   shs_in   0 pwl(0 0 {release} 0 {release + edge} {vdd_logic})
 
 * integration window
 vlight window 0 pwl(0 0 {light_on} 0 {light_on + 10n} 1 {light_off} 1 {light_off + 10n} 0)
@@ -67,13 +75,13 @@ vlight window 0 pwl(0 0 {light_on} 0 {light_on + 10n} 1 {light_off} 1 {light_off
 * Top of the swing
 * ------------------------------------------------------------------------------
 
-xdsel0_top   sel0_top   sel0_in vddl 0 sg13g2_buf_4
-xdsel1_top   sel1_top   sel1_in vddl 0 sg13g2_buf_4
-xdrst0_top   prst0_top  prst_in vddl 0 sg13g2_buf_4
-xdrst1_top   prst1_top  prst_in vddl 0 sg13g2_buf_4
-xdshs_top    shs_top    shs_in  vddl 0 sg13g2_buf_1
+xdsel0_top   sel0n_in     sel0_top     vddl vdda 0 rowdriver
+xdsel1_top   sel1n_in     sel1_top     vddl vdda 0 rowdriver
+xdrst0_top   prst_in      prst0_top    vddl vdda 0 resetdriver
+xdrst1_top   prst_in      prst1_top    vddl vdda 0 resetdriver
+xdshs_top    shs_in       shs_top      vddl vdda 0 rowdriver
 * The reset branch stays open, loading the buffer as in a signal sample.
-xdshr_top    shr_top    0       vddl 0 sg13g2_buf_1
+xdshr_top    0            shr_top      vddl vdda 0 rowdriver
 
 * estimated wire loads
 cwsel0_top   sel0_top   0 50f
@@ -91,12 +99,12 @@ bphoto1_top  pd1_top 0 i = {light_top_high} * v(window)
 * Bottom of the swing
 * ------------------------------------------------------------------------------
 
-xdsel0_bottom  sel0_bottom  sel0_in vddl 0 sg13g2_buf_4
-xdsel1_bottom  sel1_bottom  sel1_in vddl 0 sg13g2_buf_4
-xdrst0_bottom  prst0_bottom prst_in vddl 0 sg13g2_buf_4
-xdrst1_bottom  prst1_bottom prst_in vddl 0 sg13g2_buf_4
-xdshs_bottom   shs_bottom   shs_in  vddl 0 sg13g2_buf_1
-xdshr_bottom   shr_bottom   0       vddl 0 sg13g2_buf_1
+xdsel0_bottom  sel0n_in     sel0_bottom  vddl vdda 0 rowdriver
+xdsel1_bottom  sel1n_in     sel1_bottom  vddl vdda 0 rowdriver
+xdrst0_bottom  prst_in      prst0_bottom vddl vdda 0 resetdriver
+xdrst1_bottom  prst_in      prst1_bottom vddl vdda 0 resetdriver
+xdshs_bottom   shs_in       shs_bottom   vddl vdda 0 rowdriver
+xdshr_bottom   0            shr_bottom   vddl vdda 0 rowdriver
 
 * estimated wire loads
 cwsel0_bottom  sel0_bottom  0 50f

@@ -2,7 +2,7 @@
 * column.spice   two-pixel bench column with buffer and CDS samples
 * ==============================================================================
 
-.subckt column pd0 pd1 sel0 sel1 prst0_n prst1_n shs shr ibias_col ibias_buf
+.subckt column pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
 + col buf hold_sig hold_rst vdd vss
 
 * ------------------------------------------------------------------------------
@@ -15,8 +15,8 @@
 * stalls the supply ramp at hot corners.
 xdpd0 vss pd0 dpantenna w=4u l=4u
 xdpd1 vss pd1 dpantenna w=4u l=4u
-xpix0 pd0 col sel0 prst0_n vdd vss pixel3t
-xpix1 pd1 col sel1 prst1_n vdd vss pixel3t
+xpix0 pd0 col sel0_n prst0_n vdd vss pixel3t
+xpix1 pd1 col sel1_n prst1_n vdd vss pixel3t
 
 * ------------------------------------------------------------------------------
 * Column line

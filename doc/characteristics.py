@@ -30,6 +30,8 @@ ELECTRICAL = [
     ("Supply power, a column",               "power",  "total_uw",           "uW",    1, 2, "<= 24",  "tt"),
     ("Column line current at reset level",   "pixel",  "column_ua",          "uA",    1, 3, ">= 1.0", "all"),
     ("Column reset level",                   "column", "reset_level_v",      "V",     1, 3, ">= 0.5", "all"),
+    ("VDD above the column's reset level",   "pixel",  "reset_headroom_v",   "V",     1, 3, ">= 0.15", "all"),
+    ("Column slope at reset, to mid-swing",  "pixel",  "reset_slope_ratio",  "",      1, 3, ">= 0.8", "all"),
     ("Photodiode reset kick",                "pixel",  "pd_kick_mv",         "mV",    1, 1, "",       "all"),
     ("Unity-gain frequency at VDD/2",        "loop",   "ugb_mid_mhz",        "MHz",   1, 2, "",       "all"),
     ("Unity-gain frequency, least over CM",  "loop",   "ugb_min_ratio",      "of VDD/2", 1, 3, ">= 0.8", "all"),
@@ -44,6 +46,8 @@ ELECTRICAL = [
     ("Whole-column gain error",              "column", "gain_error_pct",     "%",     1, 2, "<= 1",   "all"),
     ("CDS noise, .noise estimate",           "noise",  "vn_uvrms",           "uV rms", 1, 0, "<= 500 (stretch)", "all"),
     ("Model against transistors, CDS",       "model",  "cds_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
+    ("Model against transistors, settling",  "model",  "dyn_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
+    ("Reset line released ahead of shr",     "seqcheck", "release_margin_ns", "ns",    1, 1, ">= 0",   "all"),
 ]
 
 MODEL = [

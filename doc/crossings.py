@@ -215,9 +215,11 @@ def heading(name, where, corners):
         raise RecordError(f"crossing {name}: corner {tokens[0]} is in no configuration")
     settings = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
     vdd = float(settings.get("vdd", corner["vdd"]))
+    logic = float(settings.get("vdd_logic", corner.get("params", {}).get("vdd_logic", vdd)))
     temp = float(settings.get("temp", corner["temp"]))
     passives = corner.get("res", "typ")
-    return f"{tokens[0]} ({corner['process']}, {passives}, {temp:g} C, {vdd:.2f} V)"
+    supply = f"{vdd:.2f} V" if logic == vdd else f"{vdd:.2f} V, logic {logic:.2f} V"
+    return f"{tokens[0]} ({corner['process']}, {passives}, {temp:g} C, {supply})"
 
 
 def paragraph(text):
@@ -280,8 +282,10 @@ def tables(folder, configs=CONFIGS, unjudged=UNJUDGED):
 
     lines = [BEGIN, "",
              paragraph(f"The table below gives the worst value of each row's figure in the "
-                       f"``make crossings`` run that ended at {stamp}, on the schematic "
-                       f"netlists. Each column gives the corner with its transistors, passives "
+                       f"``make crossings`` run that ended at {stamp}. The buffer is the "
+                       f"extracted one at the locked corners and the schematic at the project's "
+                       f"own, and the other cells are schematics throughout. Each column gives "
+                       f"the corner with its transistors, passives "
                        f"(res, cap and hbt), temperature and supply. {verdict}"), ""]
     lines += list_table(["Figure", "Limit"] + headings, body)
     lines += ["", "Figures that no row reads, from the same run, are given for comparison.", ""]

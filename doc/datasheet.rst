@@ -56,9 +56,9 @@ and the sequencer is rtl/sequencer.sv.
                 +--------+   |     | follower  |  |    +----------+        hold_rst - hold_sig
                          1 pF line +-----------+  +--->| sample   |---||---
                              |                         +----------+  hold_rst
-                       +-----------+        sel, pix_rst_n, shs, shr
-                       | colsource |        <------ sequencer through kit buffers
-                       +-----------+
+                       +-----------+        sel_n, pix_rst_n, shs, shr
+                       | colsource |        <------ sequencer through level shifters
+                       +-----------+                on the analog supply
 
 The table below lists the ports of the column (cells/column.spice).
 
@@ -66,11 +66,14 @@ The table below lists the ports of the column (cells/column.spice).
 Pin          Direction Function
 ============ ========= =============================================================
 pd0, pd1     analog    photodiode nodes of the two bench pixels
-sel0, sel1   input     row select of each pixel, logic supply levels
-prst0_n,     input     hard reset of each pixel's photodiode to VDD, active low
-prst1_n
-shs          input     signal sample switch, tracking while high
-shr          input     reset sample switch, tracking while high
+sel0_n,      input     row select of each pixel, active low, analog supply levels
+sel1_n
+prst0_n,     input     hard reset of each pixel's photodiode to VDD, active low,
+prst1_n                analog supply levels
+shs          input     signal sample switch, tracking while high, analog supply
+                       levels
+shr          input     reset sample switch, tracking while high, analog supply
+                       levels
 ibias_col    input     column source reference, 250 nA into the pin
 ibias_buf    input     buffer reference, 200 nA into the pin
 col          analog    column line, 1 pF
@@ -100,8 +103,8 @@ The table below lists the ports of the sequencer (rtl/sequencer.sv).
 Pin       Direction Function
 ========= ========= ==========================================================
 clk       input     10 MHz clock
-rst_n     input     asynchronous reset, active low
-en        input     runs the rows while high
+rst_n     input     reset, asserted at once, released through two flip-flops
+en        input     runs the rows while high, through two flip-flops
 sel       output    column driven, high whenever the sequencer runs
 pix_rst_n output    pixel reset, active low, held low in reset
 shs       output    signal sample
@@ -148,8 +151,9 @@ same benches on the schematic.
 One row takes 70 clock periods (7 us at 10 MHz). The table below gives the
 tick of each edge, counted from the start of the row. shs and shr are never
 high together, and the pixel reset never overlaps a sample. The sequencer's
-bench (tb/sequencer_tb.sv) checks each edge at its tick over several rows
-and an enable cycle.
+bench (tb/sequencer_tb.sv) checks each edge at its tick over several rows,
+and en changing 10 ps before and after a clock edge. An enable takes effect
+two clocks after it is seen, through its synchroniser.
 
 ==== ==========================================================
 Tick Event
@@ -157,14 +161,18 @@ Tick Event
 0    row advances to the next pixel, shs rises
 30   shs falls, signal sampled 3 us after the column step
 31   pix_rst_n falls, hard reset of the photodiode
-36   pix_rst_n rises, shr rises
-66   shr falls, reset sampled 3 us after the reset ends
+35   pix_rst_n rises, the reset line is released over about 50 ns
+36   shr rises
+66   shr falls, reset sampled 3.1 us after the reset ends
 ==== ==========================================================
 
 The pixel read at a row therefore gives its signal at tick 30 and, after
 its reset, its reset level at tick 66, and the CDS output of that row is
 hold_rst minus hold_sig. Each pixel integrates for the 7 us in which the
-other row is read.
+other row is read. The reset line's slow release lets the reset switch's
+channel charge drain to VDD, which keeps the photodiode's kick at ff_hot near
+39 mV instead of 95 mV (pixel bench, schematic). shr therefore rises one tick
+after the reset ends.
 
 6. Typical curves
 -----------------
@@ -220,9 +228,10 @@ draws straight wires on fixed tracks, and `make layout` writes
 build/gds/rrbuf.gds. The cell measures 173.3 by 129.5 um, 22,452 um²
 (rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`), with zero DRC errors
 against the kit's whole deck and an LVS match in the same run. The input
-pairs are common-centroid in one row with dummies outside, the mirrors are
-interleaved unit fingers, and each level-shifter follower has its own
-n-well with its body on its source.
+pairs are common-centroid in one row with dummies outside, the bias and tail
+mirrors are interleaved unit fingers, the cascode mirror xmn1/xmn2 is two
+single fingers side by side between dummies, and each level-shifter follower
+has its own n-well with its body on its source.
 
 .. figure:: plots/rrbuf_layout.png
 

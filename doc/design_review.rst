@@ -228,6 +228,16 @@ been through a review of their own yet.
        their own row, not beside the fold sources
      - Interleaving them with the fold sources doubled the wire on the
        shifted gates.
+   * - Pixel reset lines driven by their own shifter (resetdriver) with a
+       starved pull-up, released over about 50 ns, and the reset ending at
+       tick 35 instead of 36
+     - The reset switch's channel charge kicked the photodiode 95 mV above
+       VDD at ff_hot, where its drain junction leaks forward, and the rising
+       step then took 3.89 us with the logic at 1.08 V (doc/failures.rst,
+       note 7.4). shr keeps tick 36, so the slow release ends before it.
+   * - Column source units at 4/8 um instead of 2/4 um
+     - A higher gm/gds brings the column current at the higher reset level
+       nearer the plan's 1 uA (note 7.7).
 
 4. Findings from the model
 --------------------------
@@ -252,11 +262,9 @@ case, the action taken and the run that shows it.
        as the follower's gain would, so dim light is compressed, and the
        model's CDS transfer deviates from a line by 5.8% of its span at dark.
      - Risk
-     - None in this design. A clamp 100 mV higher needs a select switch
-       about 16 times wider or a select gate above the logic supply, and a
-       follower level 100 mV lower takes the reset level at ss_cold to the
-       0.5 V of its row. The model carries the clamp (col_clamp_v,
-       col_knee_v).
+     - Closed by G1 (section 5): the select sits in the follower's drain,
+       no clamp is left, and the model's follower is one curve over the
+       whole swing.
      - The model bench's pixel sweep at every corner; `make model-transfer`
        and doc/model_transfer.rst (model); doc/datasheet.rst, section 8.
    * - M2
@@ -266,7 +274,77 @@ case, the action taken and the run that shows it.
        development run of the model bench's pixel deck at ff_hot, buffer
        extracted).
      - Risk
-     - None. The model's dark law stays a line in the drop, and the
-       agreement at ff_hot is 2.16 mV against 2 mV judged at tt.
+     - The reset lines are released over about 50 ns (section 3), which
+       takes the kick at ff_hot from 95 to 39 mV (pixel bench). The model's
+       dark law stays a line in the drop.
      - model.cds_diff_mv at every corner in `signoff run
        signoff/readout.toml`; doc/failures.rst, note 6.5.
+
+5. Review of the built column
+-----------------------------
+
+A review of the built column, against the specification, the plan and the
+design as it stood, found the cases below, which no row of the time could
+see. The table gives each with its fix and the row, run or test that now
+covers it. Figures without a run name come from the pixel, settle, seqcheck
+and fpn benches of `signoff sim signoff/readout.toml` at the corner named,
+on the schematic pixel, row logic and column source with the buffer
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The reset level lay in the select switch's clamp, so the reset
+       sample followed the select switch and the signal sample the
+       follower. CDS cancelled neither threshold, a 30-sample run gave 3 to
+       4.6 mV of spread in the CDS output, and dim light was compressed.
+     - Serious
+     - The select is a PMOS in the follower's drain, on while sel_n is low,
+       and the column follows the follower at both samples. The reset
+       level is 0.645 V at ss_cold and 1.013 V at ff_hot (VDD - 0.307 V).
+       The column's slope at the reset level is 0.992 to 0.996 of its
+       slope 150 mV lower, and the CDS spread over 30 samples at tt is
+       0.076 mV dark and 0.186 mV near 150 mV.
+     - Rows reset_level, reset_headroom and reset_slope at every corner;
+       fpn_dark and fpn_mid (30 samples, tt); doc/model_transfer.rst.
+   * - G2
+     - The row lines came from the logic supply. With the logic at 1.08 V
+       under VDD at 1.32 V at ff_hot the off reset switch leaked 62 pA and
+       the column bench gave no figure.
+     - Serious
+     - Every line that reaches a pixel or a sample switch passes a level
+       shifter onto VDD (rowdriver, resetdriver). The reset lines are
+       released over about 50 ns, which takes the kick at ff_hot from 95 to
+       39 mV.
+     - `make crossings`, split supplies at ff_hot and ss_cold, recorded in
+       doc/crossings.rst.
+   * - G3
+     - The model was compared only on the settled CDS, so a model settling
+       three times slower still passed.
+     - Moderate
+     - The model bench prints dyn_diff_mv on the signal hold at 0.3, 0.6
+       and 1.0 us after each judged row's step. The model's buffer carries
+       the charge shared by a hold capacitor as it closes.
+     - Row model_dynamics at tt, printed at every corner; planted case
+       model_slow_settling.
+   * - G4
+     - `make` failed in a new clone, en reached every register without a
+       synchroniser, no row read the row logic's transistor figures, the
+       shifter wells' junctions were left out of every loop figure, and the
+       datasheet misdescribed the cascode mirror.
+     - Minor
+     - `make` builds the layout, en passes two flip-flops, seqcheck's
+       figures are rows, and `make loop-well` adds each well's junction:
+       the shifter's pole falls to 15.4 (tt) and 14.5 (ff_hot) times the
+       unity-gain frequency, with 80.5 and 72.9 deg of phase margin. The
+       plan's 20 times is not reached, and the 55 deg row holds.
+     - .ci/run in a fresh clone; tb/sequencer_tb.sv and the logic test's
+       planted case enable_split; rows row_overlap, row_wrong_reset and
+       row_release_margin; doc/loop_well.rst.

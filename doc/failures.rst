@@ -292,3 +292,82 @@ column over the column bench's rows.
    ff_hot is 2.16 mV against 0.44 to 0.68 mV at the other corners (the row
    judges tt alone, with 2 mV). Before notes 6.3 and 6.4 the agreement was
    0.33, 2.58, 1.96 and 3.62 mV at tt, ss_cold, ss_hot and ff_hot.
+
+7. Drain select and row drivers
+-------------------------------
+
+The notes below were met when the select switch moved into the follower's
+drain and the row lines moved onto the analog supply. Their figures come from
+development runs of `signoff sim signoff/readout.toml BENCH --corner CORNER`
+on the schematic pixel, row logic and column source with the buffer
+extracted, or from a copy of that run's deck with one source changed, as
+each note says. None of those runs is kept.
+
+7.1 Row drivers wired output first
+   The settle bench's drivers had been kit buffers, whose output is their
+   first port, and the new level shifters were placed with the same order.
+   Every pixel stayed in reset and the light calibration saw no step at all.
+   The shifter's input is now its first port in every bench.
+
+7.2 Photodiode bootstrapped by an unselected column
+   With both selects off, the column falls to ground and each follower's
+   channel, source on the column and drain floating, charges its gate. On
+   selection the drain and the column rise and pd was lifted by 0.37 V at
+   tt (settle bench, deck copy with probes). A row is always read in the
+   column, so the settle bench now reads pixel 1 through the integration, as
+   the sequencer would.
+
+7.3 Fixed-pattern noise from an unmatched first reset
+   The first fpn bench released pixel 0's first reset while pixel 1 was
+   read, and its row reset while selected. The two kicks then differ by the
+   reset switch's threshold, and the mid-light CDS spread over 30 samples at
+   tt was 1.52 mV, with 1.38 mV already in the photodiode's integration
+   drop. Each pixel now leaves its first reset while selected, as in the
+   column, and the spread is 0.15 mV.
+
+7.4 Slow settling at ff_hot with a low logic supply
+   With the logic at 1.08 V under VDD at 1.32 V the settle bench's rising
+   step took 3.89 us (residue 1.44 mV at 3 us), because the reset kick left
+   the dark photodiode 95 mV above VDD, where the reset switch's drain
+   junction leaks forward and the column drifts. Driving the reset lines
+   with a 50 ns edge drained the kick to 32 mV in a deck copy, so the reset
+   lines now have their own driver (resetdriver) with a starved pull-up.
+   The kick at ff_hot is 39 mV and the rising step 0.71 us, with and without
+   the split supply.
+
+7.5 Reset release against shr
+   Every line through a shifter left 0.09 ns between the reset line passing
+   90% and shr passing 10% at tt (seqcheck). The slow reset release made it
+   negative, so the sequencer now ends the reset at tick 35, one tick before
+   shr rises at 36. The margin is 32 to 48 ns at the four corners and
+   33.7 ns at ss_hot with the logic at 1.32 V over VDD at 1.08 V, after the
+   driver's pull-up went from 4 to 3 um of length (11.8 ns at ss_hot
+   before).
+
+7.6 Idle check inside the enable's latency
+   The seqcheck bench judged the lines 300 ns after en fell. The enable's
+   synchroniser adds two clocks, and the slow reset release about 60 ns, so
+   one reset line was still at 1.04 V there and disabled_idle_ok read 0. The
+   check now starts 400 ns after en falls.
+
+7.7 Column current held by the source's output conductance
+   The column source's units went from 2/4 um to 4/8 um to raise gm/gds,
+   but in the sg13_lv models the output still rises about 0.5 uA/V near
+   1 uA, so the column current at tt fell only from 1.32 to 1.26 uA. A
+   smaller ratio would take the current at ss_cold's reset level (1.19 uA)
+   close to its 1.0 uA row.
+
+7.8 cds bench above the rated floor
+   With the clamp gone, dim light reaches the column at the follower's full
+   gain, and the cds bench's photocurrent ramp of 160 to 780 pA gave column
+   differences of 81 to 398 mV at the four corners, with no row near the
+   rated 50 mV, so its measurement gave no figure. The ramp now runs from
+   70 to 700 pA.
+
+7.9 Sample lines during the supply ramp
+   With the logic at 1.08 V under VDD at 1.32 V at ff_hot, seqcheck counted
+   one overlap at 0.19 us: the analog supply stood near 0.26 V, and every
+   shifter's output sat at about half of it, both sample lines at 0.13 to
+   0.15 V, above 10% of the final VDD. No switch conducts there, and the
+   sequencer is held in reset. The overlap is now judged from the end of
+   the supply ramp (1.05 us), as the power-on figures are.

@@ -6,7 +6,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+# Under signoff the flow works in the run's own folder, so two runs never
+# share a work area.
+work=${SIGNOFF_DIR:-$root/build}/flow
 results=$work/results/ihp-sg13g2/sequencer/base
 logs=$work/logs/ihp-sg13g2/sequencer/base
 
@@ -37,7 +39,7 @@ if ! timeout 1200 make -C "$work" -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         >"$work/flow.log" 2>&1; then
     tail -n 20 "$work/flow.log" >&2
-    fail "flow stopped, log in build/flow/flow.log"
+    fail "flow stopped, log in $work/flow.log"
 fi
 echo "flow: finished in $((SECONDS - start)) s" >&2
 

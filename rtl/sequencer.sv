@@ -22,7 +22,8 @@ module sequencer (
     localparam logic [6:0] LAST_TICK  = 7'd69;
     localparam logic [6:0] SHS_FALL   = 7'd30;
     localparam logic [6:0] RESET_FALL = 7'd31;
-    localparam logic [6:0] RESET_RISE = 7'd36;
+    localparam logic [6:0] RESET_RISE = 7'd35;
+    localparam logic [6:0] SHR_RISE   = 7'd36;
     localparam logic [6:0] SHR_FALL   = 7'd66;
 
     // ------------------------------------------------------------------------------
@@ -41,6 +42,24 @@ module sequencer (
             reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------------
+    // Enable synchronizer
+    // ------------------------------------------------------------------------------
+
+    // en comes from outside the clock domain. Every register below reads only
+    // the second stage, so an en edge close to a clock edge is seen by all of
+    // them on the same edge and can't split the counters from the outputs.
+    logic [1:0] enable_sync;
+    logic       enable;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            enable_sync <= 2'b00;
+        else
+            enable_sync <= {enable_sync[0], en};
+
+    assign enable = enable_sync[1];
 
     // ------------------------------------------------------------------------------
     // Tick counter and row counter
@@ -63,7 +82,7 @@ module sequencer (
             running   <= 1'b0;
             first_row <= 1'b1;
             row       <= 8'd0;
-        end else if (!en) begin
+        end else if (!enable) begin
             tick      <= 7'd0;
             running   <= 1'b0;
             first_row <= 1'b1;
@@ -90,7 +109,7 @@ module sequencer (
             pix_rst_n <= 1'b0;
             shs       <= 1'b0;
             shr       <= 1'b0;
-        end else if (!en) begin
+        end else if (!enable) begin
             sel       <= 1'b0;
             pix_rst_n <= 1'b1;
             shs       <= 1'b0;
@@ -104,7 +123,9 @@ module sequencer (
             sel       <= 1'b1;
             pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < RESET_RISE);
             shs       <= next_tick < SHS_FALL;
-            shr       <= next_tick >= RESET_RISE && next_tick < SHR_FALL;
+            // The reset line is released slowly to spare the photodiode
+            // the reset switch's kick, so shr waits one tick for it.
+            shr       <= next_tick >= SHR_RISE && next_tick < SHR_FALL;
         end
 
 endmodule

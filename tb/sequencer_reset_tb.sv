@@ -40,17 +40,18 @@ module sequencer_reset_tb;
     // Checks
     // ------------------------------------------------------------------------------
 
-    // A reduction over the outputs is x when any bit is x or z.
+    // A reduction over the outputs is x when any bit is x or z. The enable
+    // synchronizer is included because en is unknown while the reset holds.
     function automatic bit any_unknown();
-        return (^{sel, pix_rst_n, shs, shr, row}) === 1'bx;
+        return (^{sel, pix_rst_n, shs, shr, row, dut.enable_sync}) === 1'bx;
     endfunction
 
     task automatic check_known(string phase);
         checked++;
         if (any_unknown()) begin
             unknowns++;
-            $display("unknown output %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b row=%b",
-                     phase, $time, sel, pix_rst_n, shs, shr, row);
+            $display("unknown value %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b row=%b enable_sync=%b",
+                     phase, $time, sel, pix_rst_n, shs, shr, row, dut.enable_sync);
         end
     endtask
 

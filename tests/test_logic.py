@@ -60,6 +60,12 @@ def test_early_signal_sample_is_caught(tmp_path):
     assert figures(result)["failures"] > 0
 
 
+def test_counters_on_the_raw_enable_are_caught(tmp_path):
+    result = run_copy(tmp_path, patch="tests/cases/logic/enable_split.patch")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["failures"] > 0
+
+
 def test_doubled_light_in_the_model_is_caught(tmp_path):
     result = run_copy(tmp_path, patch="tests/cases/logic/model_light_doubled.patch")
     assert result.returncode == 0, result.stderr

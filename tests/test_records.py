@@ -195,3 +195,13 @@ def test_crossing_configuration_mirrors_readout():
         if row["name"] in rows:
             assert row == rows[row["name"]], row["name"]
     assert set(rows) <= {row["name"] for row in mirror["spec"]}
+
+
+def test_heading_names_a_split_logic_supply():
+    corners = {"ff_hot": {"process": "ff", "res": "bcs", "temp": 85, "vdd": 1.32,
+                          "params": {"vdd_logic": 1.32}}}
+    assert crossings.heading("x", "ff_hot", corners) == "ff_hot (ff, bcs, 85 C, 1.32 V)"
+    split = crossings.heading("x", "ff_hot vdd=1.32 vdd_logic=1.08", corners)
+    assert split == "ff_hot (ff, bcs, 85 C, 1.32 V, logic 1.08 V)"
+    swapped = crossings.heading("x", "ff_hot vdd=1.08 vdd_logic=1.32", corners)
+    assert swapped == "ff_hot (ff, bcs, 85 C, 1.08 V, logic 1.32 V)"

@@ -97,3 +97,17 @@ def test_column_dark_row_against_smallest_difference():
 def test_column_needs_two_bright_rows():
     with pytest.raises(MeasureError):
         column.measure(read_rows(sequence([0.0, 0.0, 0.01, 0.02, 0.03, 0.2]), HIGH), 4)
+
+
+@pytest.mark.parametrize("logic, analog", [(1.0, 3.0), (3.0, 1.0)])
+def test_sample_lines_judged_on_the_analog_supply(logic, analog):
+    # With the supplies three times apart, taking a line's threshold from the
+    # other supply either finds no sample edge or reads every row as pixel 0.
+    expected = read_rows(sequence([0.10, 0.20, 0.05, 0.15]), HIGH)
+    table = sequence([0.10, 0.20, 0.05, 0.15])
+    table["v(shs)"] = table["v(shs)"] * analog / HIGH
+    table["v(shr)"] = table["v(shr)"] * analog / HIGH
+    table["v(row0)"] = table["v(row0)"] * logic / HIGH
+    rows = read_rows(table, logic, analog)
+    assert [row.pixel for row in rows] == [row.pixel for row in expected] == [0, 1]
+    assert [row.output for row in rows] == pytest.approx([row.output for row in expected])

@@ -13,14 +13,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from tables import MeasureError, read_table, read_values, report  # noqa: E402
 from waves import average, check_finished, crossings  # noqa: E402
 
-# The row selects change over with real edges, so both may be low for a few ns.
+# The row selects change over with real edges, so both may be high for a few ns.
 SELECT_GAP_LIMIT = 0.01
 
 
-def row_power(table, logic_high, min_rows):
+def row_power(table, min_rows):
     """Mean analog power in uW from the second row start to the last one."""
     time = table["time"]
-    starts = crossings(time, table["v(shs)"], logic_high / 2, +1)
+    half = np.median(table["v(vdd)"]) / 2
+    starts = crossings(time, table["v(shs)"], half, +1)
     if len(starts) < min_rows + 2:
         raise MeasureError(f"{len(starts)} row starts, need {min_rows + 2}")
 
@@ -28,7 +29,8 @@ def row_power(table, logic_high, min_rows):
     start, stop = starts[1], starts[-1]
     rows = len(starts) - 2
 
-    selected = np.maximum(table["v(sel0)"], table["v(sel1)"]) > logic_high / 2
+    # row lines swing on the analog supply, and a row is read while its sel_n is low
+    selected = np.minimum(table["v(sel0_n)"], table["v(sel1_n)"]) < half
     window = (time >= start) & (time <= stop)
     idle = average(time, (~selected).astype(float), start, stop)
     if not np.any(window) or idle > SELECT_GAP_LIMIT:
@@ -45,10 +47,10 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
     def compute():
-        plan = read_values(folder / "power_plan.txt", ["tstop", "rows", "vdd_logic"])
-        table = read_table(folder / "power.txt", ["time", "v(vdd)", "i(vdd)", "v(shs)", "v(sel0)", "v(sel1)"])
+        plan = read_values(folder / "power_plan.txt", ["tstop", "rows"])
+        table = read_table(folder / "power.txt", ["time", "v(vdd)", "i(vdd)", "v(shs)", "v(sel0_n)", "v(sel1_n)"])
         check_finished(table["time"], plan["tstop"], "power")
-        microwatts, rows = row_power(table, plan["vdd_logic"], int(plan["rows"]))
+        microwatts, rows = row_power(table, int(plan["rows"]))
         return {"total_uw": microwatts, "rows_averaged": rows}
 
     return report("power", compute)

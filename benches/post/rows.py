@@ -32,12 +32,17 @@ class Row:
         return self.held_reset - self.held_signal
 
 
-def read_rows(table, logic_high):
-    """Every complete row, each pixel's first read left out."""
+def read_rows(table, logic_high, analog_high=None):
+    """Every complete row, each pixel's first read left out.
+
+    row0 swings on the logic supply and the sample lines on the analog supply,
+    which is the logic supply where analog_high is not given.
+    """
     time = table["time"]
     half = logic_high / 2
-    signal_samples = crossings(time, table["v(shs)"], half, -1)
-    reset_samples = crossings(time, table["v(shr)"], half, -1)
+    sample_half = (logic_high if analog_high is None else analog_high) / 2
+    signal_samples = crossings(time, table["v(shs)"], sample_half, -1)
+    reset_samples = crossings(time, table["v(shr)"], sample_half, -1)
 
     rows, seen = [], set()
     for t_signal in signal_samples:
@@ -70,9 +75,9 @@ def run(bench, measure):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
     def compute():
-        plan = read_values(folder / f"{bench}_plan.txt", ["tstop", "rows", "vdd_logic"])
+        plan = read_values(folder / f"{bench}_plan.txt", ["tstop", "rows", "vdd_logic", "vdd_analog"])
         table = read_table(folder / f"{bench}.txt", ["time"] + WAVES)
         check_finished(table["time"], plan["tstop"], bench)
-        return measure(read_rows(table, plan["vdd_logic"]), int(plan["rows"]))
+        return measure(read_rows(table, plan["vdd_logic"], plan["vdd_analog"]), int(plan["rows"]))
 
     return report(bench, compute)

@@ -1,0 +1,117 @@
+fpn bench: CDS output of one dark and one lit pixel
+* ==============================================================================
+* fpn.sp   short column read for fixed-pattern noise
+* ==============================================================================
+
+.include $ROOT/cells/rowdriver.spice
+.include $ROOT/cells/resetdriver.spice
+.include $ROOT/cells/column.spice
+
+.param ramp    = 5u
+.param release = 6u
+.param swap    = 6.5u
+.param lit_on  = 6.5u
+.param lit_off = 9.5u
+.param first   = 10u
+.param row     = 7u
+.param second  = {first + row}
+.param tstop   = {second + 7u}
+.param edge    = 1n
+.param gap     = 5n
+.param light   = 670p
+.csparam tstop  = {tstop}
+.csparam first  = {first}
+.csparam second = {second}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias references
+* ------------------------------------------------------------------------------
+
+vdd    vdd_source  0 pwl(0 0 {ramp} {vdd})
+rvdd   vdd_source  vdd 1
+vddl   vddl_source 0 pwl(0 0 {ramp} {vdd_logic})
+rvddl  vddl_source vddl 1
+vdda   vdda_source 0 pwl(0 0 {ramp} {vdd})
+rvdda  vdda_source vdda 1
+icol   vdd ibias_col 250n
+ibuf   vdd ibias_buf 200n
+
+* ------------------------------------------------------------------------------
+* Row timing
+* ------------------------------------------------------------------------------
+
+* Two rows with the sequencer's ticks: shs falls at 3.0 us, the reset runs
+* from 3.1 to 3.5 us, and shr rises at 3.6 us and falls at 6.6 us. Pixel 0
+* is read first, after 3 us of light, then pixel 1, which stays dark. As
+* in the column, each pixel leaves its first reset while selected, and one
+* pixel is always read. A select line falls 5 ns after the other one rises,
+* because edges at the same instant stalled the simulator at the photodiode
+* in one sample of 30.
+vsel0  sel0_in 0 pwl(0 0 {swap} 0 {swap + edge} {vdd_logic}
++                    {first + gap} {vdd_logic} {first + gap + edge} 0
++                    {second} 0 {second + edge} {vdd_logic})
+vsel1  sel1_in 0 pwl(0 0 {ramp} {vdd_logic} {swap + gap} {vdd_logic} {swap + gap + edge} 0
++                    {first} 0 {first + edge} {vdd_logic}
++                    {second + gap} {vdd_logic} {second + gap + edge} 0)
+vrst0  rst0_in 0 pwl(0 0 {release} 0 {release + edge} {vdd_logic}
++                    {first + 3.1u} {vdd_logic} {first + 3.1u + edge} 0
++                    {first + 3.5u} 0 {first + 3.5u + edge} {vdd_logic})
+vrst1  rst1_in 0 pwl(0 0 {swap + 0.5u} 0 {swap + 0.5u + edge} {vdd_logic}
++                    {second + 3.1u} {vdd_logic} {second + 3.1u + edge} 0
++                    {second + 3.5u} 0 {second + 3.5u + edge} {vdd_logic})
+vshs   shs_in  0 pwl(0 0 {first} 0 {first + edge} {vdd_logic}
++                    {first + 3u} {vdd_logic} {first + 3u + edge} 0
++                    {second} 0 {second + edge} {vdd_logic}
++                    {second + 3u} {vdd_logic} {second + 3u + edge} 0)
+vshr   shr_in  0 pwl(0 0 {first + 3.6u} 0 {first + 3.6u + edge} {vdd_logic}
++                    {first + 6.6u} {vdd_logic} {first + 6.6u + edge} 0
++                    {second + 3.6u} 0 {second + 3.6u + edge} {vdd_logic}
++                    {second + 6.6u} {vdd_logic} {second + 6.6u + edge} 0)
+
+xdsel0  sel0_in sel0_n  vddl vdda 0 rowdriver
+xdsel1  sel1_in sel1_n  vddl vdda 0 rowdriver
+xdrst0  rst0_in prst0_n vddl vdda 0 resetdriver
+xdrst1  rst1_in prst1_n vddl vdda 0 resetdriver
+xdshs   shs_in  shs     vddl vdda 0 rowdriver
+xdshr   shr_in  shr     vddl vdda 0 rowdriver
+
+* estimated wire loads
+cwsel0  sel0_n  0 50f
+cwsel1  sel1_n  0 50f
+cwrst0  prst0_n 0 50f
+cwrst1  prst1_n 0 50f
+cwshs   shs     0 20f
+cwshr   shr     0 20f
+
+* ------------------------------------------------------------------------------
+* Column
+* ------------------------------------------------------------------------------
+
+xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
++       col buf hold_sig hold_rst vdd 0 column
+
+* The light stops 0.5 us before the read, with 50 ns edges, so that no
+* source edge meets the select edge at the photodiode.
+vlit   window 0 pwl(0 0 {lit_on} 0 {lit_on + 50n} 1 {lit_off} 1 {lit_off + 50n} 0)
+bphoto pd0 0 i = {light} * v(window)
+
+.control
+set num_threads=1
+option num_threads=1
+save v(hold_sig) v(hold_rst) v(col)
+tran 20n $&tstop
+
+* held values 0.2 us after shr falls
+let t_mid = first + 6.8u
+let t_dark = second + 6.8u
+meas tran sig_mid find v(hold_sig) at=$&t_mid
+meas tran rst_mid find v(hold_rst) at=$&t_mid
+meas tran sig_dark find v(hold_sig) at=$&t_dark
+meas tran rst_dark find v(hold_rst) at=$&t_dark
+let cds_mid_mv = 1e3 * (rst_mid - sig_mid)
+let cds_dark_mv = 1e3 * (rst_dark - sig_dark)
+echo "cds_mid_mv = $&cds_mid_mv"
+echo "cds_dark_mv = $&cds_dark_mv"
+.endc
+
+.end

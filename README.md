@@ -19,9 +19,9 @@ reset level down to black. doc/datasheet.rst is the column's datasheet.
              +--------+   |     | follower  |  |    +----------+        hold_rst - hold_sig
                       1 pF line +-----------+  +--->| sample   |---||---
                           |                         +----------+  hold_rst
-                    +-----------+        sel, pix_rst_n, shs, shr
-                    | colsource |        <------ sequencer (rtl/) through kit buffers
-                    +-----------+
+                    +-----------+        sel_n, pix_rst_n, shs, shr
+                    | colsource |        <------ sequencer (rtl/) through level shifters
+                    +-----------+                on the analog supply
 ```
 
 The blocks below are each one hand-written SPICE subcircuit, except the
@@ -29,18 +29,24 @@ sequencer, which is synthesisable SystemVerilog.
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| pixel3t | cells/pixel3t.spice | pd col sel rst_n vdd vss | Thick-oxide PMOS hard reset to VDD (0.3/2 um), NMOS source follower and select at L = 0.5 um |
-| colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror at L = 4 um, 250 nA reference to 1.2 to 1.4 uA (pixel bench, schematic) |
+| pixel3t | cells/pixel3t.spice | pd col sel_n rst_n vdd vss | Thick-oxide PMOS hard reset to VDD (0.3/2 um), NMOS source follower (1/0.5 um) onto the column, PMOS select (1/0.5 um) in the follower's drain, on while sel_n is low |
+| colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror of 4/8 um units, 250 nA reference to 1.2 to 1.4 uA at the reset level (pixel bench, schematic) |
+| rowdriver | cells/rowdriver.spice | in out vddl vdd vss | Level shifter from the logic supply to VDD with a line driver, for the select and sample lines |
+| resetdriver | cells/resetdriver.spice | in out vddl vdd vss | The same shifter with a starved pull-up (0.15/3 um), which releases the reset lines over about 50 ns |
 | rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; drawn |
 | sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (1/0.5 um a device), complement inverter, 2 pF cap_cmim |
-| sequencer | rtl/sequencer.sv | clk rst_n en sel pix_rst_n shs shr row | 10 MHz, 70 clocks a row, pix_rst_n held low in reset |
+| sequencer | rtl/sequencer.sv | clk rst_n en sel pix_rst_n shs shr row | 10 MHz, 70 clocks a row, pix_rst_n held low in reset, rst_n and en each through a two-flop synchroniser |
 
 cells/column.spice wires two pixels with their bench photodiodes (the kit's
 dpantenna, 4 by 4 um), the 1 pF line, the column source, the buffer as a
 follower and both sample branches. benches/rowlogic.spice runs the sequencer
 in ngspice through d_cosim and Icarus and drives the row lines through XSPICE
-bridges, a two-pixel decoder of kit gates and kit buffers on a separate logic
-supply.
+bridges and a two-pixel decoder of kit gates on a separate logic supply. Every
+line that reaches a pixel or a sample switch then passes a level shifter onto
+the analog supply, so a logic supply below VDD never leaves a reset switch
+half on, and the select lines are active low for the PMOS select. The
+shifters draw from a source of their own in the benches, as row drivers at
+the array's edge serve every column.
 
 ## 2. Layout
 
