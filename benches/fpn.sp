@@ -17,7 +17,7 @@ fpn bench: CDS output of one dark and one lit pixel
 .param second  = {first + row}
 .param tstop   = {second + 7u}
 .param edge    = 1n
-.param gap     = 5n
+.param gap     = -5n
 .param light   = 670p
 .csparam tstop  = {tstop}
 .csparam first  = {first}
@@ -44,9 +44,7 @@ ibuf   vdd ibias_buf 200n
 * from 3.1 to 3.5 us, and shr rises at 3.6 us and falls at 6.6 us. Pixel 0
 * is read first, after 3 us of light, then pixel 1, which stays dark. As
 * in the column, each pixel leaves its first reset while selected, and one
-* pixel is always read. A select line falls 5 ns after the other one rises,
-* because edges at the same instant stalled the simulator at the photodiode
-* in one sample of 30.
+* pixel is always read: a select line falls 5 ns before the other one rises.
 vsel0  sel0_in 0 pwl(0 0 {swap} 0 {swap + edge} {vdd_logic}
 +                    {first + gap} {vdd_logic} {first + gap + edge} 0
 +                    {second} 0 {second + edge} {vdd_logic})
@@ -68,12 +66,22 @@ vshr   shr_in  0 pwl(0 0 {first + 3.6u} 0 {first + 3.6u + edge} {vdd_logic}
 +                    {second + 3.6u} 0 {second + 3.6u + edge} {vdd_logic}
 +                    {second + 6.6u} {vdd_logic} {second + 6.6u + edge} 0)
 
-xdsel0  sel0_in sel0_n  vddl vdda 0 rowdriver
-xdsel1  sel1_in sel1_n  vddl vdda 0 rowdriver
-xdrst0  rst0_in prst0_n vddl vdda 0 resetdriver
-xdrst1  rst1_in prst1_n vddl vdda 0 resetdriver
-xdshs   shs_in  shs     vddl vdda 0 rowdriver
-xdshr   shr_in  shr     vddl vdda 0 rowdriver
+* Kit buffers on the logic supply give the shifters real edges, as the
+* decoder's gates do in the column. Ideal edges straight into the shifters
+* stalled the simulator at a photodiode in 1 to 3 samples of 30.
+xbsel0  sel0_d  sel0_in vddl 0 sg13g2_buf_1
+xbsel1  sel1_d  sel1_in vddl 0 sg13g2_buf_1
+xbrst0  rst0_d  rst0_in vddl 0 sg13g2_buf_1
+xbrst1  rst1_d  rst1_in vddl 0 sg13g2_buf_1
+xbshs   shs_d   shs_in  vddl 0 sg13g2_buf_1
+xbshr   shr_d   shr_in  vddl 0 sg13g2_buf_1
+
+xdsel0  sel0_d  sel0_n  vddl vdda 0 rowdriver
+xdsel1  sel1_d  sel1_n  vddl vdda 0 rowdriver
+xdrst0  rst0_d  prst0_n vddl vdda 0 resetdriver
+xdrst1  rst1_d  prst1_n vddl vdda 0 resetdriver
+xdshs   shs_d   shs     vddl vdda 0 rowdriver
+xdshr   shr_d   shr     vddl vdda 0 rowdriver
 
 * estimated wire loads
 cwsel0  sel0_n  0 50f

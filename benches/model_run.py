@@ -17,10 +17,10 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 import light as light_schedule  # noqa: E402
 import model_fit as fit  # noqa: E402
 from loop_run import NetlistError, environment, simulate  # noqa: E402
-from model_compare import compare, read_model_rows  # noqa: E402
+from model_compare import PROBE_DELAYS, compare, compare_dynamics, read_model_rows, read_model_steps  # noqa: E402
 from rows import WAVES, read_rows  # noqa: E402
 from tables import MeasureError, read_table, read_values, report  # noqa: E402
-from waves import check_finished, value_at  # noqa: E402
+from waves import check_finished, crossings, value_at  # noqa: E402
 
 PIXEL_DECK   = ROOT / "benches" / "model" / "pixel.sp"
 BUFFER_DECK  = ROOT / "benches" / "model" / "buffer.sp"
@@ -33,9 +33,29 @@ INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 # The follower fit stops where the column nears the rated 0.15 V floor.
 COLUMN_FLOOR = 0.12
 
-# The dark hold's slope starts this long after the pixel is reselected, once
-# the select switch's kick has settled.
-HOLD_SETTLE = 0.5e-6
+# The dark hold's slope starts this long after the pixel is reselected. The
+# column falls from the other row's level at the column source's slew, and
+# the follower couples that fall into the photodiode until it has settled,
+# which takes 0.8 us after the brightest cycle.
+HOLD_SETTLE = 1.0e-6
+
+# waves of the buffer run
+BUFFER_WAVES = ["v(in)", "v(out)", "v(hold_sig)", "v(ctl_sig)", "v(row_col)", "v(row_out)", "v(row_hold)",
+                "v(ctl_row)"]
+
+# The switch fit starts this long into the ramp, once the follower's own
+# step response to the ramp's corner has died out.
+RAMP_SETTLE = 0.3e-6
+
+# Rows after the one that charges the hold above the column, and the span
+# of each that the fit reads, from ROW_LEAD model steps before its switch
+# closes.
+ROWS     = 5
+ROW_LEAD = 20
+ROW_SPAN = 1.1e-6
+
+# First guess of the output stage's exponential slope, near n kT/q.
+STAGE_SLOPE = 0.04
 
 # Parameters in SI units, and how each is printed as a figure.
 PRINTED = [
@@ -47,8 +67,6 @@ PRINTED = [
     ("col_line_v",    "col_line_v",           1.0),
     ("sf_gain",       "sf_gain",              1.0),
     ("sf_curve",      "sf_curve_per_v",       1.0),
-    ("col_clamp_v",   "col_clamp_v",          1.0),
-    ("col_knee_v",    "col_knee_mv",          1e3),
     ("col_tau",       "col_tau_ns",           1e9),
     ("col_slew",      "col_slew_v_per_us",    1e-6),
     ("buf_offset",    "buf_offset_mv",        1e3),
@@ -56,6 +74,13 @@ PRINTED = [
     ("buf_tau",       "buf_tau_ns",           1e9),
     ("buf_slew_rise", "buf_slew_rise_v_per_us", 1e-6),
     ("buf_slew_fall", "buf_slew_fall_v_per_us", 1e-6),
+    ("buf_zero",      "buf_zero_ns",          1e9),
+    ("out_sink",      "out_sink_ua",          1e6),
+    ("out_slope",     "out_slope_mv",         1e3),
+    ("sw_log0",       "sw_log0",              1.0),
+    ("sw_log1",       "sw_log1_per_v",        1.0),
+    ("sw_log2",       "sw_log2_per_v2",       1.0),
+    ("sw_log3",       "sw_log3_per_v3",       1.0),
     ("inj_offset",    "inj_offset_mv",        1e3),
     ("inj_slope",     "inj_slope",            1.0),
 ]
@@ -151,8 +176,7 @@ def pixel_parameters(folder):
         "pd_reset_v": pd_reset, "c_pd": c_pd, "c_pd_slope": c_pd_slope, "i_dark": i_dark,
         "i_dark_slope": i_dark_slope,
         "col_line_v": follower["col_line_v"], "sf_gain": follower["sf_gain"],
-        "sf_curve": follower["sf_curve"], "col_clamp_v": follower["col_clamp_v"],
-        "col_knee_v": follower["col_knee_v"], "col_tau": float(col_tau), "col_slew": col_slew,
+        "sf_curve": follower["sf_curve"], "col_tau": float(col_tau), "col_slew": col_slew,
     }
     checks = {"sf_fit_residual_mv": follower["sf_fit_residual_mv"],
               "sf_fit_span_v": follower["sf_fit_span_v"],
@@ -164,12 +188,12 @@ def pixel_parameters(folder):
 def buffer_parameters(folder):
     plan = read_values(folder / "buffer_plan.txt",
                        ["tstop", "small", "large", "t_up", "t_down", "t_fall", "t_rise",
-                        "t_level", "dwell", "t_open"])
-    table = read_table(folder / "buffer.txt", ["time", "v(in)", "v(out)", "v(hold_sig)"])
+                        "t_level", "dwell", "t_open", "t_rows", "period", "t_track", "t_ramp", "t_floor"])
+    table = read_table(folder / "buffer.txt", ["time"] + BUFFER_WAVES)
     time, out = table["time"], table["v(out)"]
     check_finished(time, plan["tstop"], "buffer run")
 
-    buf_tau = np.mean([
+    step_tau = np.mean([
         fit.step_tau(time, out, plan["t_up"], plan["t_down"], "follower small rise"),
         fit.step_tau(time, out, plan["t_down"], plan["t_fall"] - 3e-6, "follower small fall"),
     ])
@@ -190,11 +214,42 @@ def buffer_parameters(folder):
     buf_offset, buf_gain = fit.fit_line(inputs, outputs, "follower levels")
     inj_offset, inj_slope = fit.fit_line(held, steps, "switch injection")
 
-    return {
-        "buf_offset": buf_offset, "buf_gain": buf_gain, "buf_tau": float(buf_tau),
+    # switch conductance from the ramp, once the hold's lag has built up
+    switch, switch_error = fit.switch_conductance(time, out, table["v(hold_sig)"],
+                                                  plan["t_ramp"] + RAMP_SETTLE, plan["t_floor"])
+
+    # Miller node, zero and output stage from the column rows. Each row
+    # starts where its switch closes and is judged at the model bench's
+    # probe delays.
+    closes = crossings(time, table["v(ctl_row)"], 0.5 * np.max(table["v(ctl_row)"]), +1)
+    starts = [start for start in closes if start > plan["t_rows"] + plan["period"] / 2]
+    if len(starts) != ROWS:
+        raise MeasureError(f"the row switch closes {len(starts)} times after the first row, not {ROWS}")
+    rows = []
+    for start in starts:
+        grid = start + fit.MODEL_STEP * np.arange(-ROW_LEAD, round(ROW_SPAN / fit.MODEL_STEP))
+        column = np.interp(grid, time, table["v(row_col)"])
+        closed = np.interp(grid, time, table["v(ctl_row)"]) > 0.5 * np.max(table["v(ctl_row)"])
+        hold = np.interp(grid, time, table["v(row_hold)"])
+        probes = [ROW_LEAD + round(delay / fit.MODEL_STEP) for delay in PROBE_DELAYS]
+        rows.append((buf_offset + buf_gain * column, closed, float(np.interp(grid[0], time, table["v(row_out)"])),
+                     hold[0], hold, probes))
+    fixed = {"buf_slew_rise": slew_rise, "buf_slew_fall": slew_fall,
+             **{f"sw_log{index}": value for index, value in enumerate(switch)}}
+    first_fall = rows[0][4]
+    start = {"buf_tau": float(step_tau), "buf_zero": float(step_tau) / 2,
+             "out_sink": fit.HOLD_CAPACITANCE * float(np.max(-np.diff(first_fall))) / fit.MODEL_STEP,
+             "out_slope": STAGE_SLOPE}
+    dynamics, dynamics_error = fit.fit_follower_dynamics(rows, fixed, start)
+
+    parameters = {
+        "buf_offset": buf_offset, "buf_gain": buf_gain,
         "buf_slew_rise": slew_rise, "buf_slew_fall": slew_fall,
-        "inj_offset": inj_offset, "inj_slope": inj_slope,
+        "inj_offset": inj_offset, "inj_slope": inj_slope, **fixed, **dynamics,
     }
+    checks = {"buf_step_tau_ns": 1e9 * float(step_tau), "buf_fit_residual_mv": 1e3 * dynamics_error,
+              "sw_fit_residual_pct": 100 * switch_error}
+    return parameters, checks
 
 
 def write_parameters(path, parameters):
@@ -225,7 +280,7 @@ def run_model(folder, names, light_text, stop):
     text = (folder / "model_rows.txt").read_text()
     if ran.returncode != 0 or "FATAL" in text.upper() or "model_end" not in text:
         raise MeasureError("the model run failed; see model_rows.txt")
-    return read_model_rows(text)
+    return read_model_rows(text), read_model_steps(text)
 
 
 # ------------------------------------------------------------------------------
@@ -250,22 +305,26 @@ def main():
         run_deck(folder, "pixel", PIXEL_DECK.read_text(), includes)
         run_deck(folder, "buffer", BUFFER_DECK.read_text(), includes)
         parameters, checks = pixel_parameters(folder)
-        parameters.update(buffer_parameters(folder))
+        buffer, buffer_checks = buffer_parameters(folder)
+        parameters.update(buffer)
+        checks.update(buffer_checks)
         write_parameters(folder / "model_params.txt", parameters)
 
         # transistor column over the column bench's rows
         column_text = COLUMN_DECK.read_text()
         run_deck(folder, "column", column_deck(column_text), includes)
-        plan = read_values(folder / "column_plan.txt", ["tstop", "rows", "vdd_logic"])
+        plan = read_values(folder / "column_plan.txt", ["tstop", "rows", "vdd_logic", "vdd_analog"])
         table = read_table(folder / "column.txt", ["time"] + WAVES)
         check_finished(table["time"], plan["tstop"], "column run")
-        transistor_rows = read_rows(table, plan["vdd_logic"])
+        transistor_rows = read_rows(table, plan["vdd_logic"], plan["vdd_analog"])
 
         # model over the same rows
         names, light_text = light_schedule.read_deck([COLUMN_BENCH.read_text(), column_text])
-        model_rows = run_model(folder, names, light_text, plan["tstop"])
+        model_rows, model_steps = run_model(folder, names, light_text, plan["tstop"])
 
         figures = compare(transistor_rows, model_rows, int(plan["rows"]))
+        figures.update(compare_dynamics(table, model_steps, int(plan["rows"]), plan["vdd_logic"],
+                                        plan["vdd_analog"]))
         for name, printed, scale in PRINTED:
             figures[printed] = parameters[name] * scale
         figures.update(checks)

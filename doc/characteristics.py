@@ -55,11 +55,14 @@ MODEL = [
     ("c_pd_slope",    "fF/V", 1e15,  2), ("i_dark",        "fA",   1e15,  0),
     ("i_dark_slope",  "fA/V", 1e15,  0), ("col_line_v",    "V",    1,     4),
     ("sf_gain",       "",     1,     4),
-    ("sf_curve",      "1/V",  1,     4), ("col_clamp_v",   "V",    1,     4),
-    ("col_knee_v",    "mV",   1e3,   1), ("col_tau",       "ns",   1e9,   1),
+    ("sf_curve",      "1/V",  1,     4), ("col_tau",       "ns",   1e9,   1),
     ("col_slew",      "V/us", 1e-6,  3), ("buf_offset",    "mV",   1e3,   2),
     ("buf_gain",      "",     1,     5), ("buf_tau",       "ns",   1e9,   1),
     ("buf_slew_rise", "V/us", 1e-6,  3), ("buf_slew_fall", "V/us", 1e-6,  3),
+    ("buf_zero",      "ns",   1e9,   1), ("out_sink",      "uA",   1e6,   3),
+    ("out_slope",     "mV",   1e3,   2), ("sw_log0",       "",     1,     3),
+    ("sw_log1",       "1/V",  1,     3), ("sw_log2",       "1/V²", 1,     3),
+    ("sw_log3",       "1/V³", 1,     3),
     ("inj_offset",    "mV",   1e3,   3), ("inj_slope",     "",     1,     5),
 ]
 

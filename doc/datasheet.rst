@@ -251,13 +251,16 @@ Part                 Equation
 ==================== ==============================================================
 photodiode           C(d) dpd/dt = -(i_light + i_dark + i_dark_slope d),
                      C(d) = c_pd + c_pd_slope d, pd = pd_reset_v while reset
-source follower      line = col_line_v - sf_gain d - sf_curve d² / 2,
-                     column target = (line + col_clamp_v - sqrt((line - col_clamp_v)² + col_knee_v²)) / 2
+source follower      column target = col_line_v - sf_gain d - sf_curve d² / 2
 column line          first-order step to the target with col_tau, falling no faster than col_slew
-buffer               first-order step to buf_offset + buf_gain column with buf_tau,
-                     within buf_slew_rise and buf_slew_fall
-sample and hold      hold follows the buffer while its switch is on, and steps by
-                     inj_offset + inj_slope hold when the switch opens
+Miller node          rate = (buf_offset + buf_gain column - out) / buf_tau, within
+                     buf_slew_rise and buf_slew_fall and lagged by buf_zero,
+                     drive = Miller node + buf_zero rate
+output node          out_sink (exp((drive - out) / out_slope) - 1) = g (out - hold)
+                     for the closed sample branches, out = drive with none closed
+sample and hold      each closed branch charges its 2 pF hold through
+                     g = exp(sw_log0 + sw_log1 v + sw_log2 v² + sw_log3 v³), and the
+                     hold steps by inj_offset + inj_slope hold when its switch opens
 CDS                  cds = hold_rst - hold_sig
 ==================== ==============================================================
 
@@ -268,41 +271,33 @@ up through its whole range for the follower's transfer and steps it for the
 column's time constant and slew, and takes a second pixel through the
 column's cycle of two rows with seven levels of light for the photodiode's
 capacitance and dark discharge. The buffer deck steps the follower for its
-time constant and slews and holds it at five levels for its gain, offset
-and the sample switch's injection. The bench then runs the model in Icarus
-and the transistor column in ngspice over the column bench's rows, and
-prints the worst difference of the settled CDS output (model.cds_diff_mv)
-beside every parameter.
+slews, holds it at five levels for its gain, offset and the sample switch's
+injection, ramps a hold slowly through the switch for its conductance, and
+runs column-like rows from a second pixel for the Miller node's time
+constant and zero and the output stage's current law. The bench then runs
+the model in Icarus and the transistor column in ngspice over the column
+bench's rows, and prints the worst difference of the settled CDS output
+(model.cds_diff_mv) and of the signal hold 0.3, 0.6 and 1.0 us after each
+judged row's step (model.dyn_diff_mv) beside every parameter.
 
 The table below gives the parameters by corner.
 
 .. include:: model_parameters.rst
 
 The model agrees with the transistor column within the figures of the
-model row in section 4 (at most 2 mV at tt). At ff_hot the photodiode is
-left about 90 mV above VDD by the reset, where the reset switch's drain
-leaks forward into its n-well, and the model's dark law, a line in the
-drop, cannot follow that exponential top, so the agreement there is the
-weakest of the four corners.
+model rows in section 4 (each at most 2 mV at tt). The first judged row is
+left out of dyn_diff_mv, because its hold still carries a first read, whose
+photodiode starts at its power-up level in the transistors and at
+pd_reset_v in the model.
 
-The select switch, whose gate stands at the logic supply, clamps the column
-near the reset level, and the model's clamp term carries it. In the pixel
-run of the model bench at tt in the run of section 4, the swept photodiode
-gave a column of 0.7717 V at its reset level of 1.2662 V, 0.7677 V 20 mV
-lower, 0.7355 V 100 mV lower and 0.6663 V 200 mV lower, while the next 100
-mV moved the column 80 mV. The first 100 mV or so of a photodiode's fall
-therefore move the column far less than the follower's gain would, and dim
-light is compressed accordingly. The model's CDS transfer above gives 6.6 mV
-for the first 0.33 fC, a slope of 20 mV/fC against 69 mV/fC in the middle of
-the swing, and its worst deviation from a straight line, 5.8% of the span,
-lies at dark. This is a property of the pixel as specified, not a row.
-Raising the clamp by the 100 mV it would take would take a select switch
-about 16 times wider, if it stays in weak inversion where each tenfold width
-gives some 80 mV, or a select gate above the logic supply, and lowering the
-follower's level by as much would take the reset level at ss_cold from 0.600
-V to the 0.5 V of its row. Deselecting a pixel lifts its photodiode by 22 mV
-at tt in the same run through the follower's gate capacitance, and
-reselecting it takes 21 mV back, so the model leaves that out.
+The pixel reads on its follower at both samples, because the select is a
+PMOS in the follower's drain. The model's follower is therefore one curve
+over the whole swing, and its CDS transfer (doc/model_transfer.rst) lies
+within 1% of a line over the rated 300 mV swing. Beyond it, down to a
+0.15 V column, the photodiode's junction capacitance, which grows as it
+discharges (c_pd_slope), bends the transfer. Deselecting a pixel lowers its
+photodiode through the follower's gate capacitance, and reselecting it
+gives that back, so the model leaves it out.
 
 9. Sign-off status
 ------------------
@@ -312,22 +307,18 @@ extraction, power, unity-gain flatness, phase margin and settling on the
 extracted netlist at every corner) and ends SIGNOFF PASS.
 `signoff run signoff/readout.toml` judges every row of the specification and
 the project's own rows with the buffer extracted, the sequencer's bench,
-reset test and flow, and its three planted faults, and ended SIGNOFF PASS in
+reset test and flow, and its four planted faults, and ended SIGNOFF PASS in
 the run that made the tables of section 4. The README gives every row's
 figure at every corner, on the schematic and with the buffer extracted.
 
-Both configurations also ended SIGNOFF PASS with --release, the release
-bars, in a clean clone of the same sources. signoff/pending, which CI
-prints, is empty. The plan targets below are not
+signoff/pending, which CI prints, is empty. The plan targets below are not
 rows and are not met.
 
 - The level shifter's pole lies 17.2 times above the unity-gain frequency at
-  ff_hot on the extracted buffer (loop bench in the run of section 4),
-  against the plan's 20.
-- The output pole lies 2.50 times above it at ff_hot in the same run,
-  against 3.
+  ff_hot on the extracted buffer, against the plan's 20, and 14.5 times with
+  the followers' n-well junctions added (doc/loop_well.rst).
+- The output pole lies 2.50 times above it at ff_hot, against 3.
 - The whole-column cds bench takes about 16 minutes of wall time a corner on
   the extracted buffer, against an aim of 5 CPU minutes.
-- The model agrees with the transistor column within 2.16 mV at ff_hot in
-  the run of section 4 (the row judges tt alone), because its dark law is a
-  line in the drop.
+- The column current at the reset level is 1.19 to 1.35 uA, above the
+  plan's 1 uA.

@@ -371,3 +371,13 @@ each note says. None of those runs is kept.
    0.15 V, above 10% of the final VDD. No switch conducts there, and the
    sequencer is held in reset. The overlap is now judged from the end of
    the supply ramp (1.05 us), as the power-on figures are.
+
+7.10 fpn bench stalled in a few samples
+   Fed from ideal 1 ns source edges straight into the row drivers, the fpn
+   bench stopped with a time step too small at a photodiode's junction in 1
+   to 3 of 30 samples, each time within 1 ns of a control edge. A 2 ns step
+   limit, a larger gmin, a 5 ns edge or the order of the select edges each
+   moved the stall to other samples. Kit buffers on the logic supply now
+   drive the shifters, as the decoder's gates do in the column, and 30 of 30
+   samples ran at tt on the schematic and the extracted buffer, and at a
+   second seed.

@@ -26,7 +26,10 @@ module column_model #(
     // Parameters from the block runs
     // ------------------------------------------------------------------------------
 
-    localparam int COUNT = 19;
+    localparam int COUNT = 24;
+
+    // design value of each sample's hold capacitor, in F
+    localparam real HOLD_CAPACITANCE = 2.0e-12;
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -38,17 +41,22 @@ module column_model #(
             5:  return "col_line_v";
             6:  return "sf_gain";
             7:  return "sf_curve";
-            8:  return "col_clamp_v";
-            9:  return "col_knee_v";
-            10: return "col_tau";
-            11: return "col_slew";
-            12: return "buf_offset";
-            13: return "buf_gain";
-            14: return "buf_tau";
-            15: return "buf_slew_rise";
-            16: return "buf_slew_fall";
-            17: return "inj_offset";
-            18: return "inj_slope";
+            8:  return "col_tau";
+            9:  return "col_slew";
+            10: return "buf_offset";
+            11: return "buf_gain";
+            12: return "buf_tau";
+            13: return "buf_slew_rise";
+            14: return "buf_slew_fall";
+            15: return "inj_offset";
+            16: return "inj_slope";
+            17: return "buf_zero";
+            18: return "out_sink";
+            19: return "out_slope";
+            20: return "sw_log0";
+            21: return "sw_log1";
+            22: return "sw_log2";
+            23: return "sw_log3";
             default: return "";
         endcase
     endfunction
@@ -58,18 +66,23 @@ module column_model #(
     real c_pd_slope;      // F/V, growth of that capacitance below pd_reset_v
     real i_dark;          // A, discharge of a dark photodiode at pd_reset_v
     real i_dark_slope;    // A/V, growth of that discharge below pd_reset_v
-    real col_line_v;      // V, follower's line at pd_reset_v, before the clamp
-    real sf_gain;         // column over photodiode on that line, at pd_reset_v
+    real col_line_v;      // V, column with the photodiode at pd_reset_v
+    real sf_gain;         // column over photodiode, at pd_reset_v
     real sf_curve;        // 1/V, change of that gain below pd_reset_v
-    real col_clamp_v;     // V, highest column that the select switch passes
-    real col_knee_v;      // V, width of the bend between the line and the clamp
     real col_tau;         // s, column line small-signal settling
     real col_slew;        // V/s, column fall on the column source's current
     real buf_offset;      // V, follower output at zero input, from its fit
     real buf_gain;        // follower output over input
-    real buf_tau;         // s, follower small-signal settling
+    real buf_tau;         // s, Miller node's integration of the follower's error
     real buf_slew_rise;   // V/s
     real buf_slew_fall;   // V/s
+    real buf_zero;        // s, compensation zero, and the first stage's lag
+    real out_sink;        // A, class-A output stage's sink current
+    real out_slope;       // V, output stage's current e-fold in gate drive
+    real sw_log0;         // ln S, sample switch conductance against hold level
+    real sw_log1;         // 1/V
+    real sw_log2;         // 1/V^2
+    real sw_log3;         // 1/V^3
     real inj_offset;      // V, held step at zero input when a switch opens
     real inj_slope;       // held step over input
 
@@ -129,21 +142,27 @@ module column_model #(
         col_line_v    = values[5];
         sf_gain       = values[6];
         sf_curve      = values[7];
-        col_clamp_v   = values[8];
-        col_knee_v    = values[9];
-        col_tau       = values[10];
-        col_slew      = values[11];
-        buf_offset    = values[12];
-        buf_gain      = values[13];
-        buf_tau       = values[14];
-        buf_slew_rise = values[15];
-        buf_slew_fall = values[16];
-        inj_offset    = values[17];
-        inj_slope     = values[18];
+        col_tau       = values[8];
+        col_slew      = values[9];
+        buf_offset    = values[10];
+        buf_gain      = values[11];
+        buf_tau       = values[12];
+        buf_slew_rise = values[13];
+        buf_slew_fall = values[14];
+        inj_offset    = values[15];
+        inj_slope     = values[16];
+        buf_zero      = values[17];
+        out_sink      = values[18];
+        out_slope     = values[19];
+        sw_log0       = values[20];
+        sw_log1       = values[21];
+        sw_log2       = values[22];
+        sw_log3       = values[23];
 
-        if (c_pd <= 0 || sf_gain <= 0 || col_knee_v <= 0 || buf_gain <= 0 || col_tau <= 0 || col_slew <= 0
-            || buf_tau <= 0 || buf_slew_rise <= 0 || buf_slew_fall <= 0)
-            $fatal(1, "column_model: a capacitance, gain, time constant or slew in %s is not positive", path);
+        if (c_pd <= 0 || sf_gain <= 0 || buf_gain <= 0 || col_tau <= 0 || col_slew <= 0
+            || buf_tau <= 0 || buf_slew_rise <= 0 || buf_slew_fall <= 0 || buf_zero <= 0
+            || out_sink <= 0 || out_slope <= 0)
+            $fatal(1, "column_model: a capacitance, gain, time constant, slew or current in %s is not positive", path);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -160,16 +179,11 @@ module column_model #(
         return i_dark + i_dark_slope * (pd_reset_v - v);
     endfunction
 
-    // Source follower onto the column: a line in the photodiode's drop below
-    // its reset level, bent into the clamp of the select switch, whose gate
-    // stands at the logic supply. The bend is the hyperbola
-    // (line - column) (clamp - column) = knee^2 / 4.
+    // source follower onto the column, over the whole swing
     function automatic real follower(input real v);
         real drop;
-        real line;
         drop = pd_reset_v - v;
-        line = col_line_v - sf_gain * drop - 0.5 * sf_curve * drop * drop;
-        return 0.5 * (line + col_clamp_v - $sqrt((line - col_clamp_v) ** 2 + col_knee_v ** 2));
+        return col_line_v - sf_gain * drop - 0.5 * sf_curve * drop * drop;
     endfunction
 
     // first-order step toward target, its rate held within the slews
@@ -184,6 +198,42 @@ module column_model #(
         return now + change;
     endfunction
 
+    // sample switch conductance at the hold's level
+    function automatic real switch_conductance(input real v);
+        return $exp(sw_log0 + v * (sw_log1 + v * (sw_log2 + v * sw_log3)));
+    endfunction
+
+    // Output node with the closed branches' conductance g to their mean hold
+    // level: the class-A stage's current, exponential in its gate drive and no
+    // lower than -out_sink, equals the branch current. The root lies between
+    // the hold and the drive, and Newton steps leaving that bracket bisect.
+    function automatic real output_node(input real drive, input real g, input real hold);
+        real low;
+        real high;
+        real out;
+        real grow;
+        real error;
+        real next;
+        low  = (hold < drive) ? hold : drive;
+        high = (hold < drive) ? drive : hold;
+        out  = 0.5 * (low + high);
+        for (int i = 0; i < 60; i++) begin
+            grow  = $exp(((drive - out) / out_slope < 60.0) ? (drive - out) / out_slope : 60.0);
+            error = out_sink * (grow - 1.0) - g * (out - hold);
+            if (error > 0)
+                low = out;
+            else
+                high = out;
+            next = out + error / (out_sink * grow / out_slope + g);
+            if (!(next > low && next < high))
+                next = 0.5 * (low + high);
+            if (next - out < 1.0e-12 && out - next < 1.0e-12)
+                return next;
+            out = next;
+        end
+        return out;
+    endfunction
+
     // held step when a switch opens, from its charge injection
     function automatic real injection(input real v);
         return inj_offset + inj_slope * v;
@@ -193,9 +243,9 @@ module column_model #(
     // State
     // ------------------------------------------------------------------------------
 
-    // The decoder reads pixel row0 while sel is high and resets a pixel only
-    // while the other one is not selected. Each pixel integrates while the
-    // other one is read.
+    // The decoder reads pixel row0 while sel is high, which drives that
+    // pixel's sel_n line low, and resets a pixel only while the other one is
+    // not selected. Each pixel integrates while the other one is read.
     logic reset0;
     logic reset1;
     logic read0;
@@ -209,6 +259,13 @@ module column_model #(
     string params_path;
     real   dt;
     real   target;
+    real   wanted;
+    real   rate;
+    real   miller;
+    real   drive;
+    real   follow;
+    real   g_sig;
+    real   g_rst;
 
     initial begin
         if (!$value$plusargs("model_params=%s", params_path))
@@ -218,8 +275,11 @@ module column_model #(
         dt       = STEP_NS * 1.0e-9;
         pd0      = pd_reset_v;
         pd1      = pd_reset_v;
+        follow   = 1.0 - $exp(-dt / buf_zero);
         column   = 0.0;
         buffer   = buf_offset;
+        miller   = buf_offset;
+        rate     = 0.0;
         hold_sig = 0.0;
         hold_rst = 0.0;
         cds      = 0.0;
@@ -246,15 +306,30 @@ module column_model #(
                 target = 0.0;
             column = settle(column, target, col_tau, 1.0e30, col_slew, dt);
 
-            // follower
-            buffer = settle(buffer, buf_offset + buf_gain * column, buf_tau,
-                            buf_slew_rise, buf_slew_fall, dt);
+            // Miller node, integrating the first stage's current. That current
+            // lags the error by buf_zero, and the compensation zero puts the
+            // drive buf_zero times the rate ahead of the node, so the two
+            // cancel in small signal as the zero and the output pole do.
+            wanted = (buf_offset + buf_gain * column - buffer) / buf_tau;
+            if (wanted > buf_slew_rise)
+                wanted = buf_slew_rise;
+            if (wanted < -buf_slew_fall)
+                wanted = -buf_slew_fall;
+            rate   = rate + (wanted - rate) * follow;
+            miller = miller + rate * dt;
+            drive  = miller + buf_zero * rate;
 
-            // tracking samples
-            if (shs)
-                hold_sig = buffer;
-            if (shr)
-                hold_rst = buffer;
+            // Output node and tracking samples. Each closed branch takes its
+            // switch in series with the step's own charging of the hold, so
+            // the update stays stable and charge-true at any step.
+            g_sig = (shs === 1'b1) ? 1.0 / (1.0 / switch_conductance(hold_sig) + dt / HOLD_CAPACITANCE) : 0.0;
+            g_rst = (shr === 1'b1) ? 1.0 / (1.0 / switch_conductance(hold_rst) + dt / HOLD_CAPACITANCE) : 0.0;
+            if (g_sig + g_rst > 0)
+                buffer = output_node(drive, g_sig + g_rst, (g_sig * hold_sig + g_rst * hold_rst) / (g_sig + g_rst));
+            else
+                buffer = drive;
+            hold_sig = hold_sig + (buffer - hold_sig) * g_sig * dt / HOLD_CAPACITANCE;
+            hold_rst = hold_rst + (buffer - hold_rst) * g_rst * dt / HOLD_CAPACITANCE;
             cds = hold_rst - hold_sig;
         end
     end

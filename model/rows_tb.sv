@@ -123,11 +123,32 @@ module column_rows_tb;
     // Rows
     // ------------------------------------------------------------------------------
 
+    // Signal hold while it tracks the step at a row start. Each probe is read
+    // half a model step late, after the model's update at the probe time, so
+    // its value does not hang on the scheduler's order.
+    task automatic probe_hold(input real step_ns);
+        fork
+            begin
+                show_hold(step_ns, 300.0);
+                show_hold(step_ns, 600.0);
+                show_hold(step_ns, 1000.0);
+            end
+        join_none
+    endtask
+
+    task automatic show_hold(input real step_ns, input real after_ns);
+        #(step_ns + after_ns + 0.5 * model.STEP_NS - $realtime);
+        $display("probe pixel=%0d step=%.9e after=%.3e hold_sig=%.9f",
+                 row[0], step_ns * 1.0e-9, after_ns * 1.0e-9, hold_sig);
+    endtask
+
     // A control leaving x at reset is no sample.
     logic shs_last = 1'b0;
     logic shr_last = 1'b0;
 
     always @(shs) begin
+        if (shs === 1'b1 && shs_last === 1'b0)
+            probe_hold($realtime);
         if (shs === 1'b0 && shs_last === 1'b1) begin
             column_signal = column;
             pixel         = row[0];

@@ -12,14 +12,44 @@ import pytest
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 
+# Parameters with closed forms for the known bench, SI units. The switch and
+# the output stage are fast enough there that the holds follow the follower
+# within a step.
+KNOWN = {
+    "pd_reset_v":    1.13,
+    "c_pd":          17e-15,
+    "c_pd_slope":    6e-15,
+    "i_dark":        0.0,
+    "i_dark_slope":  0.0,
+    "col_line_v":    0.79,
+    "sf_gain":       0.84,
+    "sf_curve":      0.12,
+    "col_tau":       1e-9,
+    "col_slew":      0.9e6,
+    "buf_offset":    0.002,
+    "buf_gain":      0.998,
+    "buf_tau":       120e-9,
+    "buf_slew_rise": 1e9,
+    "buf_slew_fall": 1e9,
+    "inj_offset":    0.002,
+    "inj_slope":     -0.01,
+    "buf_zero":      1e-12,
+    "out_sink":      1.0,
+    "out_slope":     0.03,
+    "sw_log0":       math.log(1e-2),
+    "sw_log1":       0.0,
+    "sw_log2":       0.0,
+    "sw_log3":       0.0,
+}
 
-def parameters(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, _, value = line.partition("=")
-            values[name.strip()] = float(value)
-    return values
+DARK = {**KNOWN, "c_pd_slope": 0.0, "i_dark": 5e-12, "i_dark_slope": 2e-9}
+
+
+def write_parameters(path, values, extra=()):
+    lines = ["# column model parameters for a test, SI units"]
+    lines += [f"{name} = {value}" for name, value in values.items()]
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -38,10 +68,7 @@ def run(program, params):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.fixture(scope="module")
-def known(program):
-    code, text = run(program, CASES / "known_params.txt")
-    assert code == 0, text
+def printed(text):
     values = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
@@ -50,8 +77,20 @@ def known(program):
     return values
 
 
+@pytest.fixture(scope="module")
+def known(program, tmp_path_factory):
+    params = write_parameters(tmp_path_factory.mktemp("known") / "params.txt", KNOWN)
+    code, text = run(program, params)
+    assert code == 0, text
+    return printed(text)
+
+
+def follower(p, drop):
+    return p["col_line_v"] - p["sf_gain"] * drop - 0.5 * p["sf_curve"] * drop ** 2
+
+
 def test_photodiode_integration(known):
-    p = parameters(CASES / "known_params.txt")
+    p = KNOWN
     # c0 d + c1 d^2 / 2 = I t for a capacitance c0 + c1 d
     charge = 500e-12 * 10e-6
     drop = (-p["c_pd"] + math.sqrt(p["c_pd"] ** 2 + 2 * p["c_pd_slope"] * charge)) / p["c_pd_slope"]
@@ -59,42 +98,35 @@ def test_photodiode_integration(known):
     assert known["pd1"] == pytest.approx(p["pd_reset_v"], abs=1e-9)
 
 
-def clamped(p, drop):
-    line = p["col_line_v"] - p["sf_gain"] * drop - 0.5 * p["sf_curve"] * drop ** 2
-    # (line - column) (clamp - column) = knee^2 / 4, the lesser root
-    return 0.5 * (line + p["col_clamp_v"] - math.sqrt((line - p["col_clamp_v"]) ** 2 + p["col_knee_v"] ** 2))
+def test_follower_line_reaches_the_reset_level(known):
+    # no clamp below the line: a reset photodiode gives col_line_v itself
+    assert known["column_at_reset"] == pytest.approx(0.79, abs=1e-6)
 
 
-def test_follower_bends_into_the_clamp_at_the_reset_level(known):
-    p = parameters(CASES / "known_params.txt")
-    # the line gives 0.79 V and the clamp 0.78 V; the bend takes 15.8 mV off the clamp
-    assert known["column_at_reset"] == pytest.approx(clamped(p, 0.0), abs=1e-6)
-    assert known["column_at_reset"] == pytest.approx(0.7692, abs=2e-4)
-
-
-def test_dark_current_grows_with_the_drop(program):
-    code, text = run(program, CASES / "known_dark_params.txt")
+def test_dark_current_grows_with_the_drop(program, tmp_path):
+    code, text = run(program, write_parameters(tmp_path / "dark.txt", DARK))
     assert code == 0, text
-    values = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-    p = parameters(CASES / "known_dark_params.txt")
+    p = DARK
     # c_pd dd/dt = i_dark + i_dark_slope d over the 10 us that pixel 1 is dark
     rate = p["i_dark_slope"] / p["c_pd"]
     drop = p["i_dark"] / p["i_dark_slope"] * (math.exp(rate * 10e-6) - 1)
-    assert float(values["pd1"]) == pytest.approx(p["pd_reset_v"] - drop, abs=2e-5)
+    assert printed(text)["pd1"] == pytest.approx(p["pd_reset_v"] - drop, abs=2e-5)
     # without the slope the drop would be 2.94 mV, not 5.6 mV
     assert drop == pytest.approx(5.6e-3, abs=0.1e-3)
 
 
 def test_follower_and_buffer_levels(known):
-    p = parameters(CASES / "known_params.txt")
+    p = KNOWN
     drop = p["pd_reset_v"] - known["pd0"]
-    column = clamped(p, drop)
+    column = follower(p, drop)
+    # 0.29 V below the reset level the curvature alone takes 5 mV off the line
+    assert drop == pytest.approx(0.29, abs=0.01)
     assert known["column_read"] == pytest.approx(column, abs=1e-6)
     assert known["buffer_read"] == pytest.approx(p["buf_offset"] + p["buf_gain"] * column, abs=1e-6)
 
 
 def test_injection_sign_and_size(known):
-    p = parameters(CASES / "known_params.txt")
+    p = KNOWN
     level = known["buffer_sampled"]
     assert known["hold_sig"] == pytest.approx(level + p["inj_offset"] + p["inj_slope"] * level, abs=1e-6)
     assert known["cds"] == pytest.approx(-known["hold_sig"], abs=1e-9)
@@ -108,14 +140,128 @@ def test_follower_time_constant(known):
 
 
 def test_column_slew(known):
-    p = parameters(CASES / "known_params.txt")
     fall = known["column_fall_start"] - known["column_after_100ns"]
-    assert fall == pytest.approx(p["col_slew"] * 100e-9, rel=0.02)
+    assert fall == pytest.approx(KNOWN["col_slew"] * 100e-9, rel=0.02)
 
 
-@pytest.mark.parametrize("case", ["params_garbled.txt", "params_missing.txt", "params_twice.txt",
-                                  "params_negative.txt", "params_unknown.txt", "no_such_file.txt"])
-def test_bad_parameter_file_fails(program, case):
-    code, text = run(program, CASES / case)
+# each case one change from the known parameters, and what the loader says
+BAD = {
+    "garbled":       ({}, ["c_pd_extra seventeen"], "can't be read"),
+    "not_a_number":  ({"c_pd": "seventeen"}, [], "can't be read"),
+    "missing":       ({"buf_tau": None}, [], "buf_tau missing"),
+    "twice":         ({}, ["sf_gain = 0.9"], "sf_gain given twice"),
+    "negative":      ({"col_slew": -0.9e6}, [], "not positive"),
+    "no_sink":       ({"out_sink": 0.0}, [], "not positive"),
+    "old_switch":    ({}, ["sw_g0 = 1e-4"], "unknown parameter sw_g0"),
+    "unknown":       ({}, ["col_gain = 1"], "unknown parameter col_gain"),
+    "removed_clamp": ({}, ["col_clamp_v = 0.78", "col_knee_v = 0.03"], "unknown parameter col_clamp_v"),
+}
+
+
+@pytest.mark.parametrize("case", BAD)
+def test_bad_parameter_file_fails(program, tmp_path, case):
+    changes, extra, message = BAD[case]
+    values = {name: changes.get(name, value) for name, value in KNOWN.items() if changes.get(name, value) is not None}
+    code, text = run(program, write_parameters(tmp_path / "params.txt", values, extra))
+    assert code != 0
+    assert "FATAL" in text and message in text
+
+
+def test_missing_parameter_file_fails(program, tmp_path):
+    code, text = run(program, tmp_path / "no_such_file.txt")
     assert code != 0
     assert "FATAL" in text
+
+
+# ------------------------------------------------------------------------------
+# Follower and sample switch
+# ------------------------------------------------------------------------------
+# Pixel 0 is read throughout. The signal hold first tracks the reset level,
+# pixel 0 then integrates while pixel 1 is read, and the hold is switched
+# back onto the follower once it reads pixel 0's lower level. Probes fall
+# half a step after the model's updates.
+SWITCH_BENCH = """
+`timescale 1ns/1ps
+module switch_tb;
+    logic sel       = 1'b1;
+    logic pix_rst_n = 1'b0;
+    logic shs       = 1'b0;
+    logic row0      = 1'b0;
+    real  light     = 0.0;
+    real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
+    column_model model (
+        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (1'b0), .row0 (row0),
+        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
+    );
+    initial begin
+        #1000 pix_rst_n = 1'b1;
+        #4000.5 shs = 1'b1;
+        #40 $display("charged_40ns = %.9e", hold_sig);
+        #4959.5 $display("reset_level = %.9e", buffer);
+        $display("charged = %.9e", hold_sig);
+        shs   = 1'b0;
+        row0  = 1'b1;
+        light = 500.0e-12;
+        #12000 row0 = 1'b0;
+        light = 0.0;
+        #5000 $display("signal_level = %.9e", buffer);
+        $display("held = %.9e", hold_sig);
+        #0.5 shs = 1'b1;
+        #100 $display("falling_100ns = %.9e", hold_sig);
+        #400 $display("falling_500ns = %.9e", hold_sig);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def switch_program(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    folder = tmp_path_factory.mktemp("switch")
+    (folder / "switch_tb.sv").write_text(SWITCH_BENCH)
+    output = folder / "switch.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(output), str(ROOT / "model" / "column.sv"),
+                    str(folder / "switch_tb.sv")], check=True)
+    return output
+
+
+# a strong output stage behind a 50 uS switch and a weak one behind a fast switch
+SWITCHED = {**KNOWN, "sw_log0": math.log(50e-6)}
+SINKING  = {**KNOWN, "out_sink": 0.2e-6}
+
+
+@pytest.fixture(scope="module")
+def switched(switch_program, tmp_path_factory):
+    code, text = run(switch_program, write_parameters(tmp_path_factory.mktemp("switched") / "p.txt", SWITCHED))
+    assert code == 0, text
+    return printed(text)
+
+
+@pytest.fixture(scope="module")
+def sinking(switch_program, tmp_path_factory):
+    code, text = run(switch_program, write_parameters(tmp_path_factory.mktemp("sinking") / "p.txt", SINKING))
+    assert code == 0, text
+    return printed(text)
+
+
+def test_hold_charges_through_the_switch(switched):
+    # from 0 V with the time constant 2 pF / 50 uS = 40 ns
+    level = switched["reset_level"]
+    assert level == pytest.approx(KNOWN["buf_offset"] + KNOWN["buf_gain"] * KNOWN["col_line_v"], abs=1e-5)
+    assert switched["charged_40ns"] / level == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert switched["charged"] == pytest.approx(level, abs=1e-6)
+
+
+def test_output_stage_sinks_no_more_than_its_current(sinking):
+    # a hold above the follower falls at out_sink / 2 pF = 0.1 V/us
+    assert sinking["held"] - sinking["signal_level"] > 0.2
+    slope = (sinking["falling_100ns"] - sinking["falling_500ns"]) / 400e-9
+    assert slope == pytest.approx(SINKING["out_sink"] / 2e-12, rel=0.02)
+
+
+def test_strong_output_stage_is_not_current_limited(switched):
+    # the same hold behind a 50 uS switch falls several times as fast at first
+    assert switched["held"] - switched["falling_100ns"] > 0.1

@@ -2,6 +2,8 @@
 # test_model_fit.py   model parameters from known waveforms
 # ==============================================================================
 
+import math
+
 import numpy as np
 import pytest
 
@@ -66,36 +68,45 @@ def test_sweep_average_cancels_equal_lags():
     assert np.allclose(average, 2 * grid, atol=1e-6)
 
 
-def test_follower_fit_recovers_gain_and_curve():
-    pd_reset = 1.13
-    pd = np.linspace(0.6, 1.15, 300)
-    drop = pd_reset - pd
-    column = 0.77 - 0.84 * drop - 0.5 * 0.12 * drop ** 2
-    result = fit.fit_follower(pd, column, pd_reset, 0.12)
-    # far from any clamp: the line alone, the clamp pushed out of reach
-    assert result["col_line_v"] == pytest.approx(0.77, abs=2e-4)
-    assert result["sf_gain"] == pytest.approx(0.84, rel=2e-3)
-    assert result["sf_curve"] == pytest.approx(0.12, rel=0.05)
-    assert result["sf_fit_residual_mv"] < 0.1
-
-
-def test_follower_fit_recovers_the_clamp():
+@pytest.mark.parametrize("curve", [0.12, -0.05])
+def test_follower_fit_recovers_gain_and_curve(curve):
     pd_reset = 1.2665
     pd = np.linspace(0.4, 1.3, 400)
     drop = pd_reset - pd
-    column = fit.clamp(0.80 - 0.8 * drop - 0.5 * 0.1 * drop ** 2, 0.775, 0.04)
+    column = 0.85 - 0.86 * drop - 0.5 * curve * drop ** 2
     result = fit.fit_follower(pd, column, pd_reset, 0.12)
-    assert result["col_line_v"] == pytest.approx(0.80, abs=1e-3)
-    assert result["sf_gain"] == pytest.approx(0.80, rel=2e-3)
-    assert result["col_clamp_v"] == pytest.approx(0.775, abs=5e-4)
-    assert result["col_knee_v"] == pytest.approx(0.04, rel=0.02)
-    assert result["sf_fit_residual_mv"] < 0.1
+    assert result["col_line_v"] == pytest.approx(0.85, abs=1e-6)
+    assert result["sf_gain"] == pytest.approx(0.86, rel=1e-6)
+    assert result["sf_curve"] == pytest.approx(curve, rel=1e-6)
+    assert result["sf_fit_residual_mv"] < 1e-6
 
 
-def test_clamp_is_the_lesser_asymptote_either_way():
-    assert fit.clamp(0.3, 0.8, 0.01) == pytest.approx(0.3, abs=1e-4)
-    assert fit.clamp(1.3, 0.8, 0.01) == pytest.approx(0.8, abs=1e-4)
-    assert fit.clamp(0.8, 0.8, 0.04) == pytest.approx(0.78, abs=1e-9)
+def test_follower_fit_keeps_to_the_floor_and_the_top():
+    # a bend below the floor and above the reset level must not reach the fit
+    pd_reset = 1.2665
+    pd = np.linspace(0.2, 1.4, 600)
+    drop = pd_reset - pd
+    column = 0.85 - 0.86 * drop
+    column = np.where(column < 0.12, 0.12 - 0.1 * (0.12 - column), column)
+    column = np.where(drop < -0.05, 0.85 + 0.86 * 0.05, column)
+    result = fit.fit_follower(pd, column, pd_reset, 0.12)
+    assert result["sf_gain"] == pytest.approx(0.86, rel=1e-3)
+    assert result["sf_fit_residual_mv"] < 0.5
+    assert result["sf_fit_span_v"] == pytest.approx((0.85 - 0.12) / 0.86, abs=5e-3)
+
+
+def test_follower_fit_residual_is_the_worst_error():
+    pd = np.linspace(0.4, 1.3, 400)
+    column = 0.85 - 0.86 * (1.2665 - pd)
+    column[200] += 0.004
+    result = fit.fit_follower(pd, column, 1.2665, 0.12)
+    assert 3.0 < result["sf_fit_residual_mv"] < 4.0
+
+
+def test_follower_fit_needs_a_span():
+    pd = np.linspace(1.2, 1.25, 100)
+    with pytest.raises(MeasureError):
+        fit.fit_follower(pd, 0.85 - 0.86 * (1.2665 - pd), 1.2665, 0.12)
 
 
 def test_follower_fit_needs_points_above_the_floor():
@@ -202,3 +213,119 @@ def test_drop_area_of_a_ramp():
     assert fit.drop_area(time, pd, 1.2, 2e-6, 7e-6) == pytest.approx(0.225e-6, rel=1e-9)
     with pytest.raises(MeasureError):
         fit.drop_area(time, pd, 1.2, 2e-6, 12e-6)
+
+
+# ------------------------------------------------------------------------------
+# Sample switch
+# ------------------------------------------------------------------------------
+# ln of the conductance in S against the hold level, about 90 to 450 uS over the range
+SWITCH = [-8.23, 5.84, -17.74, 11.06]
+
+
+def ramp_through_switch(coefficients, slope=-0.3e6, top=1.05, bottom=0.15):
+    """Output ramp and the hold that follows it through the switch, 0.1 ns steps."""
+    step = 0.1e-9
+    time = np.arange(0, (bottom - top) / slope, step)
+    out = top + slope * time
+    hold = np.empty_like(out)
+    hold[0] = top
+    for index in range(1, len(time)):
+        hold[index] = hold[index - 1] + step * fit.switch_at(coefficients, hold[index - 1]) \
+            * (out[index - 1] - hold[index - 1]) / fit.HOLD_CAPACITANCE
+    return time, out, hold
+
+
+def test_switch_conductance_from_a_ramp():
+    time, out, hold = ramp_through_switch(SWITCH)
+    coefficients, error = fit.switch_conductance(time, out, hold, 0.3e-6, time[-1])
+    for level in (0.2, 0.5, 0.8, 1.0):
+        assert fit.switch_at(coefficients, level) == pytest.approx(fit.switch_at(SWITCH, level), rel=0.01)
+    assert error < 0.01
+
+
+def test_switch_conductance_scales_with_the_lag():
+    # a hold lagging twice as far is half the conductance
+    time, out, hold = ramp_through_switch(SWITCH)
+    coefficients, _ = fit.switch_conductance(time, out + (out - hold), hold, 0.3e-6, time[-1])
+    assert fit.switch_at(coefficients, 0.6) == pytest.approx(fit.switch_at(SWITCH, 0.6) / 2, rel=0.01)
+
+
+def test_switch_conductance_needs_a_lag_and_the_ramp():
+    time, out, hold = ramp_through_switch(SWITCH)
+    with pytest.raises(MeasureError):
+        fit.switch_conductance(time, out, out.copy(), 0.3e-6, time[-1])
+    with pytest.raises(MeasureError):
+        fit.switch_conductance(time, out, hold, 0.3e-6, time[-1] + 1e-6)
+    with pytest.raises(MeasureError):
+        fit.switch_conductance(time, hold, out, 0.3e-6, time[-1])
+
+
+# ------------------------------------------------------------------------------
+# Follower dynamics
+# ------------------------------------------------------------------------------
+FOLLOWER = {"buf_tau": 130e-9, "buf_zero": 50e-9, "out_sink": 2.6e-6, "out_slope": 0.035,
+            "buf_slew_rise": 0.66e6, "buf_slew_fall": 0.51e6,
+            **{f"sw_log{index}": value for index, value in enumerate(SWITCH)}}
+
+
+def test_output_stage_balances_the_switch_current():
+    for drive, hold in ((0.8, 0.5), (0.5, 0.8)):
+        out = fit.output_stage(drive, 2.6e-6, 0.035, 100e-6, hold)
+        source = 2.6e-6 * (math.exp((drive - out) / 0.035) - 1)
+        assert source == pytest.approx(100e-6 * (out - hold), abs=1e-12)
+        assert min(drive, hold) < out < max(drive, hold)
+    # a hold far above the output draws the whole sink current and no more
+    out = fit.output_stage(0.3, 2.6e-6, 0.035, 100e-6, 0.8)
+    assert 100e-6 * (0.8 - out) == pytest.approx(2.6e-6, rel=1e-3)
+
+
+def test_follower_hold_slews_on_the_sink_current():
+    # the hold starts 0.25 V above a still input and falls at out_sink / 2 pF
+    steps = 400
+    held = fit.follower_response(FOLLOWER, np.full(steps, 0.6), np.ones(steps, bool), 0.6, 0.85)
+    slope = (held[50] - held[150]) / (100 * fit.MODEL_STEP)
+    assert slope == pytest.approx(FOLLOWER["out_sink"] / fit.HOLD_CAPACITANCE, rel=0.05)
+
+
+def follower_rows(parameters):
+    """Rows as the buffer run gives them: each switch closes with the hold at
+    the previous row's level while the input falls from the reset level."""
+    rows, previous = [], 1.05
+    for level in (0.825, 0.75, 0.6, 0.45):
+        steps = 1100
+        target = np.concatenate([np.full(20, 0.825), np.maximum(0.825 - 1e6 * fit.MODEL_STEP * np.arange(steps - 20),
+                                                               level)])
+        closed = np.arange(steps) >= 20
+        hold = fit.follower_response(parameters, target, closed, 0.825, previous)
+        rows.append((target, closed, 0.825, previous, hold, [320, 620, 1020]))
+        previous = level
+    return rows
+
+
+@pytest.fixture(scope="module")
+def fitted_follower():
+    fixed = {name: FOLLOWER[name] for name in FOLLOWER if name not in fit.DYNAMICS}
+    start = {"buf_tau": 100e-9, "buf_zero": 30e-9, "out_sink": 2e-6, "out_slope": 0.04}
+    return fit.fit_follower_dynamics(follower_rows(FOLLOWER), fixed, start)
+
+
+def test_follower_dynamics_recovered(fitted_follower):
+    fitted, residual = fitted_follower
+    assert fitted["buf_tau"] == pytest.approx(FOLLOWER["buf_tau"], rel=0.1)
+    assert fitted["out_sink"] == pytest.approx(FOLLOWER["out_sink"], rel=0.1)
+    assert residual < 0.2e-3
+
+
+def test_follower_dynamics_needs_rows_and_probes():
+    fixed = {name: FOLLOWER[name] for name in FOLLOWER if name not in fit.DYNAMICS}
+    start = {name: FOLLOWER[name] for name in fit.DYNAMICS}
+    rows = follower_rows(FOLLOWER)
+    with pytest.raises(MeasureError):
+        fit.fit_follower_dynamics(rows[:2], fixed, start)
+    target, closed, output, hold, held, _ = rows[0]
+    with pytest.raises(MeasureError):
+        fit.fit_follower_dynamics([(target, closed, output, hold, held, [320, 620, 5000])] + rows[1:], fixed, start)
+    with pytest.raises(MeasureError):
+        fit.fit_follower_dynamics([(target, closed[:500], output, hold, held, [320])] + rows[1:], fixed, start)
+    with pytest.raises(MeasureError):
+        fit.fit_follower_dynamics(rows, fixed, {**start, "out_sink": -1e-6})

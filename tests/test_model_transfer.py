@@ -45,20 +45,39 @@ def test_unusable_transfer_fails(charge, output):
 def test_light_steps_follow_the_rows():
     steps = model_transfer.light_steps([0.0, 100e-12])
     assert steps[0] == (0.0, 0.0)
-    assert steps[1][0] == pytest.approx(5e-6 + 2.4e-6 + 2 * 7e-6)
-    assert steps[2] == (pytest.approx(5e-6 + 2.4e-6 + 3 * 7e-6), 100e-12)
+    assert steps[1][0] == pytest.approx(5e-6 + 2.6e-6 + 2 * 7e-6)
+    assert steps[2] == (pytest.approx(5e-6 + 2.6e-6 + 3 * 7e-6), 100e-12)
 
 
 def test_brightest_row_reaches_the_floor():
-    values = {"sf_gain": 0.8, "sf_curve": 0.0, "col_line_v": 0.75, "col_clamp_v": 0.95,
-              "col_knee_v": 0.04, "c_pd": 20e-15, "c_pd_slope": 0.0}
-    # the bend lifts the line by 0.5 mV at the floor, so 0.5995 V of line is
-    # 0.749375 V of photodiode, 14.9875 fC over 7 us
-    assert model_transfer.brightest(values) == pytest.approx(14.9875e-15 / 7e-6, rel=1e-6)
+    values = {"sf_gain": 0.8, "sf_curve": 0.0, "col_line_v": 0.75, "c_pd": 20e-15, "c_pd_slope": 0.0}
+    # 0.6 V of column is 0.75 V of photodiode, 15 fC over 7 us
+    assert model_transfer.brightest(values) == pytest.approx(15e-15 / 7e-6, rel=1e-9)
 
 
-def test_clamp_below_the_floor_fails():
-    values = {"sf_gain": 0.8, "sf_curve": 0.0, "col_line_v": 0.75, "col_clamp_v": 0.1,
-              "col_knee_v": 0.04, "c_pd": 20e-15, "c_pd_slope": 0.0}
+def test_curvature_and_capacitance_slope_need_more_charge():
+    values = {"sf_gain": 0.8, "sf_curve": -0.2, "col_line_v": 0.85, "c_pd": 20e-15, "c_pd_slope": 4e-15}
+    # 0.8 d - 0.1 d^2 = 0.7 V of column gives d = 1 V, then 20 fC + 2 fC
+    assert model_transfer.brightest(values) == pytest.approx(22e-15 / 7e-6, rel=1e-9)
+
+
+def test_reset_level_below_the_floor_fails():
+    values = {"sf_gain": 0.8, "sf_curve": 0.0, "col_line_v": 0.1, "c_pd": 20e-15, "c_pd_slope": 0.0}
     with pytest.raises(MeasureError):
         model_transfer.brightest(values)
+
+
+def test_rated_swing_leaves_the_bend_beyond_it_out():
+    # straight to 300 mV, then a knee that a whole-range line would see
+    charge = np.linspace(0, 8e-15, 9)
+    output = np.where(charge <= 3e-15, 1e14 * charge, 0.3 + 0.5e14 * (charge - 3e-15))
+    rated, count = model_transfer.rated_linearity(list(charge), list(output))
+    assert count == 4
+    assert rated["inl_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert rated["gain_v_per_fc"] == pytest.approx(0.1, rel=1e-9)
+    assert model_transfer.linearity(list(charge), list(output))["inl_pct"] > 2
+
+
+def test_rated_swing_with_too_few_rows_fails():
+    with pytest.raises(MeasureError):
+        model_transfer.rated_linearity([0.0, 1e-15, 2e-15], [0.0, 0.2, 0.4])

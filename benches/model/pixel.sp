@@ -52,23 +52,33 @@ vdd   vdd_source  0 pwl(0 0 {ramp} {vdd})
 rvdd  vdd_source  vdd 1
 vddl  vddl_source 0 pwl(0 0 {ramp} {vdd_logic})
 rvddl vddl_source vddl 1
+vdda  vdda_source 0 pwl(0 0 {ramp} {vdd})
+rvdda vdda_source vdda 1
 
-* Row lines pass through the kit's buffers with the column's wire loads.
-vsel_on  sel_on  0 pwl(0 0 {t_sel} 0 {t_sel + 1n} {vdd_logic})
-vrst_off rst_off 0 pwl(0 0 {ramp} {vdd_logic})
-xbsela   sela   sel_on   vddl 0 sg13g2_buf_4
-xbrsta   rsta_n rst_off  vddl 0 sg13g2_buf_4
-vlow     low    0 0
+* Row lines pass through the column's own row and reset drivers and wire
+* loads, so the pixels see the column's gate levels and edges. The reset level
+* and the dark leakage that the fit takes from pixel b depend on both. Select
+* lines are active low.
+vsel_a   sela_in  0 pwl(0 0 {ramp} {vdd_logic} {t_sel} {vdd_logic} {t_sel + 1n} 0)
+vrst_a   rsta_in  0 pwl(0 0 {ramp} {vdd_logic})
+vsmp_a   smpa_in  0 pwl(0 0 {t_sel} 0 {t_sel + 1n} {vdd_logic})
+xdsela   sela_in  sela_n  vddl vdda 0 rowdriver
+xdrsta   rsta_in  rsta_n  vddl vdda 0 resetdriver
+xdsmpa   smpa_in  smpa    vddl vdda 0 rowdriver
+vlow     low      0 0
 
 * Pixel b runs the column's cycle of two rows: read for 7 us, with its reset
 * from 3.1 to 3.6 us into the read, then integrating for 7 us while the other
 * row is read. The first read starts at t_first - period / 2.
-vsel_b   selb_in 0 pulse(0 {vdd_logic} {t_first - lit} 1n 1n {lit - 1n} {period})
-vrst_b   rstb_in 0 pulse({vdd_logic} 0 {t_first - lit + t_pulse} 1n 1n 0.5u {period})
-xbselb   selb   selb_in  vddl 0 sg13g2_buf_4
-xbrstb   rstb_n rstb_in  vddl 0 sg13g2_buf_4
-cwselb   selb   0 50f
-cwrstb   rstb_n 0 50f
+vsel_b   selb_in  0 pulse({vdd_logic} 0 {t_first - lit} 1n 1n {lit - 1n} {period})
+vrst_b   rstb_in  0 pulse({vdd_logic} 0 {t_first - lit + t_pulse} 1n 1n 0.5u {period})
+vsel_c   selc_in  0 pulse(0 {vdd_logic} {t_first - lit} 1n 1n {lit - 1n} {period})
+xdselb   selb_in  selb_n  vddl vdda 0 rowdriver
+xdrstb   rstb_in  rstb_n  vddl vdda 0 resetdriver
+xdselc   selc_in  selc_n  vddl vdda 0 rowdriver
+cwselb   selb_n   0 50f
+cwrstb   rstb_n   0 50f
+cwselc   selc_n   0 50f
 
 * ------------------------------------------------------------------------------
 * Pixel a: photodiode node driven, column line, buffer and one sample
@@ -85,15 +95,14 @@ vpda  pda 0 pwl(0 {top} {t_down} {top} {t_down + sweep} {bottom}
 +               {t_small} {level} {t_small + 5n} {level - 0.01} {t_back} {level - 0.01} {t_back + 5n} {level})
 iba   vdd biasa 250n
 ibb   vdd bufa_bias 200n
-xpxa  pda cola sela rsta_n vdd 0 pixel3t
-xpxo  pdo cola low  rsto_n vdd 0 pixel3t
+xpxa  pda cola sela_n rsta_n vdd 0 pixel3t
+xpxo  pdo cola vdd    vdd    vdd 0 pixel3t
 vpdo  pdo 0 {vdd - 0.1}
-vrsto rsto_n 0 {vdd_logic}
 cla   cola 0 1p
 xsrca cola biasa vdd 0 colsource
 xbufa cola bufa bufa bufa_bias vdd 0 rrbuf
 cwa   bufa 0 20f
-xsmpa bufa holda sela vdd 0 sample
+xsmpa bufa holda smpa vdd 0 sample
 xsmpo bufa holdo low  vdd 0 sample
 
 * ------------------------------------------------------------------------------
@@ -104,11 +113,18 @@ xsmpo bufa holdo low  vdd 0 sample
 * is dark.
 ibb2  vdd biasb 250n
 xdpb  0 pdb dpantenna w=4u l=4u
-xpxb  pdb colb selb rstb_n vdd 0 pixel3t
+xpxb  pdb colb selb_n rstb_n vdd 0 pixel3t
 clb   colb 0 1p
 xsrcb colb biasb vdd 0 colsource
 blight pdb 0 i = (time > {t_first}) * {i_step} * floor((time - {t_first}) / {period})
-+                * (1 - v(selb_in) / {vdd_logic})
++                * v(selb_in) / {vdd_logic}
+
+* Pixel c holds column b near its reset level while pixel b integrates, as
+* the other row does in the column. An unselected follower's source stays on
+* the column with the drain select, so the column's level sets its channel
+* and with it part of the photodiode's capacitance.
+xpxc  pdc colb selc_n vdd vdd 0 pixel3t
+vpdc  pdc 0 {vdd + 0.06}
 
 .control
 set num_threads=1

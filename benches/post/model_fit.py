@@ -78,58 +78,27 @@ def sweep_average(time, x, y, down, up, points=200):
     return grid, np.mean([np.interp(grid, *curve) for curve in curves], axis=0)
 
 
-def clamp(line, column_clamp, knee):
-    """Smooth lesser of the follower's line and the select switch's clamp:
-    (line - col) (clamp - col) = knee^2 / 4, a hyperbola with both as asymptotes."""
-    return 0.5 * (line + column_clamp - np.sqrt((line - column_clamp) ** 2 + knee ** 2))
-
-
-def _follower_at(drop, column, column_clamp, knee):
-    """Quadratic line fitted through the points that the clamp maps to column,
-    each weighted by the clamp's slope, and the largest column error."""
-    line = column + knee ** 2 / (4 * (column_clamp - column))
-    slope = 0.5 * (1 - (line - column_clamp) / np.sqrt((line - column_clamp) ** 2 + knee ** 2))
-    coefficients = np.polyfit(drop, line, 2, w=slope)
-    error = clamp(np.polyval(coefficients, drop), column_clamp, knee) - column
-    return float(np.sqrt(np.mean(error ** 2))), coefficients, float(np.max(np.abs(error)))
-
-
 def fit_follower(pd, column, pd_reset, column_low, above=0.05):
-    """column = clamp(col_line_v - sf_gain d - sf_curve d^2 / 2, col_clamp_v,
-    col_knee_v), with d = pd_reset - pd, over the points above column_low and
-    up to 'above' over pd_reset.
-
-    The clamp and its knee are searched on a grid, then on a finer grid around
-    the best; the line follows from each by weighted least squares."""
+    """column = col_line_v - sf_gain d - sf_curve d^2 / 2, with d = pd_reset - pd,
+    by least squares over the points above column_low and up to 'above' over
+    pd_reset."""
     drop = pd_reset - np.asarray(pd, float)
     column = np.asarray(column, float)
     use = (drop >= -above) & (column >= column_low)
     if np.count_nonzero(use) < 10:
         raise MeasureError("fewer than 10 follower points above the column's floor")
     drop, column = drop[use], column[use]
-    top = float(np.max(column))
+    if np.ptp(drop) < 0.1:
+        raise MeasureError(f"the follower points span {1e3 * np.ptp(drop):.3g} mV of photodiode, "
+                           "too little to fit")
 
-    best = None
-    clamps = top + np.geomspace(2e-4, 0.3, 40)
-    knees = np.geomspace(1e-3, 0.4, 40)
-    for spread in (2.0, 1.4, 1.15, 1.05):
-        for column_clamp in clamps:
-            for knee in knees:
-                rms, coefficients, worst = _follower_at(drop, column, column_clamp, knee)
-                if best is None or rms < best[0]:
-                    best = (rms, coefficients, worst, column_clamp, knee)
-        _, _, _, column_clamp, knee = best
-        clamps = top + np.geomspace((column_clamp - top) / spread, (column_clamp - top) * spread, 21)
-        knees = np.geomspace(knee / spread, knee * spread, 21)
-
-    _, (curve, slope, level), worst, column_clamp, knee = best
+    curve, slope, level = np.polyfit(drop, column, 2)
+    error = np.polyval((curve, slope, level), drop) - column
     return {
         "col_line_v": float(level),
         "sf_gain": float(-slope),
         "sf_curve": float(-2 * curve),
-        "col_clamp_v": float(column_clamp),
-        "col_knee_v": float(knee),
-        "sf_fit_residual_mv": 1e3 * worst,
+        "sf_fit_residual_mv": 1e3 * float(np.max(np.abs(error))),
         "sf_fit_span_v": float(np.max(drop)),
     }
 
@@ -206,3 +175,167 @@ def fit_charge(starts, ends, charges, dark_drops):
         raise MeasureError(f"photodiode capacitance {c_pd:.3g} F is not positive")
     residual = float(np.max(np.abs(matrix @ solution - charges)))
     return c_pd, c_pd_slope, residual
+
+
+# ------------------------------------------------------------------------------
+# Sample switch
+# ------------------------------------------------------------------------------
+# design value of the sample's hold capacitor, in F
+HOLD_CAPACITANCE = 2e-12
+
+# the column model's time step, in s
+MODEL_STEP = 1e-9
+
+
+def switch_conductance(time, out, hold, start, stop, least_lag=0.5e-3):
+    """Conductance of a tracking sample switch against its hold's level,
+    g = C dhold/dt / (out - hold), as ln g = a0 + a1 v + a2 v^2 + a3 v^3.
+
+    The logarithm keeps the conductance positive, and the fit even in its
+    relative error where the transmission gate's two halves hand over.
+    Returns the four coefficients and the largest error of the fit as a
+    fraction of the conductance. Only points where the hold lags the output
+    by least_lag or more count.
+    """
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the ramp {start:.4g} to {stop:.4g} s lies outside the run")
+    grid = np.arange(start, stop, MODEL_STEP)
+    held = np.interp(grid, time, hold)
+    lag = np.interp(grid, time, out) - held
+    rate = np.gradient(held, grid)
+    use = np.abs(lag) >= least_lag
+    if np.count_nonzero(use) < 100 or np.ptp(held[use]) < 0.3:
+        raise MeasureError("the hold lags the output over too little of the ramp to fit the switch")
+    conductance = HOLD_CAPACITANCE * rate[use] / lag[use]
+    if np.any(conductance <= 0):
+        raise MeasureError("the hold moves away from the output on the ramp")
+    coefficients = np.polyfit(held[use], np.log(conductance), 3)[::-1]
+    error = np.exp(np.polyval(coefficients[::-1], held[use])) / conductance - 1
+    return [float(value) for value in coefficients], float(np.max(np.abs(error)))
+
+
+def switch_at(coefficients, level):
+    a0, a1, a2, a3 = coefficients
+    return math.exp(a0 + level * (a1 + level * (a2 + level * a3)))
+
+
+# ------------------------------------------------------------------------------
+# Follower dynamics
+# ------------------------------------------------------------------------------
+def output_stage(drive, sink, slope, conductance, hold):
+    """Output node with one sample branch closed: the class-A stage's current
+    sink (exp((drive - out) / slope) - 1) equals the branch's current
+    conductance (out - hold). The root lies between hold and drive."""
+    low, high = min(hold, drive), max(hold, drive)
+    out = 0.5 * (low + high)
+    for _ in range(60):
+        exponent = min((drive - out) / slope, 60.0)
+        grow = math.exp(exponent)
+        error = sink * (grow - 1) - conductance * (out - hold)
+        if error > 0:
+            low = out
+        else:
+            high = out
+        step = out + error / (sink * grow / slope + conductance)
+        if not low < step < high:
+            step = 0.5 * (low + high)
+        if abs(step - out) < 1e-12:
+            return step
+        out = step
+    return out
+
+
+def follower_response(parameters, target, closed, start_output, start_hold):
+    """Hold of one sample branch on the model's follower, one model step a
+    sample, by the equations of model/column.sv. The run starts settled at
+    start_output with the hold at start_hold."""
+    tau, zero = parameters["buf_tau"], parameters["buf_zero"]
+    rise, fall = parameters["buf_slew_rise"], parameters["buf_slew_fall"]
+    sink, slope = parameters["out_sink"], parameters["out_slope"]
+    switch = [parameters[f"sw_log{index}"] for index in range(4)]
+    follow = 1 - math.exp(-MODEL_STEP / zero)
+
+    miller, rate, out, hold = start_output, 0.0, start_output, start_hold
+    held = np.empty(len(target))
+    for index, (level, on) in enumerate(zip(target, closed)):
+        wanted = min(max((level - out) / tau, -fall), rise)
+        rate += (wanted - rate) * follow
+        miller += rate * MODEL_STEP
+        drive = miller + zero * rate
+        if on:
+            branch = 1 / (1 / switch_at(switch, hold) + MODEL_STEP / HOLD_CAPACITANCE)
+            out = output_stage(drive, sink, slope, branch, hold)
+            hold += (out - hold) * branch * MODEL_STEP / HOLD_CAPACITANCE
+        else:
+            out = drive
+        held[index] = hold
+    return held
+
+
+def minimise(cost, start, spread=0.3, iterations=300):
+    """Nelder-Mead search from start; returns the best point and its cost."""
+    points = [np.array(start, float)]
+    for index in range(len(start)):
+        point = np.array(start, float)
+        point[index] += spread
+        points.append(point)
+    costs = [cost(point) for point in points]
+    for _ in range(iterations):
+        order = np.argsort(costs)
+        points, costs = [points[i] for i in order], [costs[i] for i in order]
+        centre = np.mean(points[:-1], axis=0)
+        reflected = 2 * centre - points[-1]
+        reflected_cost = cost(reflected)
+        if reflected_cost < costs[0]:
+            expanded = 3 * centre - 2 * points[-1]
+            expanded_cost = cost(expanded)
+            points[-1], costs[-1] = (expanded, expanded_cost) if expanded_cost < reflected_cost \
+                else (reflected, reflected_cost)
+        elif reflected_cost < costs[-2]:
+            points[-1], costs[-1] = reflected, reflected_cost
+        else:
+            contracted = 0.5 * (centre + points[-1])
+            contracted_cost = cost(contracted)
+            if contracted_cost < costs[-1]:
+                points[-1], costs[-1] = contracted, contracted_cost
+            else:
+                for index in range(1, len(points)):
+                    points[index] = 0.5 * (points[0] + points[index])
+                    costs[index] = cost(points[index])
+    best = int(np.argmin(costs))
+    return points[best], costs[best]
+
+
+# fitted follower parameters, each searched on a log scale
+DYNAMICS = ("buf_tau", "buf_zero", "out_sink", "out_slope")
+
+
+def fit_follower_dynamics(rows, fixed, start):
+    """buf_tau, buf_zero, out_sink and out_slope by least squares on the hold
+    at the probe samples of each row.
+
+    rows holds (target, closed, start_output, start_hold, hold, probes) for
+    each row, sampled every model step; fixed holds the other parameters and
+    start the first guess of the four. Returns the four and the worst
+    residual at a probe, in V.
+    """
+    if len(rows) < 3:
+        raise MeasureError(f"{len(rows)} rows: need 3 to fit the follower's dynamics")
+    for target, closed, _, _, hold, probes in rows:
+        if not len(target) == len(closed) == len(hold) or max(probes) >= len(hold):
+            raise MeasureError("a row's waves differ in length or end before its probes")
+    if not all(start[name] > 0 for name in DYNAMICS):
+        raise MeasureError("the follower's first guess is not positive")
+
+    def residuals(logs):
+        parameters = dict(fixed, **{name: math.exp(value) for name, value in zip(DYNAMICS, logs)})
+        errors = []
+        for target, closed, start_output, start_hold, hold, probes in rows:
+            model = follower_response(parameters, target, closed, start_output, start_hold)
+            errors.extend(model[probes] - hold[probes])
+        return np.array(errors)
+
+    best, _ = minimise(lambda logs: float(np.sum(residuals(logs) ** 2)),
+                       [math.log(start[name]) for name in DYNAMICS])
+    fitted = {name: math.exp(value) for name, value in zip(DYNAMICS, best)}
+    return fitted, float(np.max(np.abs(residuals(best))))

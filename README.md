@@ -166,39 +166,39 @@ The offset bench at three more seeds (`make offset-seeds`, schematic) gave
 ## 4. Open items
 
 signoff/pending lists every row not met and every part not built, with its
-reason, and CI prints it. It is empty now. Plan
-targets not met, none of them a row:
+reason, and CI prints it. It is empty now. Plan targets not met, none of them
+a row:
 
 - The level shifter's pole lies 17.2 times above the unity-gain frequency at
   ff_hot and 18.1 times at tt on the extracted buffer, against the plan's 20.
-  The wiring on the shifted gates (about 40 fF each) lowered it from 24.5 and
-  25.3 times on the schematic. Restoring it needs more follower current,
-  which would cost the 12 uW stretch row, or smaller input pairs, which would
-  cost offset. Phase margin stays at 73.1 deg or more.
+  With each follower's n-well junction added (`make loop-well`,
+  doc/loop_well.rst, extracted buffer plus the kit's junction figures) it
+  falls to 14.5 and 15.4 times, and the phase margin to 72.9 and 80.5 deg.
+  Restoring it needs more follower current, which would cost the 12 uW
+  stretch row, or smaller input pairs, which would cost offset.
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
   against 3 (two attempts, and more output gm would cost the 12 uW stretch
   row or the bandwidth at ss_hot).
-- The column current is 1.2 to 1.4 uA, above the plan's 1 uA, which the
-  project row column_current holds as a floor.
+- The column current at the reset level is 1.19 to 1.35 uA over the corners
+  (pixel bench), above the plan's 1 uA, which the project row column_current
+  holds as a floor. Longer column-source units brought it from 1.32 to
+  1.26 uA at tt (doc/failures.rst, note 7.7).
 - The cds bench takes longer than its aim (section 5).
 - In a 12-sample mismatch run of the loop bench at ff_hot, two samples put the
   output-side fold cascode xmc2 up to 1.8 mV into triode at 0.15 V, while
   the unity-gain ratios, phase margin and loop gain hold in every sample
   (doc/loop_mismatch.rst).
-- The model agrees with the transistors within 2.16 mV at ff_hot, where the
-  row, judged at tt, allows 2 mV (section 3).
+- The model's CDS transfer lies within 1% of a line over the rated 300 mV
+  swing but not over the whole range down to a 0.15 V column, where the
+  photodiode's junction capacitance bends it (doc/model_transfer.rst).
 
-The pixel's select switch, whose gate stands at the logic supply, clamps the
-column near the reset level, so the first 100 mV or so of a photodiode's
-fall move the column far less than the follower's gain would and dim light
-is compressed. The model's CDS transfer (doc/model_transfer.rst, model, with
-the tt parameters of the whole run above) deviates
-from a straight line by 5.8% of its span at dark. This follows from the
-pixel as specified and is no row. doc/datasheet.rst, section 8, gives the
-figures and what a fix would cost.
-
-The crossings of the supply range with the corners and of passives against
-transistors meet every row's limit (doc/crossings.rst, schematic).
+The pixel reads on its follower at both samples: the select is a PMOS in the
+follower's drain, so the column's slope against the photodiode at the reset
+level is within 1% of its slope in mid-swing, and CDS cancels the follower's
+threshold (30-sample spread near 0.2 mV, fpn bench). The row lines reach the
+pixels and sample switches through level shifters onto VDD, and the crossings
+with the logic supply 0.24 V above or below VDD meet every row
+(doc/crossings.rst, with the buffer extracted at the locked corners).
 
 ## 5. Verification
 
@@ -220,7 +220,7 @@ Set-up and use, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer and simulates the whole column at typical, printing its figures (no mismatch samples) |
+| `make` | builds the sequencer and the buffer's layout and simulates the whole column at typical, printing its figures (no mismatch samples) |
 | `make test` | the project's own tests (pytest) and `signoff run` on each configuration in signoff/ |
 | `make layout` | build/gds/rrbuf.gds from layout/rrbuf.py |
 | `make layout-plot` | doc/plots/rrbuf_layout.png from the built GDS |
@@ -229,7 +229,8 @@ Set-up and use, from the project's root:
 | `make offset-seeds` | the offset bench at tt at seeds 2, 3 and 4, outside CI |
 | `make offset-budget` | doc/offset.rst, the offset budget by device at four corners and the seed runs |
 | `make loop-mismatch` | the loop bench at ff_hot with 12 mismatch samples and doc/loop_mismatch.rst, outside CI |
-| `make crossings` | the shortest benches at the supply crossings and at the passives crossings of corners/crossings.toml, and doc/crossings.rst, outside CI |
+| `make crossings` | the shortest benches at the supply crossings, split logic and analog supplies included, and at the passives crossings of corners/crossings.toml, and doc/crossings.rst, outside CI |
+| `make loop-well` | the loop bench at tt and ff_hot with the level shifter's n-well junctions added to the extracted buffer, and doc/loop_well.rst, outside CI |
 | `make model-params` | the model bench at tt, and model/params_tt.txt from its fitted parameters, which the sequencer's bench reads |
 | `make model-transfer` | the model bench at tt, then the model's CDS transfer over the whole swing, doc/model_transfer.rst and doc/plots/cds_transfer.png |
 | `make model-fault` | the column-source fault planted in a copy of the project, and the model bench at tt on it, outside CI |
@@ -254,13 +255,24 @@ known answers, worst picks in both orders, and missing or garbled inputs
 that must fail. tests/test_cells.py fails on any device under the kit's least
 width or length for its type, read from the kit's PCell parameters.
 
-Four planted faults are run by signoff in a copy of the project:
+The fpn bench (benches/fpn.sp) reads a pixel after 3 us of light (near
+150 mV of CDS) and a dark pixel, one row each, with the row lines from
+sources through kit buffers and the row drivers, and signoff runs it with 30
+mismatch samples at tt, where the rows fpn_dark and fpn_mid judge the spread
+of the CDS output. As in the column, each pixel leaves its first reset while
+selected and one pixel is always read. The seqcheck bench runs the
+co-simulated sequencer, decoder and row drivers alone, and its overlap,
+wrong-reset and release-margin figures are rows at every corner.
+
+Five planted faults are run by signoff in a copy of the project:
 tests/faults/sample_pmos_phase.patch takes the sample switch's PMOS gate from
 the wrong phase and must fail function_typical,
 tests/faults/row_counter_unreset.patch leaves the row counter out of the
 sequencer's reset and must fail logic_reset,
 tests/faults/colsource_one_finger.patch leaves the column source one of its
 four output fingers and must fail column_current (pixel bench), and
+tests/faults/model_slow_settling.patch makes the model settle three times
+more slowly and must fail model_dynamics, and
 tests/faults/rrbuf_mim_plates.patch swaps the Miller capacitor's plate
 connections in the layout script and must fail LVS. The column-source fault
 also moves the model. In `make model-fault` (the model bench at tt, buffer
@@ -274,24 +286,35 @@ pixel's transfer, integration and column settling, and the buffer's steps,
 levels and sample switch), fits the model's parameters with
 benches/post/model_fit.py, runs model/column.sv in Icarus over the column
 bench's rows, simulates the transistor column over the same rows, and prints
-cds_diff_mv with every parameter as a figure. It shares no results with
+cds_diff_mv with every parameter as a figure. It also prints dyn_diff_mv,
+the worst difference of the signal hold between model and transistors 0.3,
+0.6 and 1.0 us after each judged row's step, from the same two runs. The
+first judged row is left out of that figure, because its hold still carries
+a first read, whose photodiode starts at its power-up level in the
+transistors. The model's buffer has a Miller node driven by the error at its
+output, an output stage with its own current law, and the sample switches'
+conductance charging the 2 pF holds, each fitted in the buffer's block run. It shares no results with
 other benches and writes no cache. tests/test_model.py checks the model's
 integration, dark discharge, follower, buffer levels, injection, time
 constant and slew against their closed forms, and that a missing or garbled
 parameter file stops it. The sequencer's bench
 (tb/sequencer_tb.sv) runs the sequencer with the model and
-model/params_tt.txt over twelve rows and an enable cycle. It checks the tick
+model/params_tt.txt over twelve rows and enable cycles, with en changing
+10 ps before and after a clock edge, and checks every clock that the
+outputs follow the tick counter, so that no enable splits a row. It checks the tick
 of every edge of sel, pix_rst_n, shs and shr, that the samples and the pixel
 reset never overlap, the row counter, and each row's CDS output against the
-light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early in a copy of
-the sequencer and doubled light in a copy of the model, and the bench must
-count failures for each.
+light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early and counters
+that read en past its synchroniser in copies of the sequencer, and doubled
+light in a copy of the model, and the bench must count failures for each.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
 asserts the reset again between clock edges, and counts every sampled clock
 where an output is x or z. flow/run.sh takes the sequencer through the kit's
-stock OpenROAD flow (131 cells after synthesis, 22 flip-flops) and times the
+stock OpenROAD flow (121 cells after synthesis, 24 flip-flops, in a flow
+run of `signoff sim signoff/readout.toml flow` during the synchroniser's
+change) and times the
 final database at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
 corners, one at a time, with a 5% derate and the extracted wiring scaled by
 11% towards each corner. The rppd resistor was checked to show its thermal
