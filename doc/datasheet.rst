@@ -34,13 +34,20 @@ extracted, from the run of section 4, except the layout's, which comes from
 - Unity-gain frequency within 20% of its value at VDD/2 from 0.15 V to
   VDD - 0.15 V at every corner
 - Phase margin of 73 deg or more with 2 pF on the output
-- A 0.3 V column step settles on the hold capacitor to 1 mV within 1.3 us
-- CDS gain within 0.4% of unity for column differences of 32 to 335 mV
-- 11.93 uW a column at 1.2 V and 27 C, under the stretch target of 12 uW
+- A 0.3 V column step settles on the hold capacitor to 1 mV within 1.22 us
+- CDS gain within 0.3% of unity for column differences of 36 to 358 mV
+- Pixel read on its follower at both samples: the column's slope at the
+  reset level is within 0.8% of its mid-swing slope, and the CDS output
+  spreads by 0.25 mV sigma near 150 mV over 30 mismatch samples at tt
+- Every row line driven from VDD through a level shifter, and every row met
+  with the logic supply at 1.08 V under VDD at 1.32 V and the reverse, at
+  ff_hot and ss_cold (doc/crossings.rst)
+- 11.88 uW a column at 1.2 V and 27 C, under the stretch target of 12 uW
 - Buffer drawn in 173.3 by 129.5 um, DRC clean with the kit's whole deck
   and LVS matched
 - Real-number SystemVerilog model whose parameters come from block runs at
-  each corner, within 0.45 mV of the transistor column at typical
+  each corner, within 0.60 mV of the transistor column's CDS and 1.81 mV
+  of its signal hold while settling, at typical
 
 2. Block diagram and pins
 -------------------------
@@ -216,8 +223,10 @@ where a caption says otherwise. Each plot's title names its run.
    CDS output against photocurrent over the whole swing, from the column
    model with the tt parameters of the same run (doc/model_transfer.py).
 
-The model's gain over the swing is 66.4 mV/fC by a best-fit line, and its
-worst deviation from that line is 5.8% of the span, at dark (section 8).
+Over the rated 300 mV swing the model's transfer lies within 0.45% of that
+span of its own best-fit line. Over the whole range down to a 0.15 V column
+the line's gain is 70.9 mV/fC and the worst deviation 1.12% of the span, at
+dark, where the photodiode's junction capacitance is smallest (section 8).
 doc/model_transfer.rst holds the table of the transfer, row by row.
 
 7. Layout and area
@@ -320,5 +329,5 @@ rows and are not met.
 - The output pole lies 2.50 times above it at ff_hot, against 3.
 - The whole-column cds bench takes about 16 minutes of wall time a corner on
   the extracted buffer, against an aim of 5 CPU minutes.
-- The column current at the reset level is 1.19 to 1.35 uA, above the
+- The column current at the reset level is 1.18 to 1.34 uA, above the
   plan's 1 uA.

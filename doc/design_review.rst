@@ -286,10 +286,11 @@ case, the action taken and the run that shows it.
 A review of the built column, against the specification, the plan and the
 design as it stood, found the cases below, which no row of the time could
 see. The table gives each with its fix and the row, run or test that now
-covers it. Figures without a run name come from the pixel, settle, seqcheck
-and fpn benches of `signoff sim signoff/readout.toml` at the corner named,
-on the schematic pixel, row logic and column source with the buffer
-extracted.
+covers it. Figures without a run name come from the pixel, settle and seqcheck
+benches in the `signoff run signoff/readout.toml` of .ci/run in a fresh
+clone, on the schematic pixel, row logic and column source with the buffer
+extracted, and the kicks from the pixel bench of `signoff sim` at ff_hot on
+the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -308,10 +309,11 @@ extracted.
      - Serious
      - The select is a PMOS in the follower's drain, on while sel_n is low,
        and the column follows the follower at both samples. The reset
-       level is 0.645 V at ss_cold and 1.013 V at ff_hot (VDD - 0.307 V).
+       level is 0.648 V at ss_cold and 1.013 V at ff_hot (VDD - 0.307 V).
        The column's slope at the reset level is 0.992 to 0.996 of its
        slope 150 mV lower, and the CDS spread over 30 samples at tt is
-       0.076 mV dark and 0.186 mV near 150 mV.
+       0.091 mV dark and 0.250 mV near 150 mV (fpn bench, buffer
+       extracted, in .ci/run).
      - Rows reset_level, reset_headroom and reset_slope at every corner;
        fpn_dark and fpn_mid (30 samples, tt); doc/model_transfer.rst.
    * - G2
@@ -333,7 +335,8 @@ extracted.
        and 1.0 us after each judged row's step. The model's buffer carries
        the charge shared by a hold capacitor as it closes.
      - Row model_dynamics at tt, printed at every corner; planted case
-       model_slow_settling.
+       model_slow_settling. The column bench's steps are all falls, and a
+       larger fall misses (doc/failures.rst, note 7.11).
    * - G4
      - `make` failed in a new clone, en reached every register without a
        synchroniser, no row read the row logic's transistor figures, the

@@ -354,7 +354,7 @@ each note says. None of those runs is kept.
    The column source's units went from 2/4 um to 4/8 um to raise gm/gds,
    but in the sg13_lv models the output still rises about 0.5 uA/V near
    1 uA, so the column current at tt fell only from 1.32 to 1.26 uA. A
-   smaller ratio would take the current at ss_cold's reset level (1.19 uA)
+   smaller ratio would take the current at ss_cold's reset level (1.18 uA)
    close to its 1.0 uA row.
 
 7.8 cds bench above the rated floor
@@ -381,3 +381,12 @@ each note says. None of those runs is kept.
    drive the shifters, as the decoder's gates do in the column, and 30 of 30
    samples ran at tt on the schematic and the extracted buffer, and at a
    second seed.
+
+7.11 Model settling on a large fall
+   The column bench's light only rises from row to row, so every step that
+   model_dynamics judges is a fall of the signal hold. In a copy with the
+   light at 0, 150, 750 and 450 pA, the model bench at tt (buffer extracted)
+   met a rising step within 0.95 mV, but the 600 pA fall before it missed
+   by 3.05 mV at 0.6 us, where the model's buffer leaves its slew too soon.
+   The bench keeps its rising light, and the model's large-signal fall is
+   open.

@@ -2,7 +2,7 @@
 
 enkindle-readout is the column readout of an always-on vision chip on IHP
 SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
-unity-gain buffer and correlated double sampling, at 11.93 uW a column
+unity-gain buffer and correlated double sampling, at 11.88 uW a column
 (power bench at tt, with the buffer as extracted from its layout).
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
@@ -30,7 +30,7 @@ sequencer, which is synthesisable SystemVerilog.
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | pixel3t | cells/pixel3t.spice | pd col sel_n rst_n vdd vss | Thick-oxide PMOS hard reset to VDD (0.3/2 um), NMOS source follower (1/0.5 um) onto the column, PMOS select (1/0.5 um) in the follower's drain, on while sel_n is low |
-| colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror of 4/8 um units, 250 nA reference to 1.2 to 1.4 uA at the reset level (pixel bench, schematic) |
+| colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror of 4/8 um units, 250 nA reference to 1.18 to 1.34 uA at the reset level (pixel bench, schematic) |
 | rowdriver | cells/rowdriver.spice | in out vddl vdd vss | Level shifter from the logic supply to VDD with a line driver, for the select and sample lines |
 | resetdriver | cells/resetdriver.spice | in out vddl vdd vss | The same shifter with a starved pull-up (0.15/3 um), which releases the reset lines over about 50 ns |
 | rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; drawn |
@@ -80,58 +80,71 @@ shows the cell (`make layout-plot`).
 
 The table below holds every row of the specification and of the project's own
 configuration. Each cell gives the schematic figure, then the figure with the
-buffer as extracted from its layout. The extracted figures come from one run
-of `signoff run signoff/readout.toml` (every row, the buffer extracted, the
-pixel, column source and sample switches as schematics), which ended SIGNOFF
-PASS, and agree with `signoff run signoff/rrbuf.toml` on its six rows. The
-schematic figures come from `make schematic-run`, which is `signoff sim
-signoff/readout.toml power loop settle offset cds column noise pixel model
---schematic`, run from the same sources. The logic and flow rows come from
-Icarus and the OpenROAD flow in the first run. Rows marked typical are
-judged at tt alone.
+buffer as extracted from its layout. The extracted figures come from the run
+of `signoff run signoff/readout.toml` in .ci/run in a fresh clone (every row,
+the buffer extracted, the pixel, row drivers, column source and sample
+switches as schematics), in which every row passed. The schematic figures
+come from `signoff sim signoff/readout.toml power loop settle offset cds
+column noise pixel seqcheck fpn --schematic` and the same command for the
+model bench, the benches of `make schematic-run`, run from the same
+circuits. The logic and flow rows come from Icarus and the OpenROAD flow in
+the first run. Rows marked typical are judged at tt alone, and the model
+rows print at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| power (uW, typical) | <= 24 | 11.93 / 11.93 | | | |
+| power (uW, typical) | <= 24 | 11.88 / 11.88 | | | |
 | ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.978 / 0.980 | 0.916 / 0.916 | 0.986 / 0.989 | 0.956 / 0.956 |
 | ugb_flat_high | <= 1.2 | 1.041 / 1.041 | 1.088 / 1.087 | 1.050 / 1.050 | 1.010 / 1.010 |
 | phase_margin (deg) | >= 55 | 86.4 / 80.9 | 92.1 / 87.3 | 87.5 / 82.7 | 78.5 / 73.1 |
-| settle_rise (us) | <= 3 | 0.95 / 0.90 | 1.14 / 1.09 | 1.19 / 1.13 | 0.78 / 0.71 |
-| settle_fall (us) | <= 3 | 1.00 / 1.03 | 1.19 / 1.25 | 1.20 / 1.21 | 1.30 / 1.28 |
+| settle_rise (us) | <= 3 | 0.93 / 0.88 | 1.15 / 1.10 | 1.19 / 1.14 | 0.77 / 0.71 |
+| settle_fall (us) | <= 3 | 1.01 / 0.98 | 1.17 / 1.22 | 1.22 / 1.20 | 1.19 / 1.18 |
 | offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 1.61 / 1.80 | | | |
-| cds_gain_low | >= 0.99 | 1.0022 / 1.0022 | 1.0014 / 1.0014 | 1.0016 / 1.0016 | 1.0029 / 1.0029 |
-| cds_gain_high | <= 1.01 | 1.0024 / 1.0024 | 1.0017 / 1.0017 | 1.0018 / 1.0018 | 1.0032 / 1.0032 |
-| function_typical (% gain error) | <= 1 | 0.24 / 0.24 | | | |
-| function (% gain error) | <= 1 | 0.24 / 0.24 | 0.15 / 0.15 | 0.18 / 0.18 | 0.29 / 0.30 |
-| model_agreement (mV, judged at tt) | <= 2 | 0.55 / 0.45 | 0.70 / 0.68 | 0.46 / 0.44 | 2.08 / 2.16 |
+| cds_gain_low | >= 0.99 | 1.0020 / 1.0020 | 1.0014 / 1.0014 | 1.0016 / 1.0016 | 1.0028 / 1.0029 |
+| cds_gain_high | <= 1.01 | 1.0023 / 1.0024 | 1.0017 / 1.0017 | 1.0018 / 1.0018 | 1.0030 / 1.0030 |
+| function_typical (% gain error) | <= 1 | 0.23 / 0.23 | | | |
+| function (% gain error) | <= 1 | 0.23 / 0.23 | 0.17 / 0.17 | 0.18 / 0.18 | 0.29 / 0.29 |
+| model_agreement (mV, judged at tt) | <= 2 | 0.61 / 0.60 | 0.52 / 0.53 | 0.58 / 0.59 | 1.26 / 1.16 |
 | logic_bench (failures, Icarus) | 0 | 0 | | | |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | |
 | flow_routed (router violations) | 0 | 0 | | | |
-| flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.19 | | | |
-| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.142 | | | |
-| power_low (uW, stretch) | <= 12 | 11.93 / 11.93 | | | |
-| noise (uV rms, stretch, .noise estimate) | <= 500 | 221 / 230 | 204 / 211 | 232 / 239 | 253 / 264 |
-| reset_level (V, project row) | >= 0.5 | 0.771 / 0.771 | 0.600 / 0.600 | 0.641 / 0.641 | 0.958 / 0.958 |
+| flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.6 | | | |
+| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.104 | | | |
+| power_low (uW, stretch) | <= 12 | 11.88 / 11.88 | | | |
+| noise (uV rms, stretch, .noise estimate) | <= 500 | 214 / 222 | 198 / 205 | 225 / 232 | 244 / 254 |
+| reset_level (V, project row) | >= 0.5 | 0.825 / 0.825 | 0.648 / 0.648 | 0.693 / 0.693 | 1.013 / 1.013 |
+| reset_headroom (V, VDD above it, project row) | >= 0.15 | 0.375 / 0.375 | 0.433 / 0.433 | 0.387 / 0.387 | 0.307 / 0.307 |
+| reset_slope (slope at reset over mid-swing, project row) | >= 0.8 | 0.994 / 0.994 | 0.996 / 0.996 | 0.994 / 0.994 | 0.992 / 0.992 |
 | sat_margin_low (mV, project row) | >= 0 | 14.3 / 14.3 | 16.2 / 16.2 | 6.8 / 6.8 | 6.5 / 6.5 |
 | sat_margin_high (mV, project row) | >= 0 | 17.2 / 17.2 | 20.6 / 20.6 | 5.0 / 5.0 | 2.7 / 2.7 |
-| column_current (uA, project row) | >= 1.0 | 1.285 / 1.285 | 1.177 / 1.177 | 1.214 / 1.214 | 1.381 / 1.381 |
-| column_slew (V/us, model's block run, project row) | >= 0.857 | 1.027 / 1.004 | 0.916 / 0.894 | 0.950 / 0.928 | 1.119 / 1.093 |
-| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.65 / 0.41 | | |
+| column_current (uA, project row) | >= 1.0 | 1.26 / 1.26 | 1.18 / 1.18 | 1.21 / 1.21 | 1.34 / 1.34 |
+| column_slew (V/us, model's block run, project row) | >= 0.857 | 1.009 / 0.985 | 0.917 / 0.896 | 0.949 / 0.927 | 1.086 / 1.062 |
+| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.55 / 0.54 | | |
+| model_dynamics (mV, judged at tt, project row) | <= 2 | 2.04 / 1.81 | 4.45 / 4.96 | 3.85 / 3.35 | 4.18 / 5.48 |
+| fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.061 / 0.091 | | | |
+| fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.122 / 0.250 | | | |
+| row_overlap (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| row_wrong_reset (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| row_release_margin (ns, project row) | >= 0 | 59.6 / 59.6 | 49.2 / 49.2 | 33.8 / 33.8 | 60.9 / 60.9 |
 
 The extracted offset and function_mismatch figures draw their samples
 device by device on the drawn fingers, so they are other draws than the
 schematic's and differ within the spread of a 30-sample sigma.
 
-The model row compares model/column.sv, with the parameters that the model
+The model rows compare model/column.sv, with the parameters that the model
 bench fits at that corner, against the transistor column over the column
-bench's four judged rows (section 6). The specification judges it at tt,
-and it is printed at every corner. At ff_hot the reset leaves the
-photodiode about 90 mV above VDD, where the reset switch's drain leaks
-forward into its n-well, and the model's dark law, a line in the drop,
-misses that exponential top (doc/failures.rst, note 6.5). The project row
-column_current holds the column line current at the reset level (pixel
-bench) at the settling budget's 1 uA, and column_slew holds the column's
-fall slew in the model's block run at 0.3 V in that budget's 0.35 us.
+bench's judged rows (section 6): model_agreement on the settled CDS output,
+model_dynamics on the signal hold 0.3, 0.6 and 1.0 us after each row's step.
+Both are judged at tt and printed at every corner. model_dynamics meets its
+2 mV with 0.19 mV to spare on the extracted buffer, and reads 2.04 mV on the
+schematic, where no row judges it. At the other corners the model's buffer
+and switch fits are looser (3.4 to 5.5 mV). The project row column_current
+holds the column line current at the reset level (pixel bench) at the
+settling budget's 1 uA, and column_slew holds the column's fall slew in the
+model's block run at 0.3 V in that budget's 0.35 us. The reset level rose by
+about 55 mV at tt with the select in the follower's drain, and the power by
+none: 11.88 uW against 11.93 uW before, with the column current at 1.26
+against 1.29 uA.
 
 Other figures of the same two runs, not rows, schematic then extracted: the
 unity-gain frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and
@@ -141,11 +154,10 @@ unity-gain frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and
 frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and 2.48 /
 2.50 times, and the pole at the mirror gates 23.0 / 23.2, 26.1 / 26.3, 28.4 /
 28.7 and 19.9 / 20.1 times. The buffer's own settling (hold minus column
-within 1 mV of its final difference) is at most 1.20 / 1.25 us rising or
-falling, and the row's figure at ff_hot (1.30 / 1.28 us falling) includes the
-column's own drift after the step. The settling residue at 3 us is at most
-0.59 mV (ff_hot). The cds bench's column differences span 32 to 335 mV over
-the four corners. doc/plots/gm_ugb_vs_vcm.png shows the input gm and the
+within 1 mV of its final difference) is at most 1.22 us rising or falling
+on the extracted buffer. The settling residue at 3 us is at most 0.56 mV
+(ff_hot, extracted). The cds bench's column differences span 36 to 358 mV
+over the four corners (extracted). doc/plots/gm_ugb_vs_vcm.png shows the input gm and the
 unity-gain frequency against common mode at tt (`make plots`, schematic).
 
 The level shifter's pole and zero are compared with equations 3.10 and 3.11
@@ -179,7 +191,7 @@ a row:
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
   against 3 (two attempts, and more output gm would cost the 12 uW stretch
   row or the bandwidth at ss_hot).
-- The column current at the reset level is 1.19 to 1.35 uA over the corners
+- The column current at the reset level is 1.18 to 1.34 uA over the corners
   (pixel bench), above the plan's 1 uA, which the project row column_current
   holds as a floor. Longer column-source units brought it from 1.32 to
   1.26 uA at tt (doc/failures.rst, note 7.7).
@@ -191,6 +203,9 @@ a row:
 - The model's CDS transfer lies within 1% of a line over the rated 300 mV
   swing but not over the whole range down to a 0.15 V column, where the
   photodiode's junction capacitance bends it (doc/model_transfer.rst).
+- model_dynamics judges only falling steps, because the column bench's light
+  only rises. A copy with a falling light step gave 0.95 mV on the rising
+  step and 3.05 mV on a 600 pA fall (doc/failures.rst, note 7.11).
 
 The pixel reads on its follower at both samples: the select is a PMOS in the
 follower's drain, so the column's slope against the photodiode at the reset
@@ -211,10 +226,12 @@ everything that failed stands in signoff/pending. signoff/rrbuf.toml judges
 the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
-its rows runs on the extracted buffer too. With signoff/pending empty, `signoff run
-signoff/rrbuf.toml --release` and `signoff run signoff/readout.toml
---release`, run in a clean clone of the commit that added the datasheet,
-both ended SIGNOFF PASS.
+its rows runs on the extracted buffer too. In .ci/run in a fresh clone of
+the commit that judged the model on its settling, both configurations ended
+SIGNOFF PASS with signoff/pending empty. The --release runs of both were
+made earlier, in a clean clone of the commit that added the datasheet, and
+have not been repeated since the pixel's select moved into the follower's
+drain.
 
 Set-up and use, from the project's root:
 
@@ -326,16 +343,17 @@ Run times, each from one run on this 8-core machine:
 | Run | Time |
 |---|---|
 | cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
-| cds bench, one corner, the buffer extracted | about 16 minutes of wall time, the four corners side by side (12:58:11 to 13:13:55 by the run folders' file times in the .ci/run below) |
-| model bench, one corner, the buffer extracted | 87 to 91 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
-| .ci/run in a fresh clone, empty HOME | 1248 s of wall time from start to verdict, 1246 s from the gm/ID tables on (readout rows 1083 s, readout faults 59 s, rrbuf rows 93 s) |
+| cds bench, one corner, the buffer extracted | 1130 to 1164 s of wall time, the four corners side by side (20:13:37 to 20:33:01 by the run folders' file times in the .ci/run below) |
+| model bench, one corner, the buffer extracted | 172 to 186 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
+| .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict, 1657 s from the gm/ID tables on (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s) |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
 run side by side, measured before the bench's light profile was last widened
 (the number of rows and time points per row did not change). The .ci/run
-time is that of the commit that added the datasheet, with nothing else
-running on the machine. The cds bench misses its aim of 5 CPU minutes a corner, and on
+time is that of the commit that moved the select into the follower's drain
+and judged the model on its settling. A one-corner model bench run at niced
+priority shared the machine with it for its last 17 minutes. The cds bench misses its aim of 5 CPU minutes a corner, and on
 the extracted buffer it is the longest part of CI. Each clock edge restarts
 ngspice's time step, about 28 time points a clock period, on about 125 PSP
 devices.
