@@ -390,3 +390,11 @@ each note says. None of those runs is kept.
    by 3.05 mV at 0.6 us, where the model's buffer leaves its slew too soon.
    The bench keeps its rising light, and the model's large-signal fall is
    open.
+
+7.12 Model block runs after the drain select
+   In the model bench's pixel run at tt (buffer extracted), c_pd came out at
+   10.0 fF instead of 11.3 fF while column b was left to fall with no pixel
+   holding it, and i_dark came out negative with its hold window starting
+   0.5 us after reselection, inside the reselection's settling. A second
+   pixel now holds column b near its reset level, as the other row does in
+   the column, and the window starts 1.0 us after reselection.
