@@ -15,15 +15,15 @@ xmrst pd rst_n vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
 
 * row select in the follower's drain
 * The select switch carries no signal, so the column follows the follower alone
-* at both samples and CDS cancels its threshold. It drops about 20 mV at 1.3 uA,
-* and L of 0.5 um keeps its off leakage into an unselected follower low.
+* at both samples and CDS cancels its threshold. It drops 8.5 mV at 1.26 uA at
+* tt, and L of 0.5 um keeps its off leakage into an unselected follower low.
 xmsel drain sel_n vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 +     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * source follower
 * gm/ID 22 at 1 uA, ss_cold (lookup nmos 0.5 20 --corner ss_cold gives W 0.66 um).
 * L of 0.5 um holds VTH near 0.36 V at ss_cold, so VGS is 0.46 V with body
-* effect and the reset level stays near 0.6 V at 1.08 V.
+* effect and the reset level stays near 0.65 V at 1.08 V.
 xmsf drain pd col vss sg13_lv_nmos w=1u l=0.5u ng=1
 +    as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
