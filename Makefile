@@ -18,11 +18,15 @@ all: rtl layout
 	$(SIGNOFF) sim signoff/readout.toml column --corner tt --samples 0
 	$(SIGNOFF) sim signoff/readout.toml power --corner tt
 
-rtl: build/sequencer.vvp
+rtl: build/sequencer.vvp build/sequencer_rows4.vvp
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/sequencer_rows4.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -Psequencer.ROWS=4 -o $@ $<
 
 # ------------------------------------------------------------------------------
 # Drawn buffer
@@ -32,7 +36,7 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout: build/gds/rrbuf.gds
 
-build/gds/rrbuf.gds: layout/rrbuf.py
+build/gds/rrbuf.gds: layout/rrbuf.py cells/rrbuf.spice
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/rrbuf.py $@
 
@@ -151,8 +155,8 @@ model-fault:
 # schematic in SCHEMATIC_RUN, which 'make schematic-run' makes outside CI.
 DATASHEET_RUN  ?= build/signoff/readout
 SCHEMATIC_RUN  ?= build/schematic
-SCHEMATIC_BENCHES := power loop settle offset cds column noise pixel seqcheck model
-PLOTS := plot_loop_corners plot_loop_gain plot_settle plot_cds_gain plot_offset plot_noise
+SCHEMATIC_BENCHES := power loop settle offset cds column noise pixel seqcheck model fpn frame
+PLOTS := plot_loop_corners plot_loop_gain plot_settle plot_cds_gain plot_offset plot_noise plot_average_power
 
 .PHONY: schematic-run datasheet
 

@@ -96,7 +96,7 @@ cwshr   shr     0 20f
 * ------------------------------------------------------------------------------
 
 xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
-+       col buf hold_sig hold_rst vdd 0 column
++       col buf hold_sig hold_rst 0 vdd 0 column
 
 * The light stops 0.5 us before the read, with 50 ns edges, so that no
 * source edge meets the select edge at the photodiode.

@@ -22,7 +22,7 @@ csb    inpb  0     1p
 * ------------------------------------------------------------------------------
 * Copy A, loop opened by a test voltage
 * ------------------------------------------------------------------------------
-xa     inpa  inna  outa  biasa vdd 0 rrbuf
+xa     inpa  inna  outa  biasa 0 vdd 0 rrbuf
 vta    inna  outa  dc 0 ac 1
 cla    outa  0     2p
 cwa    outa  0     50f
@@ -30,7 +30,7 @@ cwa    outa  0     50f
 * ------------------------------------------------------------------------------
 * Copy B, loop opened by a test current
 * ------------------------------------------------------------------------------
-xb     inpb  innb  outb  biasb vdd 0 rrbuf
+xb     inpb  innb  outb  biasb 0 vdd 0 rrbuf
 vtb    outb  innb  dc 0
 itb    0     innb  dc 0 ac 1
 clb    outb  0     2p

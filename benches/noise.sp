@@ -30,7 +30,7 @@ vpd0 pd0 0 dc {vdd - 0.25} pwl(0 0 {ramp} {vdd - 0.25}) ac 1
 vpd1 pd1 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
-+ col buf hold_sig hold_rst vdd 0 column
++ col buf hold_sig hold_rst 0 vdd 0 column
 
 .control
 set wr_vecnames

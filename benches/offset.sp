@@ -17,7 +17,7 @@ cs     inp   0     1p
 * ------------------------------------------------------------------------------
 * Follower with its sample load
 * ------------------------------------------------------------------------------
-xbuf   inp   out   out   bias  vdd 0 rrbuf
+xbuf   inp   out   out   bias  0 vdd 0 rrbuf
 cl     out   0     2p
 cw     out   0     50f
 

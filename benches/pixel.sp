@@ -57,7 +57,7 @@ ipd   pd 0  pwl(0 0 {t_photo} 0 {t_photo+1n} {i_photo} {t_dark} {i_photo} {t_dar
 * ------------------------------------------------------------------------------
 
 xpix   pd col sel_n rst_n vdd 0 pixel3t
-xsrc   col ibias vdd 0 colsource
+xsrc   col ibias 0 vdd 0 colsource
 cline  col 0 1p
 cbuf   col 0 50f
 

@@ -90,7 +90,7 @@ cwrst0_top   prst0_top  0 50f
 cwrst1_top   prst1_top  0 50f
 
 xtop pd0_top pd1_top sel0_top sel1_top prst0_top prst1_top shs_top shr_top
-+    ibias_col_top ibias_buf_top col_top buf_top hold_top hold_rst_top vdd 0 column
++    ibias_col_top ibias_buf_top col_top buf_top hold_top hold_rst_top 0 vdd 0 column
 
 bphoto0_top  pd0_top 0 i = {light_top_low} * v(window)
 bphoto1_top  pd1_top 0 i = {light_top_high} * v(window)
@@ -114,7 +114,7 @@ cwrst1_bottom  prst1_bottom 0 50f
 
 xbottom pd0_bottom pd1_bottom sel0_bottom sel1_bottom prst0_bottom prst1_bottom
 +       shs_bottom shr_bottom ibias_col_bottom ibias_buf_bottom
-+       col_bottom buf_bottom hold_bottom hold_rst_bottom vdd 0 column
++       col_bottom buf_bottom hold_bottom hold_rst_bottom 0 vdd 0 column
 
 bphoto0_bottom pd0_bottom 0 i = {light_bottom_low} * v(window)
 bphoto1_bottom pd1_bottom 0 i = {light_bottom_high} * v(window)

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt column pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
-+ col buf hold_sig hold_rst vdd vss
++ col buf hold_sig hold_rst stby vdd vss
 
 * ------------------------------------------------------------------------------
 * Pixels and photodiodes
@@ -24,13 +24,13 @@ xpix1 pd1 col sel1_n prst1_n vdd vss pixel3t
 
 * lumped line of the specification
 cline col vss 1p
-xsource col ibias_col vdd vss colsource
+xsource col ibias_col stby vdd vss colsource
 
 * ------------------------------------------------------------------------------
 * Buffer and samples
 * ------------------------------------------------------------------------------
 
-xbuffer col buf buf ibias_buf vdd vss rrbuf
+xbuffer col buf buf ibias_buf stby vdd vss rrbuf
 * estimated wire load, buffer to both switches
 cwire buf vss 20f
 xsignal buf hold_sig shs vdd vss sample

@@ -6,15 +6,15 @@
 * carries about 40% more current per width than a narrow one in this kit.
 * Sizes cite sizing/lookup.py as DEVICE L GM/ID --vds V at tt.
 
-.subckt rrbuf inp inn out ibias vdd vss
+.subckt rrbuf inp inn out ibias stby vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias network
 * ------------------------------------------------------------------------------
 xmr    ibias ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; nmos 4 20 --vds 0.2: 0.18 uA/um, one finger at 0.2 uA
-xmb1   pb    ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger
+xmb1   pbx   ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger
 xmbp   pb    pb    vdd   vdd   sg13_lv_pmos w=4.7u   l=4u    ng=4  as=1.598p ad=1.598p ps=12.12u pd=12.12u ; pmos 4 20 --vds 0.2: 0.053 uA/um, 4.7 um at 0.25 uA
-xmb2   pc    ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger
+xmb2   pcx   ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger
 xmcp   pc    pc    vdd   vdd   sg13_lv_pmos w=0.35u  l=2u    ng=1  as=0.119p ad=0.119p ps=1.38u  pd=1.38u  ; pmos 2 11 --vds 0.3: 0.60 uA/um, balances fold source and cascode
 xmb3   ncas  pb    vdd   vdd   sg13_lv_pmos w=4.7u   l=4u    ng=4  as=1.598p ad=1.598p ps=12.12u pd=12.12u ; as xmbp
 xmnt   ncas  ncas  nx    vss   sg13_lv_nmos w=2u     l=4u    ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u  ; nmos 4 22 --vds 0.3: 0.12 uA/um, copies the cascode VGS
@@ -47,7 +47,7 @@ xmk2   vss   pc    inns  vdd   sg13_lv_pmos w=1u     l=0.5u  ng=1  as=0.34p  ad=
 * Current-sensing switch
 * ------------------------------------------------------------------------------
 * replica of the direct pair, one quarter
-xmst   st    ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; one finger against four in xm5
+xmst   st    ibias sts   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; one finger against four in xm5
 xms1   sp    inp   st    vss   sg13_lv_nmos w=2.6u   l=2u    ng=2  as=0.884p ad=0.884p ps=6.56u  pd=6.56u  ; two fingers against eight in xm1
 xms2   sp    inn   st    vss   sg13_lv_nmos w=2.6u   l=2u    ng=2  as=0.884p ad=0.884p ps=6.56u  pd=6.56u  ; as xms1
 
@@ -57,7 +57,7 @@ xmsm   sd    sp    vdd   vdd   sg13_lv_pmos w=2u     l=2u    ng=2  as=0.68p  ad=
 * The reference finger is narrowed to 1.2 um so that it sits just below the
 * replica's full current (its VDS is 0.9 V), and the shifted tail is off once
 * the direct pair conducts.
-xmsr   sd    ibias vss   vss   sg13_lv_nmos w=1.2u   l=4u    ng=1  as=0.408p ad=0.408p ps=3.08u  pd=3.08u  ; nmos 4 20 --vds 0.2
+xmsr   sd    ibias srs   vss   sg13_lv_nmos w=1.2u   l=4u    ng=1  as=0.408p ad=0.408p ps=3.08u  pd=3.08u  ; nmos 4 20 --vds 0.2
 xmsx   sd    sd    vdd   vdd   sg13_lv_pmos w=2u     l=2u    ng=2  as=0.68p  ad=0.68p  ps=5.36u  pd=5.36u  ; as xmsd
 xmsy   sg    sd    vdd   vdd   sg13_lv_pmos w=2u     l=2u    ng=2  as=0.68p  ad=0.68p  ps=5.36u  pd=5.36u  ; as xmsd
 xmsg   sg    sg    vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger, mirrored four times to xm6
@@ -77,7 +77,7 @@ xmn2   y2    mg    vss   vss   sg13_lv_nmos w=0.5u   l=8u    ng=1  as=0.17p  ad=
 * The mirror gates sit one follower below c1. At ff_hot the mirror threshold
 * is near 0.1 V, which leaves no room for both the input cascode and the
 * mirror to saturate when the gates are tied straight to c1.
-xmlf   vdd   c1    mg    vss   sg13_lv_nmos w=8u     l=1u    ng=4  as=2.72p  ad=2.72p  ps=18.72u pd=18.72u ; nmos 1 30 --vds 0.6: 0.050 uA/um, small shift in deep weak inversion
+xmlf   lfd   c1    mg    vss   sg13_lv_nmos w=8u     l=1u    ng=4  as=2.72p  ad=2.72p  ps=18.72u pd=18.72u ; nmos 1 30 --vds 0.6: 0.050 uA/um, small shift in deep weak inversion
 xmlk   mg    ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; unit finger
 xmlk2  mg    ibias vss   vss   sg13_lv_nmos w=1.4u   l=4u    ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; second finger, mirror pole near 18 times the unity-gain frequency
 
@@ -90,6 +90,45 @@ xmo    out   c2    vdd   vdd   sg13_lv_pmos w=8u     l=0.5u  ng=4  as=2.72p  ad=
 xml    out   ibias vss   vss   sg13_lv_nmos w=16.8u  l=4u    ng=12 as=5.712p ad=5.712p ps=41.76u pd=41.76u ; 12 unit fingers, 2.9 uA in weak inversion
 xcc    c2    cz    cap_cmim w=31u l=31u                                                                  ; about 1.45 pF, unity gain near 1.5 MHz at tt
 xrz    cz    out   vss   rppd w=0.5u l=100u b=0                                                          ; 52 kOhm, zero near the output pole
+
+* ------------------------------------------------------------------------------
+* Standby
+* ------------------------------------------------------------------------------
+* stby high cuts every branch. Long lv PMOS at zero VSG leak about 2 pA/um at
+* tt, so the paths through the fold sources, shifter sources and output stage
+* are left to them. Each branch whose only off device would be an lv NMOS gets
+* a thick-oxide switch instead, because an lv NMOS at zero VGS leaks 0.2 nA/um
+* at tt and 5 nA/um at ff_hot. Every device that is on in standby is thick
+* oxide too: an lv gate at VDD leaks 0.5 nA/um2 at tt and 5 nA/um2 at ff_hot.
+
+* control inverters
+xsi1n  stby_n stby   vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; least hv size
+xsi1p  stby_n stby   vdd  vdd   sg13_hv_pmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; least hv size
+* The output pull-down waits for the slow rise of stby_d, so c2 is at VDD and
+* the output PMOS off before the output is pulled to ground.
+xsi2n  stby_d stby_n vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; least hv size
+xsi2p  stby_d stby_n vdd  vdd   sg13_hv_pmos w=0.3u   l=4u    ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; weak pull-up, delays the output pull-down
+
+* branch switches, 13 to 24 kOhm at ss, a few mV at their branch currents
+xss1   pb     stby_n pbx  vss   sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; pb branch
+xss2   pc     stby_n pcx  vss   sg13_hv_nmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; pc branch
+* The switch branches are cut at their sources, because a thick-oxide switch
+* in the replica's drain holds it below VDD - 0.7 V and starves it at high
+* common mode. Widths follow xmst and xmsr, so both drop the same 1 mV.
+xss3   srs    stby_n vss  vss   sg13_hv_nmos w=1.2u   l=0.45u ng=1  as=0.408p ad=0.408p ps=3.08u  pd=3.08u  ; switch reference branch
+xss4   sts    stby_n vss  vss   sg13_hv_nmos w=1.4u   l=0.45u ng=1  as=0.476p ad=0.476p ps=3.48u  pd=3.48u  ; switch replica branch
+xss5   lfd    stby   vdd  vdd   sg13_hv_pmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; mirror-gate follower's drain
+
+* node pulls
+xspi   ibias  stby   vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; bias gates to ground
+xspn   ncas   stby   vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; cascode gates to ground
+xsp1   c1     stby   vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; mirror follower off
+xspm   mg     stby   vss  vss   sg13_hv_nmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; mirror gates to ground
+xspb   pb     stby_n vdd  vdd   sg13_hv_pmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; PMOS sources off
+xspc   pc     stby_n vdd  vdd   sg13_hv_pmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; PMOS cascodes and clamps off
+xspd   sd     stby_n vdd  vdd   sg13_hv_pmos w=0.3u   l=0.45u ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; switch mirrors off
+xsp2   c2     stby_n vdd  vdd   sg13_hv_pmos w=1u     l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u  ; output PMOS off, holds c2 against the Miller capacitor
+xspo   out    stby_d vss  vss   sg13_hv_nmos w=0.3u   l=2u    ng=1  as=0.102p ad=0.102p ps=1.28u  pd=1.28u  ; output to ground over a few hundred ns, after c2
 
 * ------------------------------------------------------------------------------
 * Dummies

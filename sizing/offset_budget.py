@@ -122,7 +122,7 @@ def deck(corner, vcm_list, names):
         f"vdd  vdd  0  {vdd}",
         "ira  vdd  bias  0.2u",
         "vcm  inp  0  0.6",
-        "xa   inp  out  out  bias  vdd  0  rrbuf",
+        "xa   inp  out  out  bias  0  vdd  0  rrbuf",
         "cl   out  0  2p",
         ".control",
         "set num_threads=1",

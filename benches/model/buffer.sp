@@ -87,7 +87,7 @@ rin   source in 1k
 * and tracks again through the ramp. The reset switch holds throughout, as
 * the other branch does. Its control comes through the column's row driver,
 * because the injected charge follows the control's swing and edge.
-xbuf  in out out ibias vdd 0 rrbuf
+xbuf  in out out ibias 0 vdd 0 rrbuf
 cwire out 0 20f
 xsig  out hold_sig ctl_sig vdd 0 sample
 xrst  out hold_rst ctl_rst vdd 0 sample
@@ -129,9 +129,9 @@ vpdr  pd_row 0 pwl(0 {pd_top} {t_rows} {pd_top} {t_rows + 5n} {pd_high}
 icol  vdd col_bias 250n
 xpxr  pd_row row_col 0 vdd vdd 0 pixel3t
 crow  row_col 0 1p
-xsrcr row_col col_bias vdd 0 colsource
+xsrcr row_col col_bias 0 vdd 0 colsource
 ibufr vdd row_bias 200n
-xbufr row_col row_out row_out row_bias vdd 0 rrbuf
+xbufr row_col row_out row_out row_bias 0 vdd 0 rrbuf
 cwirr row_out 0 20f
 xsigr row_out row_hold ctl_row vdd 0 sample
 xrstr row_out row_reset ctl_rst vdd 0 sample

@@ -99,8 +99,8 @@ xpxa  pda cola sela_n rsta_n vdd 0 pixel3t
 xpxo  pdo cola vdd    vdd    vdd 0 pixel3t
 vpdo  pdo 0 {vdd - 0.1}
 cla   cola 0 1p
-xsrca cola biasa vdd 0 colsource
-xbufa cola bufa bufa bufa_bias vdd 0 rrbuf
+xsrca cola biasa 0 vdd 0 colsource
+xbufa cola bufa bufa bufa_bias 0 vdd 0 rrbuf
 cwa   bufa 0 20f
 xsmpa bufa holda smpa vdd 0 sample
 xsmpo bufa holdo low  vdd 0 sample
@@ -115,7 +115,7 @@ ibb2  vdd biasb 250n
 xdpb  0 pdb dpantenna w=4u l=4u
 xpxb  pdb colb selb_n rstb_n vdd 0 pixel3t
 clb   colb 0 1p
-xsrcb colb biasb vdd 0 colsource
+xsrcb colb biasb 0 vdd 0 colsource
 blight pdb 0 i = (time > {t_first}) * {i_step} * floor((time - {t_first}) / {period})
 +                * v(selb_in) / {vdd_logic}
 
