@@ -10,7 +10,7 @@ cds bench: CDS gain over 100 judged rows
 * The photocurrent ramps over the integration rows of the judged reads, so the
 * column differences sweep past both ends of the rated 50 to 300 mV.
 .param row = 7u
-.param first = {ramp + 2.6u}
+.param first = {ramp + 9.5u}
 .param rows = 100
 .param tstop = {first + (rows + 2) * row + 0.5u}
 .param light_low = 70p

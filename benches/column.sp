@@ -7,10 +7,11 @@ column bench: whole column from photocurrent to CDS output
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/column_bench.spice
 
-* Rows start 0.55 us after the reset release; each pixel's first read is
-* discarded, then the photocurrent steps once a row from dark to bright.
+* Rows start 7.45 us after the reset release, after the frame's lead-in. Each
+* pixel's first read is discarded, then the photocurrent steps once a row
+* from dark to bright.
 .param row = 7u
-.param first = {ramp + 2.6u}
+.param first = {ramp + 9.5u}
 .param rows = 4
 .param tstop = {first + (rows + 2) * row + 0.5u}
 .csparam tstop = {tstop}

@@ -39,9 +39,13 @@ ven  en 0 pwl(0 0 {ramp} {vdd_logic})
 * Sequencer and column
 * ------------------------------------------------------------------------------
 
-xlogic clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda 0 rowlogic
+* start follows en, so one frame starts once the reset is released. The
+* column stays awake here, and the frame bench covers standby.
+.model rowlogic_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
++      delay=100p
+xlogic clk rst_n en en sel0_n sel1_n prst0_n prst1_n shs shr stby_line row0 vddl vdda 0 rowlogic
 xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
-+ col buf hold_sig hold_rst vdd 0 column
++ col buf hold_sig hold_rst 0 vdd 0 column
 
 * A pixel integrates only while the other pixel is read, so both samples of a
 * row see a still column.

@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import light as light_schedule  # noqa: E402
 import model_fit as fit  # noqa: E402
+import model_standby as standby  # noqa: E402
 from loop_run import NetlistError, environment, simulate  # noqa: E402
 from model_compare import PROBE_DELAYS, compare, compare_dynamics, read_model_rows, read_model_steps  # noqa: E402
 from rows import WAVES, read_rows  # noqa: E402
@@ -24,6 +25,7 @@ from waves import check_finished, crossings, value_at  # noqa: E402
 
 PIXEL_DECK   = ROOT / "benches" / "model" / "pixel.sp"
 BUFFER_DECK  = ROOT / "benches" / "model" / "buffer.sp"
+STANDBY_DECK = ROOT / "benches" / "model" / "standby.sp"
 COLUMN_DECK  = ROOT / "benches" / "column.sp"
 COLUMN_BENCH = ROOT / "benches" / "column_bench.spice"
 MODEL_FILES  = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column.sv", ROOT / "model" / "rows_tb.sv"]
@@ -59,30 +61,36 @@ STAGE_SLOPE = 0.04
 
 # Parameters in SI units, and how each is printed as a figure.
 PRINTED = [
-    ("pd_reset_v",    "pd_reset_v",           1.0),
-    ("c_pd",          "c_pd_ff",              1e15),
-    ("c_pd_slope",    "c_pd_slope_ff_per_v",  1e15),
-    ("i_dark",        "i_dark_fa",            1e15),
-    ("i_dark_slope",  "i_dark_slope_fa_per_v", 1e15),
-    ("col_line_v",    "col_line_v",           1.0),
-    ("sf_gain",       "sf_gain",              1.0),
-    ("sf_curve",      "sf_curve_per_v",       1.0),
-    ("col_tau",       "col_tau_ns",           1e9),
-    ("col_slew",      "col_slew_v_per_us",    1e-6),
-    ("buf_offset",    "buf_offset_mv",        1e3),
-    ("buf_gain",      "buf_gain",             1.0),
-    ("buf_tau",       "buf_tau_ns",           1e9),
-    ("buf_slew_rise", "buf_slew_rise_v_per_us", 1e-6),
-    ("buf_slew_fall", "buf_slew_fall_v_per_us", 1e-6),
-    ("buf_zero",      "buf_zero_ns",          1e9),
-    ("out_sink",      "out_sink_ua",          1e6),
-    ("out_slope",     "out_slope_mv",         1e3),
-    ("sw_log0",       "sw_log0",              1.0),
-    ("sw_log1",       "sw_log1_per_v",        1.0),
-    ("sw_log2",       "sw_log2_per_v2",       1.0),
-    ("sw_log3",       "sw_log3_per_v3",       1.0),
-    ("inj_offset",    "inj_offset_mv",        1e3),
-    ("inj_slope",     "inj_slope",            1.0),
+    ("pd_reset_v",      "pd_reset_v",             1.0),
+    ("c_pd",            "c_pd_ff",                1e15),
+    ("c_pd_slope",      "c_pd_slope_ff_per_v",    1e15),
+    ("i_dark",          "i_dark_fa",              1e15),
+    ("i_dark_slope",    "i_dark_slope_fa_per_v",  1e15),
+    ("col_line_v",      "col_line_v",             1.0),
+    ("sf_gain",         "sf_gain",                1.0),
+    ("sf_curve",        "sf_curve_per_v",         1.0),
+    ("col_tau",         "col_tau_ns",             1e9),
+    ("col_slew",        "col_slew_v_per_us",      1e-6),
+    ("buf_offset",      "buf_offset_mv",          1e3),
+    ("buf_gain",        "buf_gain",               1.0),
+    ("buf_tau",         "buf_tau_ns",             1e9),
+    ("buf_slew_rise",   "buf_slew_rise_v_per_us", 1e-6),
+    ("buf_slew_fall",   "buf_slew_fall_v_per_us", 1e-6),
+    ("buf_zero",        "buf_zero_ns",            1e9),
+    ("out_sink",        "out_sink_ua",            1e6),
+    ("out_slope",       "out_slope_mv",           1e3),
+    ("sw_log0",         "sw_log0",                1.0),
+    ("sw_log1",         "sw_log1_per_v",          1.0),
+    ("sw_log2",         "sw_log2_per_v2",         1.0),
+    ("sw_log3",         "sw_log3_per_v3",         1.0),
+    ("inj_offset",      "inj_offset_mv",          1e3),
+    ("inj_slope",       "inj_slope",              1.0),
+    ("active_current",  "active_ua",              1e6),
+    ("pixel_current",   "pixel_ua",               1e6),
+    ("standby_current", "standby_na",             1e9),
+    ("pixel_standby",   "pixel_standby_na",       1e9),
+    ("wake_start",      "wake_start_us",          1e6),
+    ("wake_time",       "wake_us",                1e6),
 ]
 
 
@@ -304,11 +312,17 @@ def main():
         # block runs and parameters
         run_deck(folder, "pixel", PIXEL_DECK.read_text(), includes)
         run_deck(folder, "buffer", BUFFER_DECK.read_text(), includes)
+        run_deck(folder, "standby", STANDBY_DECK.read_text(), includes)
         parameters, checks = pixel_parameters(folder)
         buffer, buffer_checks = buffer_parameters(folder)
+        supply, supply_checks, supply_v = standby.standby_parameters(folder)
         parameters.update(buffer)
+        parameters.update(supply)
         checks.update(buffer_checks)
+        checks.update(supply_checks)
         write_parameters(folder / "model_params.txt", parameters)
+        watts = standby.average_power(folder / "model_params.txt", standby.FRAME_ROWS, [standby.FRAME_RATE],
+                                      supply_v)[0]
 
         # transistor column over the column bench's rows
         column_text = COLUMN_DECK.read_text()
@@ -325,6 +339,7 @@ def main():
         figures = compare(transistor_rows, model_rows, int(plan["rows"]))
         figures.update(compare_dynamics(table, model_steps, int(plan["rows"]), plan["vdd_logic"],
                                         plan["vdd_analog"]))
+        figures["average_uw"] = 1e6 * watts
         for name, printed, scale in PRINTED:
             figures[printed] = parameters[name] * scale
         figures.update(checks)

@@ -13,7 +13,7 @@ power bench: analog supply over whole rows
 .include $ROOT/benches/column_bench.spice
 
 .param row = 7u
-.param first = {ramp + 2.4u}
+.param first = {ramp + 9.3u}
 .param rows = 4
 .param tstop = {first + (rows + 2) * row + 0.5u}
 .csparam tstop = {tstop}

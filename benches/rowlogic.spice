@@ -2,7 +2,7 @@
 * rowlogic.spice   co-simulated sequencer, decoder and row drivers
 * ==============================================================================
 
-.subckt rowlogic clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda vss
+.subckt rowcore clk rst_n en start sel_a pixrst_a row0_a shs shr stby vddl vdda vss
 
 * ------------------------------------------------------------------------------
 * Input buffers and bridges
@@ -14,11 +14,12 @@
 * follow back (time reversal).
 xbrst   rstn_buf rst_n  vddl vss sg13g2_buf_1
 xben    en_buf   en     vddl vss sg13g2_buf_1
+xbstart start_buf start  vddl vss sg13g2_buf_1
 
 * Both thresholds sit at mid-supply. A band between them would hand the
 * sequencer an unknown level on every edge, and Icarus takes 0 to x and
 * x to 1 as two clock edges, which halves the row.
-aadc    [clk rstn_buf en_buf] [dclk drst_n den] rowlogic_adc
+aadc    [clk rstn_buf en_buf start_buf] [dclk drst_n den dstart] rowlogic_adc
 .model  rowlogic_adc adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
 +       rise_delay=10p fall_delay=10p
 
@@ -27,19 +28,45 @@ aadc    [clk rstn_buf en_buf] [dclk drst_n den] rowlogic_adc
 * ------------------------------------------------------------------------------
 
 * delay stands for the registers' clock-to-output time
-aseq    [dclk drst_n den]
-+       [dsel dpix_rst_n dshs dshr drow7 drow6 drow5 drow4 drow3 drow2 drow1 drow0]
+* The deck that includes this file gives the model rowlogic_seq, so that
+* each bench picks the sequencer's build, and with it the frame's rows.
+aseq    [dclk drst_n den dstart]
++       [dsel dpix_rst_n dshs dshr dstby drow7 drow6 drow5 drow4 drow3 drow2 drow1 drow0]
 +       rowlogic_seq
-.model  rowlogic_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
-+       delay=100p
 
 * ------------------------------------------------------------------------------
 * Output bridges
 * ------------------------------------------------------------------------------
 
-adac    [dsel dpix_rst_n dshs dshr drow0] [sel_a pixrst_a shs_a shr_a row0_a] rowlogic_dac
+adac    [dsel dpix_rst_n dshs dshr dstby drow0] [sel_a pixrst_a shs_a shr_a stby_a row0_a] rowlogic_dac
 .model  rowlogic_dac dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
 +       input_load=1f t_rise=0.2n t_fall=0.2n
+
+* ------------------------------------------------------------------------------
+* Sample and standby lines
+* ------------------------------------------------------------------------------
+
+* Both sample lines pass a delay cell, so that their edges match.
+xyshs   shs_d    shs_a    vddl vss sg13g2_dlygate4sd3_1
+xyshr   shr_d    shr_a    vddl vss sg13g2_dlygate4sd3_1
+xdshs   shs_d    shs      vddl vdda vss rowdriver
+xdshr   shr_d    shr      vddl vdda vss rowdriver
+xdstby  stby_a   stby     vddl vdda vss rowdriver
+
+* estimated wire loads
+cwshs   shs      vss      20f
+cwshr   shr      vss      20f
+cwstby  stby     vss      50f
+
+.ends rowcore
+
+* ------------------------------------------------------------------------------
+* Two-pixel column
+* ------------------------------------------------------------------------------
+
+.subckt rowlogic clk rst_n en start sel0_n sel1_n prst0_n prst1_n shs shr stby row0 vddl vdda vss
+
+xcore   clk rst_n en start sel_a pixrst_a row0_a shs shr stby vddl vdda vss rowcore
 
 * ------------------------------------------------------------------------------
 * Two-pixel decoder
@@ -67,18 +94,33 @@ xdrst0  prst0_d  prst0_n  vddl vdda vss resetdriver
 xdrst1  prst1_d  prst1_n  vddl vdda vss resetdriver
 xdrow   row0     row0_a   vddl vss sg13g2_buf_1
 
-* Both sample lines pass a delay cell, so that their edges match.
-xyshs   shs_d    shs_a    vddl vss sg13g2_dlygate4sd3_1
-xyshr   shr_d    shr_a    vddl vss sg13g2_dlygate4sd3_1
-xdshs   shs_d    shs      vddl vdda vss rowdriver
-xdshr   shr_d    shr      vddl vdda vss rowdriver
-
 * estimated wire loads
 cwsel0  sel0_n   vss      50f
 cwsel1  sel1_n   vss      50f
 cwrst0  prst0_n  vss      50f
 cwrst1  prst1_n  vss      50f
-cwshs   shs      vss      20f
-cwshr   shr      vss      20f
 
 .ends rowlogic
+
+* ------------------------------------------------------------------------------
+* One-pixel column
+* ------------------------------------------------------------------------------
+
+* One pixel read in every row, for benches that compare a row with the one
+* after it on the same pixel. Its lines pass the same gates as the decoder's,
+* so that their edges keep the two-pixel column's timing.
+.subckt rowsingle clk rst_n en start sel_n prst_n shs shr stby vddl vdda vss
+
+xcore   clk rst_n en start sel_a pixrst_a row0_a shs shr stby vddl vdda vss rowcore
+
+xasel   sel_d    sel_a    vddl     vddl vss sg13g2_and2_1
+xorst   prst_d   pixrst_a vss      vddl vss sg13g2_or2_1
+xisel   seln_d   sel_d             vddl vss sg13g2_inv_1
+xdsel   seln_d   sel_n    vddl vdda vss rowdriver
+xdrst   prst_d   prst_n   vddl vdda vss resetdriver
+
+* estimated wire loads
+cwsel   sel_n    vss      50f
+cwrst   prst_n   vss      50f
+
+.ends rowsingle

@@ -10,8 +10,8 @@ seqcheck: sequencer timing through the row logic
 * ------------------------------------------------------------------------------
 
 .param t_release = 2.975u
-.param t_disable = 41.65u
-.param t_stop    = 43.2u
+.param t_disable = 48.55u
+.param t_stop    = 50.1u
 .csparam t_release = {t_release}
 .csparam t_disable = {t_disable}
 .csparam t_stop    = {t_stop}
@@ -27,7 +27,8 @@ rclk    clk_src clk     100
 vrst    rst_src 0       pwl(0 0 {t_release} 0 {t_release+1n} {vdd_logic})
 rrst    rst_src rst_n   1k
 
-* en follows the supply, then drops during the reset pulse of the sixth row
+* en follows the supply and starts a frame, then drops during the reset pulse
+* of the sixth row
 ven     en_src  0       pwl(0 0 1u {vdd_logic} {t_disable} {vdd_logic} {t_disable+1n} 0)
 ren     en_src  en      1k
 
@@ -35,7 +36,9 @@ ren     en_src  en      1k
 * Row logic and its loads
 * ------------------------------------------------------------------------------
 
-xrow    clk rst_n en sel0_n sel1_n prst0_n prst1_n shs shr row0 vddl vdda 0 rowlogic
+.model  rowlogic_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
++       delay=100p
+xrow    clk rst_n en en sel0_n sel1_n prst0_n prst1_n shs shr stby row0 vddl vdda 0 rowlogic
 
 * pixel select gates, reset switch gates, sample switches with their inverters
 cload_sel0  sel0_n  0   10f
@@ -52,7 +55,7 @@ cload_row0  row0    0   5f
 
 .control
 set num_threads=1
-save v(vddl) v(vdda) v(sel0_n) v(sel1_n) v(prst0_n) v(prst1_n) v(shs) v(shr) v(row0)
+save v(vddl) v(vdda) v(sel0_n) v(sel1_n) v(prst0_n) v(prst1_n) v(shs) v(shr) v(stby) v(row0)
 tran 20n $&t_stop
 
 * Thresholds from the settled supplies. Every line but row0 swings on the
@@ -185,17 +188,18 @@ let points = length(overlap)
 let overlap_starts = overlap[1,points-1] gt overlap[0,points-2]
 let overlap_violations = mean(overlap_starts)*length(overlap_starts)
 
-* disabled: every line inactive, pixel resets released
-* en passes two synchroniser clocks, and the reset lines are released slowly.
+* disabled: standby, every line inactive and both pixels held in reset
+* en passes two synchroniser clocks before the lines settle.
 let t_idle = t_disable + 400n
 meas tran idle_sel0 min v(sel0_n) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_sel1 min v(sel1_n) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_shs max v(shs) from=$&t_idle to=$&t_stop >> measures.log
 meas tran idle_shr max v(shr) from=$&t_idle to=$&t_stop >> measures.log
-meas tran idle_rst0 min v(prst0_n) from=$&t_idle to=$&t_stop >> measures.log
-meas tran idle_rst1 min v(prst1_n) from=$&t_idle to=$&t_stop >> measures.log
+meas tran idle_rst0 max v(prst0_n) from=$&t_idle to=$&t_stop >> measures.log
+meas tran idle_rst1 max v(prst1_n) from=$&t_idle to=$&t_stop >> measures.log
 let idle_ok = (idle_sel0 gt high) * (idle_sel1 gt high) * (idle_shs lt low) * (idle_shr lt low)
-let idle_ok = idle_ok * (idle_rst0 gt high) * (idle_rst1 gt high)
+meas tran idle_stby min v(stby) from=$&t_idle to=$&t_stop >> measures.log
+let idle_ok = idle_ok * (idle_rst0 lt low) * (idle_rst1 lt low) * (idle_stby gt high)
 
 let row_period_us = period_min*1e6
 let row_period_spread_ns = (period_max - period_min)*1e9

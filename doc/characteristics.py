@@ -48,6 +48,11 @@ ELECTRICAL = [
     ("Model against transistors, CDS",       "model",  "cds_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
     ("Model against transistors, settling",  "model",  "dyn_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
     ("Reset line released ahead of shr",     "seqcheck", "release_margin_ns", "ns",    1, 1, ">= 0",   "all"),
+    ("Standby current, a column",            "frame",  "standby_na",         "nA",    1, 3, "<= 1 at tt, <= 20", "all"),
+    ("Standby current, a pixel in reset",    "frame",  "pixel_standby_na",   "nA",    1, 3, "",       "all"),
+    ("Wake, stby to the output within 1 mV", "frame",  "wake_us",            "us",    1, 2, "<= 9",   "all"),
+    ("First row after standby, to a steady row", "frame", "first_row_mv",    "mV",    1, 3, "<= 1",   "all"),
+    ("Average power, 120 rows at 10 frames/s", "model", "average_uw",        "uW",    1, 3, "<= 0.2 at tt", "all"),
 ]
 
 MODEL = [
@@ -64,6 +69,9 @@ MODEL = [
     ("sw_log1",       "1/V",  1,     3), ("sw_log2",       "1/V²", 1,     3),
     ("sw_log3",       "1/V³", 1,     3),
     ("inj_offset",    "mV",   1e3,   3), ("inj_slope",     "",     1,     5),
+    ("active_current", "uA",  1e6,   3), ("pixel_current", "uA",   1e6,   3),
+    ("standby_current", "nA", 1e9,   3), ("pixel_standby", "nA",   1e9,   3),
+    ("wake_start",    "us",   1e6,   2), ("wake_time",     "us",   1e6,   2),
 ]
 
 

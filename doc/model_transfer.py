@@ -20,7 +20,7 @@ SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column.sv", ROOT / "
 
 # same row timing as the column bench: rows from 2.6 us after the ramp
 RAMP  = 5e-6
-FIRST = RAMP + 2.6e-6
+FIRST = RAMP + 9.5e-6
 ROW   = 7e-6
 
 # rated CDS swing, from dark

@@ -12,6 +12,7 @@ module column_model #(
     input  logic       shs,
     input  logic       shr,
     input  logic       row0,
+    input  logic       stby,
     input  real        light,
     output real        pd0,
     output real        pd1,
@@ -26,10 +27,16 @@ module column_model #(
     // Parameters from the block runs
     // ------------------------------------------------------------------------------
 
-    localparam int COUNT = 24;
+    localparam int COUNT = 30;
 
     // design value of each sample's hold capacitor, in F
     localparam real HOLD_CAPACITANCE = 2.0e-12;
+
+    // the sequencer's row, 70 ticks of its 10 MHz clock, in s
+    localparam real ROW_TIME = 7.0e-6;
+
+    // pixels of this model column, held in reset in standby
+    localparam int PIXELS = 2;
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -57,6 +64,12 @@ module column_model #(
             21: return "sw_log1";
             22: return "sw_log2";
             23: return "sw_log3";
+            24: return "active_current";
+            25: return "pixel_current";
+            26: return "standby_current";
+            27: return "pixel_standby";
+            28: return "wake_start";
+            29: return "wake_time";
             default: return "";
         endcase
     endfunction
@@ -85,6 +98,12 @@ module column_model #(
     real sw_log3;         // 1/V^3
     real inj_offset;      // V, held step at zero input when a switch opens
     real inj_slope;       // held step over input
+    real active_current;  // A, column supply while rows are read, pixel aside
+    real pixel_current;   // A, read pixel's own supply
+    real standby_current; // A, column supply at the end of standby
+    real pixel_standby;   // A, supply of one pixel held in reset in standby
+    real wake_start;      // s, from stby falling to the start of the output's rise
+    real wake_time;       // s, from stby falling to the output within 1 mV of final
 
     // Every name must appear exactly once with a finite value, and the time
     // constants, slews, gains and capacitance must be positive.
@@ -159,10 +178,21 @@ module column_model #(
         sw_log2       = values[22];
         sw_log3       = values[23];
 
+        active_current  = values[24];
+        pixel_current   = values[25];
+        standby_current = values[26];
+        pixel_standby   = values[27];
+        wake_start      = values[28];
+        wake_time       = values[29];
+
         if (c_pd <= 0 || sf_gain <= 0 || buf_gain <= 0 || col_tau <= 0 || col_slew <= 0
             || buf_tau <= 0 || buf_slew_rise <= 0 || buf_slew_fall <= 0 || buf_zero <= 0
             || out_sink <= 0 || out_slope <= 0)
             $fatal(1, "column_model: a capacitance, gain, time constant, slew or current in %s is not positive", path);
+        if (active_current <= 0 || pixel_current <= 0 || standby_current <= 0 || pixel_standby <= 0)
+            $fatal(1, "column_model: a supply current in %s is not positive", path);
+        if (wake_start < 0 || wake_time <= wake_start)
+            $fatal(1, "column_model: the wake in %s does not start at or after stby falls and before it ends", path);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -239,6 +269,25 @@ module column_model #(
         return inj_offset + inj_slope * v;
     endfunction
 
+    // Average supply power of one column in W over whole frames of rows rows
+    // at frame_rate. Each frame takes the lead-in row and its rows at the
+    // active current, and the column stands by for the rest of the frame with
+    // every pixel held in reset. The other rows' pixels are left out while a
+    // frame is read, because their followers see a column well above ground.
+    function automatic real average_power(input int rows, input real frame_rate, input real supply_v);
+        real period;
+        real awake;
+        if (rows < 1 || !(frame_rate > 0) || !(supply_v > 0))
+            $fatal(1, "column_model: average power needs rows, a frame rate and a supply above zero");
+        period = 1.0 / frame_rate;
+        awake  = (rows + 1) * ROW_TIME;
+        if (awake > period)
+            $fatal(1, "column_model: %0d rows and the lead-in take %.4g s, more than the frame period %.4g s",
+                   rows, awake, period);
+        return supply_v * ((active_current + pixel_current) * awake
+                           + (standby_current + rows * pixel_standby) * (period - awake)) / period;
+    endfunction
+
     // ------------------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------------------
@@ -266,6 +315,11 @@ module column_model #(
     real   follow;
     real   g_sig;
     real   g_rst;
+    real   awake;
+    real   level;
+
+    // supply of this column and its two pixels, in A
+    real   supply_current;
 
     initial begin
         if (!$value$plusargs("model_params=%s", params_path))
@@ -283,6 +337,7 @@ module column_model #(
         hold_sig = 0.0;
         hold_rst = 0.0;
         cds      = 0.0;
+        awake    = wake_time;
 
         forever begin
             #(STEP_NS);
@@ -298,7 +353,9 @@ module column_model #(
                 pd1 = pd1 - ((row0 ? 0.0 : light) + dark(pd1)) * dt / pd_capacitance(pd1);
 
             // column line, pulled down by the column source when no pixel drives it
-            if (read0)
+            if (stby === 1'b1)
+                target = 0.0;
+            else if (read0)
                 target = follower(pd0);
             else if (read1)
                 target = follower(pd1);
@@ -324,13 +381,41 @@ module column_model #(
             // the update stays stable and charge-true at any step.
             g_sig = (shs === 1'b1) ? 1.0 / (1.0 / switch_conductance(hold_sig) + dt / HOLD_CAPACITANCE) : 0.0;
             g_rst = (shr === 1'b1) ? 1.0 / (1.0 / switch_conductance(hold_rst) + dt / HOLD_CAPACITANCE) : 0.0;
-            if (g_sig + g_rst > 0)
+
+            // In standby the buffer is off with its output pulled to ground.
+            // After stby falls the output stays at ground while the biases
+            // charge, until wake_start, then ramps straight to the level it
+            // would follow and reaches it at wake_time. Only then do the
+            // Miller node and the output stage take over, from rest at that
+            // level. The ramp stands in for the block run's slew and tail.
+            if (stby === 1'b1) begin
+                rate   = 0.0;
+                miller = 0.0;
+                buffer = 0.0;
+                awake  = 0.0;
+            end else if (awake < wake_time) begin
+                awake  = awake + dt;
+                level  = buf_offset + buf_gain * column;
+                if (awake <= wake_start)
+                    buffer = 0.0;
+                else if (awake < wake_time)
+                    buffer = level * (awake - wake_start) / (wake_time - wake_start);
+                else
+                    buffer = level;
+                rate   = 0.0;
+                miller = buffer;
+            end else if (g_sig + g_rst > 0)
                 buffer = output_node(drive, g_sig + g_rst, (g_sig * hold_sig + g_rst * hold_rst) / (g_sig + g_rst));
             else
                 buffer = drive;
             hold_sig = hold_sig + (buffer - hold_sig) * g_sig * dt / HOLD_CAPACITANCE;
             hold_rst = hold_rst + (buffer - hold_rst) * g_rst * dt / HOLD_CAPACITANCE;
             cds = hold_rst - hold_sig;
+
+            if (stby === 1'b1)
+                supply_current = standby_current + PIXELS * pixel_standby;
+            else
+                supply_current = active_current + pixel_current;
         end
     end
 

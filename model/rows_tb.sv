@@ -29,14 +29,19 @@ module column_rows_tb;
     int  pixel;
     string light_path;
 
+    // As on transistors, start follows en, so one frame starts once the reset
+    // is released, and the column is kept awake with the sequencer's stby
+    // left open.
     sequencer sequencer (
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .start     (en),
         .sel       (sel),
         .pix_rst_n (pix_rst_n),
         .shs       (shs),
         .shr       (shr),
+        .stby      (),
         .row       (row)
     );
 
@@ -46,6 +51,7 @@ module column_rows_tb;
         .shs       (shs),
         .shr       (shr),
         .row0      (row[0]),
+        .stby      (1'b0),
         .light     (light),
         .pd0       (pd0),
         .pd1       (pd1),

@@ -4,16 +4,24 @@
 
 `timescale 1ns/1ps
 
-module sequencer (
+module sequencer #(
+    parameter int ROWS = 120
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       start,
     output logic       sel,
     output logic       pix_rst_n,
     output logic       shs,
     output logic       shr,
+    output logic       stby,
     output logic [7:0] row
 );
+
+    if (ROWS < 1 || ROWS > 255) begin : rows_check
+        $error("sequencer: ROWS must be 1 to 255");
+    end
 
     // ------------------------------------------------------------------------------
     // Row timing in clock ticks
@@ -25,6 +33,7 @@ module sequencer (
     localparam logic [6:0] RESET_RISE = 7'd35;
     localparam logic [6:0] SHR_RISE   = 7'd36;
     localparam logic [6:0] SHR_FALL   = 7'd66;
+    localparam logic [7:0] LAST_ROW   = 8'(ROWS - 1);
 
     // ------------------------------------------------------------------------------
     // Reset synchronizer
@@ -62,41 +71,101 @@ module sequencer (
     assign enable = enable_sync[1];
 
     // ------------------------------------------------------------------------------
-    // Tick counter and row counter
+    // Start synchronizer and edge detector
     // ------------------------------------------------------------------------------
 
-    logic [6:0] tick;
-    logic [6:0] next_tick;
-    logic       running;
-    logic       first_row;
+    // The stages are reset low, so a start held high through reset is a
+    // request once the reset is released.
+    logic [1:0] start_sync;
+    logic       start_last;
+    logic       request;
 
-    assign next_tick = (tick == LAST_TICK) ? 7'd0 : tick + 7'd1;
-
-    // A start from idle passes through one lead-in clock at the last tick with
-    // sel high and pix_rst_n already released, so the first shs edge never
-    // meets the end of the power-on reset. The first row after reset or enable
-    // reads row 0, because first_row holds the counter on that row's tick 0.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            tick      <= 7'd0;
-            running   <= 1'b0;
-            first_row <= 1'b1;
-            row       <= 8'd0;
-        end else if (!enable) begin
-            tick      <= 7'd0;
-            running   <= 1'b0;
-            first_row <= 1'b1;
-            row       <= 8'd0;
-        end else if (!running) begin
-            tick      <= LAST_TICK;
-            running   <= 1'b1;
+            start_sync <= 2'b00;
+            start_last <= 1'b0;
         end else begin
-            tick <= next_tick;
-            if (next_tick == 7'd0) begin
-                first_row <= 1'b0;
-                if (!first_row)
-                    row <= row + 8'd1;
+            start_sync <= {start_sync[0], start};
+            start_last <= start_sync[1];
+        end
+
+    assign request = start_sync[1] && !start_last;
+
+    // ------------------------------------------------------------------------------
+    // Frame state
+    // ------------------------------------------------------------------------------
+
+    logic       lead_in;
+    logic       pending;
+    logic [6:0] tick;
+
+    logic       next_stby;
+    logic       next_lead_in;
+    logic       next_pending;
+    logic [6:0] next_tick;
+    logic [7:0] next_row;
+
+    // A frame begins with a lead-in row that selects row 0 and holds its
+    // pixel in reset while the column and buffer wake onto its level. The
+    // pixel is released at tick 35 as in every row, so it integrates exactly
+    // as long as a pixel released in the row before its read. Rows 0 to
+    // ROWS - 1 follow. A request during a frame is held and begins the next
+    // frame straight after the last row.
+    always_comb begin
+        next_stby    = stby;
+        next_lead_in = lead_in;
+        next_pending = pending;
+        next_tick    = tick;
+        next_row     = row;
+
+        if (!enable) begin
+            next_stby    = 1'b1;
+            next_lead_in = 1'b0;
+            next_pending = 1'b0;
+            next_tick    = 7'd0;
+            next_row     = 8'd0;
+        end else if (stby) begin
+            next_tick    = 7'd0;
+            next_row     = 8'd0;
+            if (request) begin
+                next_stby    = 1'b0;
+                next_lead_in = 1'b1;
             end
+        end else if (tick != LAST_TICK) begin
+            next_tick    = tick + 7'd1;
+            next_pending = pending || request;
+        end else if (lead_in) begin
+            next_lead_in = 1'b0;
+            next_pending = pending || request;
+            next_tick    = 7'd0;
+            next_row     = 8'd0;
+        end else if (row != LAST_ROW) begin
+            next_pending = pending || request;
+            next_tick    = 7'd0;
+            next_row     = row + 8'd1;
+        end else if (pending || request) begin
+            next_lead_in = 1'b1;
+            next_pending = 1'b0;
+            next_tick    = 7'd0;
+            next_row     = 8'd0;
+        end else begin
+            next_stby    = 1'b1;
+            next_tick    = 7'd0;
+            next_row     = 8'd0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            lead_in <= 1'b0;
+            pending <= 1'b0;
+            tick    <= 7'd0;
+            row     <= 8'd0;
+        end else begin
+            lead_in <= next_lead_in;
+            pending <= next_pending;
+            tick    <= next_tick;
+            row     <= next_row;
         end
 
     // ------------------------------------------------------------------------------
@@ -105,21 +174,25 @@ module sequencer (
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
+            stby      <= 1'b1;
             sel       <= 1'b0;
             pix_rst_n <= 1'b0;
             shs       <= 1'b0;
             shr       <= 1'b0;
-        end else if (!enable) begin
+        end else if (next_stby) begin
+            stby      <= 1'b1;
             sel       <= 1'b0;
-            pix_rst_n <= 1'b1;
+            pix_rst_n <= 1'b0;
             shs       <= 1'b0;
             shr       <= 1'b0;
-        end else if (!running) begin
+        end else if (next_lead_in) begin
+            stby      <= 1'b0;
             sel       <= 1'b1;
-            pix_rst_n <= 1'b1;
+            pix_rst_n <= next_tick >= RESET_RISE;
             shs       <= 1'b0;
             shr       <= 1'b0;
         end else begin
+            stby      <= 1'b0;
             sel       <= 1'b1;
             pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < RESET_RISE);
             shs       <= next_tick < SHS_FALL;

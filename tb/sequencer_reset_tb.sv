@@ -8,15 +8,18 @@ module sequencer_reset_tb;
 
     localparam real PERIOD      = 100.0;
     localparam int  RESET_EDGES = 20;
+    localparam int  START_EDGES = 5;
     localparam int  RUN_EDGES   = 3 * 70 + 10;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;
+    logic       start;
     logic       sel;
     logic       pix_rst_n;
     logic       shs;
     logic       shr;
+    logic       stby;
     logic [7:0] row;
 
     int unknowns = 0;
@@ -27,10 +30,12 @@ module sequencer_reset_tb;
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .start     (start),
         .sel       (sel),
         .pix_rst_n (pix_rst_n),
         .shs       (shs),
         .shr       (shr),
+        .stby      (stby),
         .row       (row)
     );
 
@@ -40,26 +45,30 @@ module sequencer_reset_tb;
     // Checks
     // ------------------------------------------------------------------------------
 
-    // A reduction over the outputs is x when any bit is x or z. The enable
-    // synchronizer is included because en is unknown while the reset holds.
+    // A reduction over the outputs is x when any bit is x or z. The enable and
+    // start synchronizers are included because en and start are unknown while
+    // the reset holds.
     function automatic bit any_unknown();
-        return (^{sel, pix_rst_n, shs, shr, row, dut.enable_sync}) === 1'bx;
+        return (^{sel, pix_rst_n, shs, shr, stby, row, dut.enable_sync, dut.start_sync, dut.start_last})
+               === 1'bx;
     endfunction
 
     task automatic check_known(string phase);
         checked++;
         if (any_unknown()) begin
             unknowns++;
-            $display("unknown value %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b row=%b enable_sync=%b",
-                     phase, $time, sel, pix_rst_n, shs, shr, row, dut.enable_sync);
+            $display({"unknown value %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b ",
+                      "enable_sync=%b start_sync=%b start_last=%b"},
+                     phase, $time, sel, pix_rst_n, shs, shr, stby, row, dut.enable_sync, dut.start_sync,
+                     dut.start_last);
         end
     endtask
 
     task automatic check_reset_values();
-        if ({sel, pix_rst_n, shs, shr, row} !== {1'b0, 1'b0, 1'b0, 1'b0, 8'd0}) begin
+        if ({sel, pix_rst_n, shs, shr, stby, row} !== {1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 8'd0}) begin
             wrong++;
-            $display("wrong reset value at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b row=%b",
-                     $time, sel, pix_rst_n, shs, shr, row);
+            $display("wrong reset value at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b",
+                     $time, sel, pix_rst_n, shs, shr, stby, row);
         end
     endtask
 
@@ -67,11 +76,12 @@ module sequencer_reset_tb;
     // Sequence
     // ------------------------------------------------------------------------------
 
-    // The enable is unknown at first, as it may be while the chip powers up,
-    // so the reset alone must set every output.
+    // The enable and start are unknown at first, as they may be while the
+    // chip powers up, so the reset alone must set every output.
     initial begin
         rst_n = 1'b0;
         en    = 1'bx;
+        start = 1'bx;
 
         repeat (RESET_EDGES) begin
             @(posedge clk);
@@ -80,13 +90,22 @@ module sequencer_reset_tb;
             check_reset_values();
         end
 
-        en = 1'b1;
+        en    = 1'b1;
+        start = 1'b0;
         @(negedge clk);
         rst_n = 1'b1;
-        repeat (RUN_EDGES) begin
+        repeat (START_EDGES) begin
             @(posedge clk);
             #1;
             check_known("after release");
+        end
+
+        // a frame from the lead-in into its rows
+        start = 1'b1;
+        repeat (RUN_EDGES) begin
+            @(posedge clk);
+            #1;
+            check_known("in a frame");
         end
 
         // reset asserted between clock edges takes effect at once

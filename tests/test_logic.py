@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_logic.py   sequencer reset test and its summary
+# test_logic.py   sequencer bench, reset test and their summary
 # ==============================================================================
 
 import os
@@ -70,6 +70,20 @@ def test_doubled_light_in_the_model_is_caught(tmp_path):
     result = run_copy(tmp_path, patch="tests/cases/logic/model_light_doubled.patch")
     assert result.returncode == 0, result.stderr
     assert figures(result)["failures"] > 0
+
+
+def test_lead_in_releasing_the_reset_early_is_caught(tmp_path):
+    result = run_copy(tmp_path, patch="tests/cases/logic/lead_in_release_early.patch")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["failures"] > 0
+
+
+@pytest.mark.parametrize("rows, builds", [(0, False), (1, True), (120, True), (255, True), (256, False)])
+def test_row_count_is_checked_at_elaboration(tmp_path, rows, builds):
+    command = ["iverilog", "-g2012", f"-Psequencer.ROWS={rows}", "-o", str(tmp_path / "sequencer.vvp"),
+               str(ROOT / "rtl" / "sequencer.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert (result.returncode == 0) == builds, result.stderr
 
 
 @pytest.mark.parametrize("drop, garble", [("model/params_tt.txt", None), ("model/column.sv", None),

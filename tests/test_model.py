@@ -9,6 +9,9 @@ import subprocess
 
 import pytest
 
+import model_standby
+from tables import MeasureError
+
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 
@@ -40,6 +43,12 @@ KNOWN = {
     "sw_log1":       0.0,
     "sw_log2":       0.0,
     "sw_log3":       0.0,
+    "active_current":  8e-6,
+    "pixel_current":   1.2e-6,
+    "standby_current": 0.8e-9,
+    "pixel_standby":   0.27e-9,
+    "wake_start":      2e-6,
+    "wake_time":       4e-6,
 }
 
 DARK = {**KNOWN, "c_pd_slope": 0.0, "i_dark": 5e-12, "i_dark_slope": 2e-9}
@@ -155,6 +164,10 @@ BAD = {
     "old_switch":    ({}, ["sw_g0 = 1e-4"], "unknown parameter sw_g0"),
     "unknown":       ({}, ["col_gain = 1"], "unknown parameter col_gain"),
     "removed_clamp": ({}, ["col_clamp_v = 0.78", "col_knee_v = 0.03"], "unknown parameter col_clamp_v"),
+    "no_wake":       ({"wake_time": None}, [], "wake_time missing"),
+    "no_standby":    ({"standby_current": 0.0}, [], "supply current"),
+    "sinking_pixel": ({"pixel_standby": -0.27e-9}, [], "supply current"),
+    "wake_reversed": ({"wake_start": 4e-6, "wake_time": 2e-6}, [], "the wake"),
 }
 
 
@@ -216,16 +229,20 @@ endmodule
 """
 
 
-@pytest.fixture(scope="module")
-def switch_program(tmp_path_factory):
+def compile_bench(folder, name, text):
+    """A small bench of the model, compiled with Icarus."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
-    folder = tmp_path_factory.mktemp("switch")
-    (folder / "switch_tb.sv").write_text(SWITCH_BENCH)
-    output = folder / "switch.vvp"
+    (folder / f"{name}_tb.sv").write_text(text)
+    output = folder / f"{name}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(output), str(ROOT / "model" / "column.sv"),
-                    str(folder / "switch_tb.sv")], check=True)
+                    str(folder / f"{name}_tb.sv")], check=True)
     return output
+
+
+@pytest.fixture(scope="module")
+def switch_program(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("switch"), "switch", SWITCH_BENCH)
 
 
 # a strong output stage behind a 50 uS switch and a weak one behind a fast switch
@@ -265,3 +282,125 @@ def test_output_stage_sinks_no_more_than_its_current(sinking):
 def test_strong_output_stage_is_not_current_limited(switched):
     # the same hold behind a 50 uS switch falls several times as fast at first
     assert switched["held"] - switched["falling_100ns"] > 0.1
+
+
+# ------------------------------------------------------------------------------
+# Standby and wake
+# ------------------------------------------------------------------------------
+# Pixel 0 is selected and held in reset throughout, so the column stands at
+# col_line_v once awake. Standby from 1 us to 3 us, then the wake. Probes fall
+# half a step after the model's updates.
+WAKE_BENCH = """
+`timescale 1ns/1ps
+module wake_tb;
+    logic stby = 1'b0;
+    real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
+    column_model model (
+        .sel (1'b1), .pix_rst_n (1'b0), .shs (1'b0), .shr (1'b0), .row0 (1'b0), .stby (stby),
+        .light (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
+    );
+    initial begin
+        #999.5 $display("awake_buffer = %.9e", buffer);
+        $display("awake_supply = %.9e", model.supply_current);
+        #0.5 stby = 1'b1;
+        #1999.5 $display("standby_buffer = %.9e", buffer);
+        $display("standby_column = %.9e", column);
+        $display("standby_supply = %.9e", model.supply_current);
+        #0.5 stby = 1'b0;
+        #1900.5 $display("held_1900ns = %.9e", buffer);
+        #1100 $display("rising_3000ns = %.9e", buffer);
+        #1100 $display("woken_4100ns = %.9e", buffer);
+        $display("woken_supply = %.9e", model.supply_current);
+        #2000 $display("settled_6100ns = %.9e", buffer);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def woken(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wake")
+    output = compile_bench(folder, "wake", WAKE_BENCH)
+    code, text = run(output, write_parameters(folder / "params.txt", KNOWN))
+    assert code == 0, text
+    return printed(text)
+
+
+def test_standby_grounds_the_column_and_buffer(woken):
+    level = KNOWN["buf_offset"] + KNOWN["buf_gain"] * KNOWN["col_line_v"]
+    assert woken["awake_buffer"] == pytest.approx(level, abs=1e-3)
+    assert woken["standby_buffer"] == 0.0
+    assert woken["standby_column"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_current_awake_and_in_standby(woken):
+    assert woken["awake_supply"] == pytest.approx(8e-6 + 1.2e-6, rel=1e-9)
+    assert woken["woken_supply"] == pytest.approx(8e-6 + 1.2e-6, rel=1e-9)
+    # two pixels held in reset
+    assert woken["standby_supply"] == pytest.approx(0.8e-9 + 2 * 0.27e-9, rel=1e-9)
+
+
+def test_wake_holds_then_ramps_then_follows(woken):
+    level = KNOWN["buf_offset"] + KNOWN["buf_gain"] * KNOWN["col_line_v"]
+    # at ground until 2 us, half way at 3 us, at the level from 4 us on
+    assert woken["held_1900ns"] == 0.0
+    assert woken["rising_3000ns"] == pytest.approx(level / 2, rel=0.01)
+    assert woken["woken_4100ns"] == pytest.approx(level, abs=1e-4)
+    assert woken["settled_6100ns"] == pytest.approx(level, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Average power
+# ------------------------------------------------------------------------------
+# 120 rows and the lead-in are 847 us of a 100 ms frame at 10 frames/s:
+# 1.2 V (9.2 uA 847 us + (0.8 nA + 120 x 0.27 nA) 99.153 ms) / 100 ms
+KNOWN_POWER = 1.2 * (9.2e-6 * 847e-6 + 33.2e-9 * 99.153e-3) / 0.1
+
+
+def test_average_power_known_answer(tmp_path):
+    params = write_parameters(tmp_path / "params.txt", KNOWN)
+    watts = model_standby.average_power(params, 120, [10.0], 1.2)
+    assert KNOWN_POWER == pytest.approx(133.0e-9, rel=1e-3)
+    assert watts[0] == pytest.approx(KNOWN_POWER, rel=1e-6)
+
+
+def test_average_power_scales_with_rate_and_supply(tmp_path):
+    params = write_parameters(tmp_path / "params.txt", KNOWN)
+    slow, fast = model_standby.average_power(params, 120, [1.0, 100.0], 1.2)
+    low, = model_standby.average_power(params, 120, [1.0], 0.6)
+    # the active part grows with the rate, the standby part barely moves
+    assert slow == pytest.approx(1.2 * (9.2e-6 * 847e-6 + 33.2e-9 * (1 - 847e-6)), rel=1e-6)
+    assert fast == pytest.approx(1.2 * (9.2e-6 * 847e-6 + 33.2e-9 * (10e-3 - 847e-6)) / 10e-3, rel=1e-6)
+    assert low == pytest.approx(slow / 2, rel=1e-9)
+
+
+def test_average_power_counts_each_pixel_in_standby(tmp_path):
+    # the pixels' reset current alone, with no column current at all asleep
+    params = write_parameters(tmp_path / "params.txt", {**KNOWN, "standby_current": 1e-30})
+    few = model_standby.average_power(params, 10, [1.0], 1.0)[0]
+    many = model_standby.average_power(params, 100, [1.0], 1.0)[0]
+    assert few == pytest.approx(9.2e-6 * 77e-6 + 10 * 0.27e-9 * (1 - 77e-6), rel=1e-6)
+    assert many == pytest.approx(9.2e-6 * 707e-6 + 100 * 0.27e-9 * (1 - 707e-6), rel=1e-6)
+
+
+@pytest.mark.parametrize("rows, rate, supply", [(120, 2000.0, 1.2), (0, 10.0, 1.2), (120, 0.0, 1.2),
+                                                (120, 10.0, 0.0)])
+def test_average_power_outside_its_range_fails(tmp_path, rows, rate, supply):
+    params = write_parameters(tmp_path / "params.txt", KNOWN)
+    with pytest.raises(MeasureError):
+        model_standby.average_power(params, rows, [rate], supply)
+
+
+def test_average_power_without_good_parameters_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_standby.average_power(tmp_path / "no_such_file.txt", 120, [10.0], 1.2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("active_current = eight\n")
+    with pytest.raises(MeasureError):
+        model_standby.average_power(garbled, 120, [10.0], 1.2)
+    missing = write_parameters(tmp_path / "missing.txt", {name: value for name, value in KNOWN.items()
+                                                          if name != "pixel_standby"})
+    with pytest.raises(MeasureError):
+        model_standby.average_power(missing, 120, [10.0], 1.2)

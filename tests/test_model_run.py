@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import re
 import sys
 
 import pytest
@@ -10,6 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import model_run  # noqa: E402
+import model_standby  # noqa: E402
 from loop_run import NetlistError  # noqa: E402
 from tables import MeasureError  # noqa: E402
 
@@ -38,3 +40,20 @@ def test_column_deck_must_write_its_table():
     assert "wrdata column.txt" in model_run.column_deck((ROOT / "benches" / "column.sp").read_text())
     with pytest.raises(MeasureError):
         model_run.column_deck("title\n.end\n")
+
+
+def test_printed_parameters_are_the_models_own():
+    text = (ROOT / "model" / "column.sv").read_text()
+    names = re.findall(r'^\s*\d+:\s+return "(\w+)";', text, re.MULTILINE)
+    count = int(re.search(r"localparam int COUNT = (\d+);", text).group(1))
+    assert len(names) == count
+    printed = [name for name, _, _ in model_run.PRINTED]
+    assert len(printed) == len(set(printed)) and set(printed) == set(names)
+
+
+def test_standby_deck_writes_what_the_measurement_reads():
+    text = model_run.STANDBY_DECK.read_text()
+    saved = re.search(r"^wrdata standby\.txt (.+)$", text, re.MULTILINE).group(1).split()
+    assert saved == model_standby.WAVES
+    echoed = re.findall(r'^echo "(\w+) = \$&\w+" >>? standby_plan\.txt$', text, re.MULTILINE)
+    assert echoed == model_standby.PLAN

@@ -43,10 +43,11 @@ def test_unusable_transfer_fails(charge, output):
 
 
 def test_light_steps_follow_the_rows():
+    # row 0 starts 9.5 us after the ramp, once the 7 us lead-in row is over
     steps = model_transfer.light_steps([0.0, 100e-12])
     assert steps[0] == (0.0, 0.0)
-    assert steps[1][0] == pytest.approx(5e-6 + 2.6e-6 + 2 * 7e-6)
-    assert steps[2] == (pytest.approx(5e-6 + 2.6e-6 + 3 * 7e-6), 100e-12)
+    assert steps[1][0] == pytest.approx(5e-6 + 9.5e-6 + 2 * 7e-6)
+    assert steps[2] == (pytest.approx(5e-6 + 9.5e-6 + 3 * 7e-6), 100e-12)
 
 
 def test_brightest_row_reaches_the_floor():

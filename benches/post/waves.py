@@ -46,3 +46,17 @@ def average(time, values, start, stop):
     v = np.concatenate(([value_at(time, values, start)], values[inside],
                         [value_at(time, values, stop)]))
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2) / (stop - start))
+
+
+def last_outside(time, error, band, start):
+    """Time after start at which |error| last leaves the band, in s, or 0 if it never does."""
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(error) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("still outside the band at the end of the window")
+    magnitude = np.abs(error)
+    fraction = (magnitude[last] - band) / (magnitude[last] - magnitude[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)

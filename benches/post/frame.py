@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# frame.py   standby current, wake and first row of the frame bench
+# ==============================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from tables import MeasureError, read_table, read_values, report  # noqa: E402
+from waves import average, check_finished, crossings, last_outside, value_at  # noqa: E402
+
+TICKS = 70
+RESET_RISE = 35
+SHS_FALL = 30
+READ_AFTER = 200e-9
+TOLERANCE = 1e-3
+SLEW_BAND = 10e-3
+BIAS_BAND = 0.02
+# the output has started to rise once it passes a tenth of its woken level
+RISE_FRACTION = 0.1
+# standby current over the microsecond that ends 0.1 us before stby falls
+STANDBY_WINDOW = (1.1e-6, 0.1e-6)
+# The still part of the lead-in is judged against its own level just before
+# the reset release, so a wake that ends within about 0.5 us of that release
+# reads a little short. Each later tick is judged against the same tick of a
+# steady row, where the pixel has the same history.
+STATIC_END = 34.5
+# The wake is judged over the lead-in. From the first row on, the first hold's
+# charge sharing differs from a steady row's, because that hold has sat
+# through standby, so it would read as wake.
+COMPARE_END = TICKS - 1
+# A sample switch's edge kicks the output for some tens of ns, and the lead-in
+# has no samples, so the output is not judged this close to any such edge in
+# either waveform.
+EDGE_GUARD = 100e-9
+WAVES = ["v(stby)", "v(shs)", "v(shr)", "v(buf)", "v(ibias_buf)", "v(hold_sig)", "v(hold_rst)",
+         "i(vdd)", "i(vpix)"]
+
+
+def rows_of(table, mid):
+    """Start (shs rise) and CDS in V of every row, in order."""
+    time = table["time"]
+    starts = crossings(time, table["v(shs)"], mid, +1)
+    holds = crossings(time, table["v(shr)"], mid, -1)
+    rows = []
+    for number, start in enumerate(starts):
+        after = [held for held in holds if held > start]
+        last = number == len(starts) - 1
+        # the run may stop in a row that began after the last one it needs
+        if last and (not after or after[0] + READ_AFTER > time[-1]):
+            break
+        if not after or (number + 1 < len(starts) and after[0] > starts[number + 1]):
+            raise MeasureError(f"the row starting at {1e6 * start:.2f} us is never held")
+        read = after[0] + READ_AFTER
+        rows.append((start, value_at(time, table["v(hold_rst)"], read)
+                     - value_at(time, table["v(hold_sig)"], read)))
+    return rows
+
+
+def wake_error(table, wake, lead_in, steady, tick, mid):
+    """Output error from stby falling to the lead-in's last tick.
+
+    lead_in and steady are the starts of the lead-in and of a steady row.
+    """
+    time = table["time"]
+    output = table["v(buf)"]
+    first = lead_in + TICKS * tick
+    window = (time >= wake) & (time <= lead_in + COMPARE_END * tick)
+    sample = time[window]
+
+    static = value_at(time, output, lead_in + STATIC_END * tick)
+    reference = np.full(len(sample), static)
+    mapped = sample.copy()
+    released = (sample >= lead_in + RESET_RISE * tick) & (sample < first)
+    mapped[released] = sample[released] - lead_in + steady
+    reference[released] = np.interp(mapped[released], time, output)
+
+    edges = np.array(sorted(edge for line in ("v(shs)", "v(shr)") for direction in (+1, -1)
+                            for edge in crossings(time, table[line], mid, direction)))
+    keep = np.ones(len(sample), dtype=bool)
+    for points in (sample, mapped):
+        if len(edges):
+            nearest = np.abs(points[:, None] - edges[None, :]).min(axis=1)
+            keep &= nearest > EDGE_GUARD
+    return sample[keep], (output[window] - reference)[keep]
+
+
+def measure(table, plan):
+    time = table["time"]
+    row = plan["row"]
+    tick = row / TICKS
+    mid = 0.5 * plan["vdd_analog"]
+
+    falls = [fall for fall in crossings(time, table["v(stby)"], mid, -1) if fall > plan["t_start2"]]
+    if not falls:
+        raise MeasureError("stby never fell after the second start")
+    wake = falls[0]
+
+    rows = rows_of(table, mid)
+    first_frame = [entry for entry in rows if entry[0] < wake]
+    second_frame = [entry for entry in rows if entry[0] > wake]
+    if len(first_frame) != 4 or not second_frame:
+        raise MeasureError(f"{len(first_frame)} rows before standby and {len(second_frame)} after it, "
+                           "need 4 and 1")
+    if abs(second_frame[0][0] - wake - row) > tick:
+        raise MeasureError(f"the first row starts {1e6 * (second_frame[0][0] - wake):.2f} us after "
+                           "stby falls, not one row")
+
+    start, stop = wake - STANDBY_WINDOW[0], wake - STANDBY_WINDOW[1]
+    standby = average(time, table["i(vdd)"], start, stop)
+    pixel = average(time, table["i(vpix)"], start, stop)
+
+    lead_in = second_frame[0][0] - row
+    sample, error = wake_error(table, wake, lead_in, first_frame[1][0], tick, mid)
+    wake_seconds = last_outside(sample, error, TOLERANCE, wake)
+    slew_seconds = last_outside(sample, error, SLEW_BAND, wake)
+
+    output = table["v(buf)"]
+    woken = value_at(time, output, lead_in + STATIC_END * tick)
+    rising = [when for when in crossings(time, output, RISE_FRACTION * woken, +1) if when > wake]
+    if not rising:
+        raise MeasureError("the output never rose after stby fell")
+    rise_seconds = rising[0] - wake
+
+    bias = table["v(ibias_buf)"]
+    bias_final = value_at(time, bias, lead_in + STATIC_END * tick)
+    bias_window = (time >= wake) & (time <= lead_in + STATIC_END * tick)
+    bias_seconds = last_outside(time[bias_window], bias[bias_window] - bias_final,
+                                BIAS_BAND * abs(bias_final), wake)
+
+    steady = first_frame[2][1]
+    return {
+        "standby_na": 1e9 * abs(standby),
+        "pixel_standby_na": 1e9 * abs(pixel),
+        "wake_us": 1e6 * wake_seconds,
+        "wake_rise_us": 1e6 * rise_seconds,
+        "wake_slew_us": 1e6 * slew_seconds,
+        "wake_bias_us": 1e6 * bias_seconds,
+        "cds_steady_mv": 1e3 * steady,
+        "first_row_mv": 1e3 * abs(second_frame[0][1] - steady),
+        "power_up_row_mv": 1e3 * abs(first_frame[0][1] - steady),
+    }
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    def compute():
+        plan = read_values(folder / "frame_plan.txt", ["tstop", "t_start2", "row", "vdd_analog"])
+        table = read_table(folder / "frame.txt", ["time"] + WAVES)
+        check_finished(table["time"], plan["tstop"], "frame")
+        return measure(table, plan)
+
+    return report("frame", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+# ==============================================================================
+# test_frame.py   standby, wake and first-row figures of the frame bench
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from frame import measure
+from tables import MeasureError, read_table
+
+STEP = 10e-9
+TICK = 100e-9
+ROW = 70 * TICK
+VDD = 1.2
+LEAD_1 = 3.4e-6
+LEAD_2 = LEAD_1 + 5 * ROW + 20e-6
+STOP = LEAD_2 + 2 * ROW + 0.5e-6
+SIGNAL, RESET, SLOPE = 0.72, 0.80, 2e3   # V, V, V/s of the released pixel
+
+
+def row_wave(tau):
+    """Output of a steady row at tau seconds after its shs rise."""
+    ticks = tau / TICK
+    released = RESET - SLOPE * (tau - 35 * TICK)
+    return np.where(ticks < 31, SIGNAL, np.where(ticks < 35, RESET, released))
+
+
+def frame_table(wake_tau=0.3e-6, first_cds=0.0764, steady_cds=0.076, power_up_cds=0.0755,
+                standby_a=-0.7e-9, pixel_a=-0.3e-9, bias_tau=0.4e-6):
+    time = np.arange(0, STOP, STEP)
+    starts_1 = [LEAD_1 + (k + 1) * ROW for k in range(4)]
+    start_2 = LEAD_2 + ROW
+    frame_1_end = LEAD_1 + 5 * ROW
+
+    stby = np.where((time >= LEAD_1) & (time < frame_1_end) | (time >= LEAD_2), 0.0, VDD)
+    shs = np.zeros_like(time)
+    shr = np.zeros_like(time)
+    for start in starts_1 + [start_2, start_2 + ROW]:
+        shs[(time >= start) & (time < start + 30 * TICK)] = VDD
+        shr[(time >= start + 36 * TICK) & (time < start + 66 * TICK)] = VDD
+
+    # each row holds its own signal from its shs fall on
+    hold_rst = np.full_like(time, RESET)
+    hold_sig = np.full_like(time, RESET)
+    for start, cds in zip(starts_1 + [start_2], [power_up_cds, steady_cds, steady_cds, steady_cds, first_cds]):
+        hold_sig[time >= start + 30 * TICK] = RESET - cds
+
+    buffer = np.zeros_like(time)
+    for start in starts_1:
+        inside = (time >= start) & (time < start + ROW)
+        buffer[inside] = row_wave(time[inside] - start)
+    lead_in = (time >= LEAD_2) & (time < start_2)
+    tau = time[lead_in] - LEAD_2
+    buffer[lead_in] = np.where(tau < 35 * TICK, RESET, row_wave(tau))
+    reading = time >= start_2
+    buffer[reading] = row_wave(time[reading] - start_2)
+    awake = time >= LEAD_2
+    buffer[awake] -= RESET * np.exp(-(time[awake] - LEAD_2) / wake_tau)
+
+    bias = np.where(awake, 0.45 * (1 - np.exp(-np.clip(time - LEAD_2, 0, None) / bias_tau)), 0.0)
+    bias[(time >= LEAD_1) & (time < frame_1_end)] = 0.45
+    current = np.where(stby > 0, standby_a, -8e-6)
+    pixel = np.where(stby > 0, pixel_a, -1.3e-6)
+    return {"time": time, "v(stby)": stby, "v(shs)": shs, "v(shr)": shr, "v(buf)": buffer,
+            "v(ibias_buf)": bias, "v(hold_sig)": hold_sig, "v(hold_rst)": hold_rst,
+            "i(vdd)": current, "i(vpix)": pixel}
+
+
+PLAN = {"tstop": STOP, "t_start2": LEAD_2 - 0.3e-6, "row": ROW, "vdd_analog": VDD}
+
+
+def test_known_figures():
+    figures = measure(frame_table(), PLAN)
+    assert figures["standby_na"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["pixel_standby_na"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["wake_us"] == pytest.approx(0.3 * np.log(800), rel=0.01)
+    assert figures["wake_slew_us"] == pytest.approx(0.3 * np.log(80), rel=0.01)
+    assert figures["wake_rise_us"] == pytest.approx(0.3 * np.log(1 / 0.9), abs=0.01)
+    assert figures["wake_bias_us"] == pytest.approx(0.4 * np.log(50), rel=0.01)
+    assert figures["cds_steady_mv"] == pytest.approx(76.0, abs=1e-6)
+    assert figures["first_row_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["power_up_row_mv"] == pytest.approx(0.5, abs=1e-6)
+
+
+# A wake that outlasts the lead-in's still part is judged against the steady row.
+def test_wake_past_the_reset_release():
+    figures = measure(frame_table(wake_tau=0.8e-6), PLAN)
+    assert figures["wake_us"] == pytest.approx(0.8 * np.log(800), rel=0.01)
+
+
+@pytest.mark.parametrize("first", [0.0752, 0.0768])
+def test_first_row_either_side(first):
+    assert measure(frame_table(first_cds=first), PLAN)["first_row_mv"] == pytest.approx(0.8, abs=1e-6)
+
+
+def spike(table, at, size=5e-3, width=30e-9):
+    near = np.abs(table["time"] - at) < width
+    table["v(buf)"] = np.where(near, table["v(buf)"] + size, table["v(buf)"])
+
+
+# The steady row's shr opens at its tick 66, where the lead-in has no sample.
+def test_kick_at_a_sample_edge_is_not_wake():
+    table = frame_table()
+    spike(table, LEAD_1 + 2 * ROW + 66 * TICK + 20e-9)
+    assert measure(table, PLAN)["wake_us"] == pytest.approx(0.3 * np.log(800), rel=0.01)
+
+
+def test_late_error_away_from_edges_counts():
+    table = frame_table()
+    spike(table, LEAD_2 + 50 * TICK)
+    assert measure(table, PLAN)["wake_us"] == pytest.approx(50 * TICK * 1e6, abs=0.05)
+
+
+def test_a_wake_past_the_first_sample_fails():
+    with pytest.raises(MeasureError):
+        measure(frame_table(wake_tau=2.0e-6), PLAN)
+
+
+def test_missing_second_start_fails():
+    plan = dict(PLAN, t_start2=STOP - 1e-6)
+    with pytest.raises(MeasureError):
+        measure(frame_table(), plan)
+
+
+def test_missing_row_fails():
+    table = frame_table()
+    table["v(shs)"] = np.where(table["time"] < LEAD_1 + 2 * ROW, 0.0, table["v(shs)"])
+    with pytest.raises(MeasureError):
+        measure(table, PLAN)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "frame.txt"
+    path.write_text("time v(buf)\n0 0.1\n1e-9 nonsense\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "v(buf)"])
