@@ -120,7 +120,7 @@ def measure(table, plan):
     slew_seconds = last_outside(sample, error, SLEW_BAND, wake)
 
     output = table["v(buf)"]
-    woken = value_at(time, output, lead_in + STATIC_END * tick)
+    woken = value_at(time, output, lead_in + COMPARE_END * tick)
     rising = [when for when in crossings(time, output, RISE_FRACTION * woken, +1) if when > wake]
     if not rising:
         raise MeasureError("the output never rose after stby fell")
