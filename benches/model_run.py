@@ -41,6 +41,11 @@ COLUMN_FLOOR = 0.12
 # which takes 0.8 us after the brightest cycle.
 HOLD_SETTLE = 1.0e-6
 
+# Photodiode b's tail is read from 3 mV down to 0.3 mV above its settled
+# level, below the column's slew and above its slower residue.
+SETTLE_HIGH = 3e-3
+SETTLE_LOW  = 0.3e-3
+
 # waves of the buffer run
 BUFFER_WAVES = ["v(in)", "v(out)", "v(hold_sig)", "v(ctl_sig)", "v(row_col)", "v(row_out)", "v(row_hold)",
                 "v(ctl_row)"]
@@ -51,13 +56,25 @@ RAMP_SETTLE = 0.3e-6
 
 # Rows after the one that charges the hold above the column, and the span
 # of each that the fit reads, from ROW_LEAD model steps before its switch
-# closes.
-ROWS     = 5
-ROW_LEAD = 20
-ROW_SPAN = 1.1e-6
+# closes. The follower's steps are read over STEP_SPAN.
+ROWS      = 5
+ROW_LEAD  = 20
+ROW_SPAN  = 1.3e-6
+STEP_SPAN = 1.5e-6
 
-# First guess of the output stage's exponential slope, near n kT/q.
-STAGE_SLOPE = 0.04
+# The fit leaves out each row's first 0.12 us, in which the hold shares its
+# charge with the output node and the output stage's gate follows through
+# the zero resistor. The model has neither node, so it can't follow there.
+ROW_SHARING = 0.12e-6
+
+# First guesses of the output stage's exponential slope, near n kT/q, and of
+# its conductance over its sink current, in 1/V.
+STAGE_SLOPE       = 0.04
+STAGE_CONDUCTANCE = 0.1
+
+# Column falls are read from the end of their 5 ns input edge for FALL_SPAN.
+EDGE      = 5e-9
+FALL_SPAN = 1.5e-6
 
 # Parameters in SI units, and how each is printed as a figure.
 PRINTED = [
@@ -71,14 +88,19 @@ PRINTED = [
     ("sf_curve",        "sf_curve_per_v",         1.0),
     ("col_tau",         "col_tau_ns",             1e9),
     ("col_slew",        "col_slew_v_per_us",      1e-6),
+    ("col_slew_level",  "col_slew_level_v",       1.0),
+    ("col_slew_slope",  "col_slew_slope_per_v",   1.0),
     ("buf_offset",      "buf_offset_mv",          1e3),
     ("buf_gain",        "buf_gain",               1.0),
     ("buf_tau",         "buf_tau_ns",             1e9),
     ("buf_slew_rise",   "buf_slew_rise_v_per_us", 1e-6),
     ("buf_slew_fall",   "buf_slew_fall_v_per_us", 1e-6),
+    ("buf_slew_slope",  "buf_slew_slope_per_v",   1.0),
     ("buf_zero",        "buf_zero_ns",            1e9),
+    ("buf_lag",         "buf_lag_ns",             1e9),
     ("out_sink",        "out_sink_ua",            1e6),
     ("out_slope",       "out_slope_mv",           1e3),
+    ("out_conductance", "out_conductance_per_v",  1.0),
     ("sw_log0",         "sw_log0",                1.0),
     ("sw_log1",         "sw_log1_per_v",          1.0),
     ("sw_log2",         "sw_log2_per_v2",         1.0),
@@ -173,12 +195,21 @@ def pixel_parameters(folder):
     pd_grid, column = fit.sweep_average(time, table["v(pda)"], table["v(cola)"], down, up)
     follower = fit.fit_follower(pd_grid, column, pd_reset, COLUMN_FLOOR)
 
-    # column settling
+    # Column settling. The slew comes from the driven fall of column a. The
+    # time constant comes from photodiode b after each reselection, because
+    # a floating photodiode follows its column through the follower's gate
+    # capacitance, as in the column, and slows the column's tail by about a
+    # quarter against a driven one. Its excess over its settled level decays
+    # with the column's.
     col_slew = fit.step_slew(time, table["v(cola)"], plan["t_fall"], plan["t_rise"], "column fall")
-    col_tau = np.mean([
+    driven_tau = np.mean([
         fit.step_tau(time, table["v(cola)"], plan["t_small"], plan["t_back"], "column small fall"),
         fit.step_tau(time, table["v(cola)"], plan["t_back"], plan["tstop"], "column small rise"),
     ])
+    col_tau = np.mean([
+        fit.settling_tau(time, pd, first + k * period + plan["lit"], first + k * period + plan["lit"] + HOLD_SETTLE,
+                         SETTLE_LOW, SETTLE_HIGH, f"photodiode b after reselection {k}")
+        for k in range(cycles)])
 
     parameters = {
         "pd_reset_v": pd_reset, "c_pd": c_pd, "c_pd_slope": c_pd_slope, "i_dark": i_dark,
@@ -189,11 +220,14 @@ def pixel_parameters(folder):
     checks = {"sf_fit_residual_mv": follower["sf_fit_residual_mv"],
               "sf_fit_span_v": follower["sf_fit_span_v"],
               "pd_reset_spread_mv": reset_spread,
-              "charge_fit_residual_fc": 1e15 * charge_residual}
+              "charge_fit_residual_fc": 1e15 * charge_residual,
+              "col_driven_tau_ns": 1e9 * float(driven_tau)}
     return parameters, checks
 
 
-def buffer_parameters(folder):
+def buffer_parameters(folder, reference):
+    """Follower, sample switch and output stage parameters from the buffer
+    run, with the column's reset level reference."""
     plan = read_values(folder / "buffer_plan.txt",
                        ["tstop", "small", "large", "t_up", "t_down", "t_fall", "t_rise",
                         "t_level", "dwell", "t_open", "t_rows", "period", "t_track", "t_ramp", "t_floor"])
@@ -226,38 +260,68 @@ def buffer_parameters(folder):
     switch, switch_error = fit.switch_conductance(time, out, table["v(hold_sig)"],
                                                   plan["t_ramp"] + RAMP_SETTLE, plan["t_floor"])
 
-    # Miller node, zero and output stage from the column rows. Each row
-    # starts where its switch closes and is judged at the model bench's
-    # probe delays.
+    # Miller node, first stage and output stage from the column rows, each
+    # from ROW_LEAD model steps before its switch closes. The rows only fall,
+    # so the rise slew comes from the follower's rising steps, whose switch
+    # tracks throughout.
+    def trace(start, span, wave_in, wave_out, wave_hold, wave_switch, first, probes=()):
+        grid = start + fit.MODEL_STEP * np.arange(-ROW_LEAD, round(span / fit.MODEL_STEP))
+        switch_wave = np.interp(grid, time, table[wave_switch])
+        return fit.Trace(buf_offset + buf_gain * np.interp(grid, time, table[wave_in]),
+                         switch_wave > 0.5 * np.max(table[wave_switch]),
+                         np.interp(grid, time, table[wave_out]), np.interp(grid, time, table[wave_hold]),
+                         first, list(probes))
+
     closes = crossings(time, table["v(ctl_row)"], 0.5 * np.max(table["v(ctl_row)"]), +1)
     starts = [start for start in closes if start > plan["t_rows"] + plan["period"] / 2]
     if len(starts) != ROWS:
         raise MeasureError(f"the row switch closes {len(starts)} times after the first row, not {ROWS}")
-    rows = []
-    for start in starts:
-        grid = start + fit.MODEL_STEP * np.arange(-ROW_LEAD, round(ROW_SPAN / fit.MODEL_STEP))
-        column = np.interp(grid, time, table["v(row_col)"])
-        closed = np.interp(grid, time, table["v(ctl_row)"]) > 0.5 * np.max(table["v(ctl_row)"])
-        hold = np.interp(grid, time, table["v(row_hold)"])
-        probes = [ROW_LEAD + round(delay / fit.MODEL_STEP) for delay in PROBE_DELAYS]
-        rows.append((buf_offset + buf_gain * column, closed, float(np.interp(grid[0], time, table["v(row_out)"])),
-                     hold[0], hold, probes))
-    fixed = {"buf_slew_rise": slew_rise, "buf_slew_fall": slew_fall,
+    probes = [ROW_LEAD + round(delay / fit.MODEL_STEP) for delay in PROBE_DELAYS]
+    rows = [trace(start, ROW_SPAN, "v(row_col)", "v(row_out)", "v(row_hold)", "v(ctl_row)",
+                  ROW_LEAD + round(ROW_SHARING / fit.MODEL_STEP), probes) for start in starts]
+    rises = [trace(plan[name], STEP_SPAN, "v(in)", "v(out)", "v(hold_sig)", "v(ctl_sig)", 0)
+             for name in ("t_up", "t_rise")]
+
+    fixed = {"col_line_v": reference, "buf_slew_rise": slew_rise,
              **{f"sw_log{index}": value for index, value in enumerate(switch)}}
-    first_fall = rows[0][4]
-    start = {"buf_tau": float(step_tau), "buf_zero": float(step_tau) / 2,
-             "out_sink": fit.HOLD_CAPACITANCE * float(np.max(-np.diff(first_fall))) / fit.MODEL_STEP,
-             "out_slope": STAGE_SLOPE}
-    dynamics, dynamics_error = fit.fit_follower_dynamics(rows, fixed, start)
+    start = {"buf_tau": float(step_tau), "buf_zero": float(step_tau) / 2, "buf_lag": float(step_tau) / 5,
+             "buf_slew_fall": slew_fall, "buf_slew_slope": 0.0,
+             "out_sink": fit.HOLD_CAPACITANCE * float(np.max(-np.diff(rows[0].hold))) / fit.MODEL_STEP,
+             "out_slope": STAGE_SLOPE, "out_conductance": STAGE_CONDUCTANCE}
+    dynamics, dynamics_rms, dynamics_error = fit.fit_follower_dynamics(rows, fixed, start)
+    rise, rise_rms, _ = fit.fit_follower_dynamics(rises, {**fixed, **dynamics}, {"buf_slew_rise": slew_rise},
+                                                  fit.RISE, 1)
 
     parameters = {
         "buf_offset": buf_offset, "buf_gain": buf_gain,
-        "buf_slew_rise": slew_rise, "buf_slew_fall": slew_fall,
-        "inj_offset": inj_offset, "inj_slope": inj_slope, **fixed, **dynamics,
+        "inj_offset": inj_offset, "inj_slope": inj_slope,
+        **{f"sw_log{index}": value for index, value in enumerate(switch)}, **dynamics, **rise,
     }
-    checks = {"buf_step_tau_ns": 1e9 * float(step_tau), "buf_fit_residual_mv": 1e3 * dynamics_error,
+    checks = {"buf_step_tau_ns": 1e9 * float(step_tau), "buf_step_slew_rise_v_per_us": 1e-6 * slew_rise,
+              "buf_step_slew_fall_v_per_us": 1e-6 * slew_fall, "buf_fit_rms_mv": 1e3 * dynamics_rms,
+              "buf_fit_residual_mv": 1e3 * dynamics_error, "buf_rise_fit_rms_mv": 1e3 * rise_rms,
               "sw_fit_residual_pct": 100 * switch_error}
     return parameters, checks
+
+
+def column_parameters(folder, parameters):
+    """Level and slope of the column source's slew from the pixel run's
+    column fall and the buffer run's row falls, each from the end of its
+    5 ns input edge."""
+    pixel_plan = read_values(folder / "pixel_plan.txt", ["t_fall"])
+    pixel = read_table(folder / "pixel.txt", ["time", "v(cola)"])
+    buffer_plan = read_values(folder / "buffer_plan.txt", ["t_rows", "period"])
+    buffer = read_table(folder / "buffer.txt", ["time", "v(row_col)"])
+
+    def fall(table, wave, start):
+        grid = start + EDGE + fit.MODEL_STEP * np.arange(round(FALL_SPAN / fit.MODEL_STEP))
+        return np.interp(grid, table["time"], table[wave])
+
+    falls = [fall(pixel, "v(cola)", pixel_plan["t_fall"])]
+    falls += [fall(buffer, "v(row_col)", buffer_plan["t_rows"] + row * buffer_plan["period"])
+              for row in range(2, ROWS + 1)]
+    level, slope, error = fit.fit_column_slew(falls, parameters, float(np.mean([f[len(f) // 4] for f in falls])))
+    return {"col_slew_level": level, "col_slew_slope": slope}, {"col_fit_residual_mv": 1e3 * error}
 
 
 def write_parameters(path, parameters):
@@ -314,12 +378,12 @@ def main():
         run_deck(folder, "buffer", BUFFER_DECK.read_text(), includes)
         run_deck(folder, "standby", STANDBY_DECK.read_text(), includes)
         parameters, checks = pixel_parameters(folder)
-        buffer, buffer_checks = buffer_parameters(folder)
+        column, column_checks = column_parameters(folder, parameters)
+        buffer, buffer_checks = buffer_parameters(folder, parameters["col_line_v"])
         supply, supply_checks, supply_v = standby.standby_parameters(folder)
-        parameters.update(buffer)
-        parameters.update(supply)
-        checks.update(buffer_checks)
-        checks.update(supply_checks)
+        for values, figures in ((column, column_checks), (buffer, buffer_checks), (supply, supply_checks)):
+            parameters.update(values)
+            checks.update(figures)
         write_parameters(folder / "model_params.txt", parameters)
         watts = standby.average_power(folder / "model_params.txt", standby.FRAME_ROWS, [standby.FRAME_RATE],
                                       supply_v)[0]

@@ -72,6 +72,9 @@ MODEL = [
     ("active_current", "uA",  1e6,   3), ("pixel_current", "uA",   1e6,   3),
     ("standby_current", "nA", 1e9,   3), ("pixel_standby", "nA",   1e9,   3),
     ("wake_start",    "us",   1e6,   2), ("wake_time",     "us",   1e6,   2),
+    ("col_slew_level", "V",   1,     3), ("col_slew_slope", "1/V", 1,     3),
+    ("buf_slew_slope", "1/V", 1,     3), ("buf_lag",       "ns",   1e9,   1),
+    ("out_conductance", "1/V", 1,    3),
 ]
 
 

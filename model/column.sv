@@ -27,10 +27,12 @@ module column_model #(
     // Parameters from the block runs
     // ------------------------------------------------------------------------------
 
-    localparam int COUNT = 30;
+    localparam int COUNT = 35;
 
-    // design value of each sample's hold capacitor, in F
-    localparam real HOLD_CAPACITANCE = 2.0e-12;
+    // design values of each sample's hold capacitor and of the buffer's
+    // compensation capacitor, in F
+    localparam real HOLD_CAPACITANCE   = 2.0e-12;
+    localparam real MILLER_CAPACITANCE = 1.45e-12;
 
     // the sequencer's row, 70 ticks of its 10 MHz clock, in s
     localparam real ROW_TIME = 7.0e-6;
@@ -70,6 +72,11 @@ module column_model #(
             27: return "pixel_standby";
             28: return "wake_start";
             29: return "wake_time";
+            30: return "col_slew_level";
+            31: return "col_slew_slope";
+            32: return "buf_slew_slope";
+            33: return "buf_lag";
+            34: return "out_conductance";
             default: return "";
         endcase
     endfunction
@@ -82,16 +89,21 @@ module column_model #(
     real col_line_v;      // V, column with the photodiode at pd_reset_v
     real sf_gain;         // column over photodiode, at pd_reset_v
     real sf_curve;        // 1/V, change of that gain below pd_reset_v
-    real col_tau;         // s, column line small-signal settling
-    real col_slew;        // V/s, column fall on the column source's current
+    real col_tau;         // s, column line small-signal settling, read photodiode floating
+    real col_slew;        // V/s, column fall on the column source's current, at col_slew_level
+    real col_slew_level;  // V
+    real col_slew_slope;  // 1/V, growth of that slew with the column's level
     real buf_offset;      // V, follower output at zero input, from its fit
     real buf_gain;        // follower output over input
-    real buf_tau;         // s, Miller node's integration of the follower's error
-    real buf_slew_rise;   // V/s
+    real buf_tau;         // s, Miller node's integration of a small error
+    real buf_slew_rise;   // V/s, Miller node's slew at col_line_v
     real buf_slew_fall;   // V/s
-    real buf_zero;        // s, compensation zero, and the first stage's lag
-    real out_sink;        // A, class-A output stage's sink current
+    real buf_slew_slope;  // 1/V, growth of both slews with the input pair's common mode
+    real buf_zero;        // s, compensation zero
+    real buf_lag;         // s, first stage's lag
+    real out_sink;        // A, class-A output stage's sink current at col_line_v
     real out_slope;       // V, output stage's current e-fold in gate drive
+    real out_conductance; // 1/V, growth of the sink current with the output, over out_sink
     real sw_log0;         // ln S, sample switch conductance against hold level
     real sw_log1;         // 1/V
     real sw_log2;         // 1/V^2
@@ -185,6 +197,12 @@ module column_model #(
         wake_start      = values[28];
         wake_time       = values[29];
 
+        col_slew_level  = values[30];
+        col_slew_slope  = values[31];
+        buf_slew_slope  = values[32];
+        buf_lag         = values[33];
+        out_conductance = values[34];
+
         if (c_pd <= 0 || sf_gain <= 0 || buf_gain <= 0 || col_tau <= 0 || col_slew <= 0
             || buf_tau <= 0 || buf_slew_rise <= 0 || buf_slew_fall <= 0 || buf_zero <= 0
             || out_sink <= 0 || out_slope <= 0)
@@ -193,6 +211,11 @@ module column_model #(
             $fatal(1, "column_model: a supply current in %s is not positive", path);
         if (wake_start < 0 || wake_time <= wake_start)
             $fatal(1, "column_model: the wake in %s does not start at or after stby falls and before it ends", path);
+        if (buf_lag <= 0 || out_conductance < 0)
+            $fatal(1, "column_model: the first stage's lag or the output conductance in %s is out of range", path);
+        if (!(col_slew_slope * col_slew_level < 1.0 && col_slew_slope * (col_slew_level - col_line_v) < 1.0
+              && buf_slew_slope * col_line_v < 1.0 && out_conductance * col_line_v < 1.0))
+            $fatal(1, "column_model: a slew or the sink current in %s is not positive from ground to col_line_v", path);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -216,16 +239,36 @@ module column_model #(
         return col_line_v - sf_gain * drop - 0.5 * sf_curve * drop * drop;
     endfunction
 
-    // first-order step toward target, its rate held within the slews
-    function automatic real settle(input real now, input real target, input real tau,
-                                   input real slew_up, input real slew_down, input real dt);
-        real change;
-        change = (target - now) * (1.0 - $exp(-dt / tau));
-        if (change > slew_up * dt)
-            change = slew_up * dt;
-        if (change < -slew_down * dt)
-            change = -slew_down * dt;
-        return now + change;
+    // Column one step toward target. The source sinks the current of its
+    // slew, which grows with the column's level, and the follower sources it
+    // times exp((target - v) / a) with a = slew col_tau. That law is solved
+    // exactly over the step at the present slew.
+    function automatic real column_step(input real now, input real target, input real dt);
+        real slew;
+        real scale;
+        real late;
+        real floor;
+        slew = col_slew * (1.0 + col_slew_slope * (now - col_slew_level));
+        if (!(slew > 0))
+            $fatal(1, "column_model: the column's slew is not positive at %.4g V", now);
+        scale = slew * col_tau;
+        late  = (now - target) / scale - dt / col_tau;
+        floor = $ln(1.0 - $exp(-dt / col_tau));
+        if (late > floor)
+            return target + scale * (late + $ln(1.0 + $exp(floor - late)));
+        return target + scale * (floor + $ln(1.0 + $exp(late - floor)));
+    endfunction
+
+    // Miller node's rate for an input error: the input pair's tanh, scaled by
+    // its tail current, which grows with the pair's common mode at level
+    function automatic real first_stage(input real error, input real level);
+        real limit;
+        real tail;
+        limit = (error > 0) ? buf_slew_rise : buf_slew_fall;
+        tail  = 1.0 + buf_slew_slope * (level - col_line_v);
+        if (!(tail > 0))
+            $fatal(1, "column_model: the buffer's slew is not positive at %.4g V", level);
+        return limit * tail * $tanh(error / (limit * buf_tau));
     endfunction
 
     // sample switch conductance at the hold's level
@@ -233,28 +276,42 @@ module column_model #(
         return $exp(sw_log0 + v * (sw_log1 + v * (sw_log2 + v * sw_log3)));
     endfunction
 
-    // Output node with the closed branches' conductance g to their mean hold
-    // level: the class-A stage's current, exponential in its gate drive and no
-    // lower than -out_sink, equals the branch current. The root lies between
-    // the hold and the drive, and Newton steps leaving that bracket bisect.
-    function automatic real output_node(input real drive, input real g, input real hold);
+    // Current that the output stage gives the sample branches: the PMOS,
+    // exponential in its gate drive, less the sink, which grows with the
+    // output, and less the compensation capacitor's current into the output.
+    function automatic real stage_current(input real out, input real drive, input real rate);
+        real grow;
+        grow = $exp(((drive - out) / out_slope < 60.0) ? (drive - out) / out_slope : 60.0);
+        return out_sink * (grow - 1.0 - out_conductance * (out - col_line_v)) - MILLER_CAPACITANCE * rate;
+    endfunction
+
+    // Output node where the stage's current equals the closed branches',
+    // g (out - hold) to their mean hold level. The current falls as the
+    // output rises, so the root is bracketed first, and Newton steps leaving
+    // the bracket bisect.
+    function automatic real output_node(input real drive, input real rate, input real g, input real hold);
         real low;
         real high;
         real out;
-        real grow;
         real error;
+        real falling;
         real next;
-        low  = (hold < drive) ? hold : drive;
-        high = (hold < drive) ? drive : hold;
-        out  = 0.5 * (low + high);
+        low  = ((hold < drive) ? hold : drive) - 0.1;
+        high = ((hold < drive) ? drive : hold) + 0.1;
+        for (int i = 0; i < 60 && stage_current(low, drive, rate) - g * (low - hold) <= 0; i++)
+            low = low - 0.1;
+        for (int i = 0; i < 60 && stage_current(high, drive, rate) - g * (high - hold) >= 0; i++)
+            high = high + 0.1;
+        out = drive;
         for (int i = 0; i < 60; i++) begin
-            grow  = $exp(((drive - out) / out_slope < 60.0) ? (drive - out) / out_slope : 60.0);
-            error = out_sink * (grow - 1.0) - g * (out - hold);
+            error = stage_current(out, drive, rate) - g * (out - hold);
             if (error > 0)
                 low = out;
             else
                 high = out;
-            next = out + error / (out_sink * grow / out_slope + g);
+            falling = out_sink * $exp(((drive - out) / out_slope < 60.0) ? (drive - out) / out_slope : 60.0)
+                      / out_slope + out_sink * out_conductance + g;
+            next = out + error / falling;
             if (!(next > low && next < high))
                 next = 0.5 * (low + high);
             if (next - out < 1.0e-12 && out - next < 1.0e-12)
@@ -262,6 +319,11 @@ module column_model #(
             out = next;
         end
         return out;
+    endfunction
+
+    // drive that holds the output at level with no branch closed
+    function automatic real rest_drive(input real level);
+        return level + out_slope * $ln(1.0 + out_conductance * (level - col_line_v));
     endfunction
 
     // held step when a switch opens, from its charge injection
@@ -308,7 +370,7 @@ module column_model #(
     string params_path;
     real   dt;
     real   target;
-    real   wanted;
+    real   input_level;
     real   rate;
     real   miller;
     real   drive;
@@ -329,10 +391,10 @@ module column_model #(
         dt       = STEP_NS * 1.0e-9;
         pd0      = pd_reset_v;
         pd1      = pd_reset_v;
-        follow   = 1.0 - $exp(-dt / buf_zero);
+        follow   = 1.0 - $exp(-dt / buf_lag);
         column   = 0.0;
         buffer   = buf_offset;
-        miller   = buf_offset;
+        miller   = rest_drive(buf_offset);
         rate     = 0.0;
         hold_sig = 0.0;
         hold_rst = 0.0;
@@ -361,18 +423,14 @@ module column_model #(
                 target = follower(pd1);
             else
                 target = 0.0;
-            column = settle(column, target, col_tau, 1.0e30, col_slew, dt);
+            column = column_step(column, target, dt);
 
-            // Miller node, integrating the first stage's current. That current
-            // lags the error by buf_zero, and the compensation zero puts the
-            // drive buf_zero times the rate ahead of the node, so the two
-            // cancel in small signal as the zero and the output pole do.
-            wanted = (buf_offset + buf_gain * column - buffer) / buf_tau;
-            if (wanted > buf_slew_rise)
-                wanted = buf_slew_rise;
-            if (wanted < -buf_slew_fall)
-                wanted = -buf_slew_fall;
-            rate   = rate + (wanted - rate) * follow;
+            // Miller node, integrating the first stage's current, which lags
+            // its input by buf_lag. The compensation zero puts the drive
+            // buf_zero times the rate ahead of the node.
+            input_level = buf_offset + buf_gain * column;
+            rate   = rate + (first_stage(input_level - buffer, (input_level > buffer) ? input_level : buffer)
+                             - rate) * follow;
             miller = miller + rate * dt;
             drive  = miller + buf_zero * rate;
 
@@ -403,11 +461,12 @@ module column_model #(
                 else
                     buffer = level;
                 rate   = 0.0;
-                miller = buffer;
+                miller = rest_drive(buffer);
             end else if (g_sig + g_rst > 0)
-                buffer = output_node(drive, g_sig + g_rst, (g_sig * hold_sig + g_rst * hold_rst) / (g_sig + g_rst));
+                buffer = output_node(drive, rate, g_sig + g_rst,
+                                     (g_sig * hold_sig + g_rst * hold_rst) / (g_sig + g_rst));
             else
-                buffer = drive;
+                buffer = output_node(drive, rate, 0.0, drive);
             hold_sig = hold_sig + (buffer - hold_sig) * g_sig * dt / HOLD_CAPACITANCE;
             hold_rst = hold_rst + (buffer - hold_rst) * g_rst * dt / HOLD_CAPACITANCE;
             cds = hold_rst - hold_sig;

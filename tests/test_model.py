@@ -49,6 +49,11 @@ KNOWN = {
     "pixel_standby":   0.27e-9,
     "wake_start":      2e-6,
     "wake_time":       4e-6,
+    "col_slew_level":  0.5,
+    "col_slew_slope":  0.0,
+    "buf_slew_slope":  0.0,
+    "buf_lag":         1e-12,
+    "out_conductance": 0.0,
 }
 
 DARK = {**KNOWN, "c_pd_slope": 0.0, "i_dark": 5e-12, "i_dark_slope": 2e-9}
@@ -153,6 +158,19 @@ def test_column_slew(known):
     assert fall == pytest.approx(KNOWN["col_slew"] * 100e-9, rel=0.02)
 
 
+def test_column_slew_grows_with_its_level(program, tmp_path):
+    # Far above its target dv/dt = -S (1 + s (v - level)), so v - level + 1/s
+    # decays at S s. The model's first step sees the select unchanged, so
+    # 0.79 V falls for 99 ns, to 0.6902 V against 0.7009 V with no slope.
+    code, text = run(program, write_parameters(tmp_path / "sloped.txt", {**KNOWN, "col_slew_slope": 0.5}))
+    assert code == 0, text
+    values = printed(text)
+    start = values["column_fall_start"]
+    expected = 0.5 - 2.0 + (start - 0.5 + 2.0) * math.exp(-0.9e6 * 0.5 * 99e-9)
+    assert values["column_after_100ns"] == pytest.approx(expected, abs=0.1e-3)
+    assert start - values["column_after_100ns"] == pytest.approx(0.0998, abs=0.3e-3)
+
+
 # each case one change from the known parameters, and what the loader says
 BAD = {
     "garbled":       ({}, ["c_pd_extra seventeen"], "can't be read"),
@@ -168,6 +186,11 @@ BAD = {
     "no_standby":    ({"standby_current": 0.0}, [], "supply current"),
     "sinking_pixel": ({"pixel_standby": -0.27e-9}, [], "supply current"),
     "wake_reversed": ({"wake_start": 4e-6, "wake_time": 2e-6}, [], "the wake"),
+    "no_lag":        ({"buf_lag": 0.0}, [], "out of range"),
+    "old_zero_lag":  ({"buf_lag": None}, [], "buf_lag missing"),
+    "sinking_stage": ({"out_conductance": -0.1}, [], "out of range"),
+    "slew_to_zero":  ({"col_slew_slope": 2.5}, [], "not positive from ground"),
+    "tail_to_zero":  ({"buf_slew_slope": 1.5}, [], "not positive from ground"),
 }
 
 
@@ -245,9 +268,10 @@ def switch_program(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("switch"), "switch", SWITCH_BENCH)
 
 
-# a strong output stage behind a 50 uS switch and a weak one behind a fast switch
+# a strong output stage behind a 50 uS switch, and a weak one behind a fast
+# switch whose first stage slews at 0.1 V/us
 SWITCHED = {**KNOWN, "sw_log0": math.log(50e-6)}
-SINKING  = {**KNOWN, "out_sink": 0.2e-6}
+SINKING  = {**KNOWN, "out_sink": 0.2e-6, "buf_slew_rise": 0.1e6, "buf_slew_fall": 0.1e6}
 
 
 @pytest.fixture(scope="module")
@@ -273,15 +297,72 @@ def test_hold_charges_through_the_switch(switched):
 
 
 def test_output_stage_sinks_no_more_than_its_current(sinking):
-    # a hold above the follower falls at out_sink / 2 pF = 0.1 V/us
+    # A hold above the follower falls on the sink current less the current
+    # that the compensation capacitor feeds the output while the Miller node
+    # slews down: (0.2 uA - 1.45 pF x 0.1 V/us) / 2 pF = 0.0275 V/us.
     assert sinking["held"] - sinking["signal_level"] > 0.2
     slope = (sinking["falling_100ns"] - sinking["falling_500ns"]) / 400e-9
-    assert slope == pytest.approx(SINKING["out_sink"] / 2e-12, rel=0.02)
+    assert slope == pytest.approx((0.2e-6 - 1.45e-12 * 0.1e6) / 2e-12, rel=0.02)
 
 
 def test_strong_output_stage_is_not_current_limited(switched):
     # the same hold behind a 50 uS switch falls several times as fast at first
     assert switched["held"] - switched["falling_100ns"] > 0.1
+
+
+# ------------------------------------------------------------------------------
+# Follower slew
+# ------------------------------------------------------------------------------
+# Pixel 0 integrates while pixel 1 is read, then is read itself, and the
+# follower slews down after the column with no switch closed. Probes fall
+# half a step after the model's updates.
+SLEW_BENCH = """
+`timescale 1ns/1ps
+module slew_tb;
+    logic row0      = 1'b1;
+    logic pix_rst_n = 1'b0;
+    real  light     = 0.0;
+    real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
+    column_model model (
+        .sel (1'b1), .pix_rst_n (pix_rst_n), .shs (1'b0), .shr (1'b0), .row0 (row0),
+        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
+    );
+    initial begin
+        #1000 pix_rst_n = 1'b1;
+        light = 500.0e-12;
+        #12000 light = 0.0;
+        $display("buffer_high = %.9e", buffer);
+        row0 = 1'b0;
+        #300.5 $display("slewing_300ns = %.9e", buffer);
+        #400 $display("slewing_700ns = %.9e", buffer);
+        $finish;
+    end
+endmodule
+"""
+
+# a first stage that slews at 0.2 V/us at col_line_v, less by half a volt's worth lower down
+SLEWING = {**KNOWN, "buf_slew_rise": 0.2e6, "buf_slew_fall": 0.2e6, "buf_slew_slope": 0.5}
+
+
+@pytest.fixture(scope="module")
+def slewed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("slew")
+    output = compile_bench(folder, "slew", SLEW_BENCH)
+    code, text = run(output, write_parameters(folder / "params.txt", SLEWING))
+    assert code == 0, text
+    return printed(text)
+
+
+def test_follower_slews_on_its_tail_current(slewed):
+    # dv/dt = -S (1 + b (v - col_line_v)) while the pair is steered, so
+    # v - col_line_v + 1/b decays at S b: 80 mV in 400 ns falls to 76.2 mV
+    start, end = slewed["slewing_300ns"], slewed["slewing_700ns"]
+    assert slewed["buffer_high"] - start > 0.05
+    reference = KNOWN["col_line_v"] - 1 / 0.5
+    expected = reference + (start - reference) * math.exp(-0.2e6 * 0.5 * 400e-9)
+    assert end == pytest.approx(expected, abs=0.1e-3)
+    assert start - end == pytest.approx(0.0762, abs=1e-3)
 
 
 # ------------------------------------------------------------------------------

@@ -56,6 +56,23 @@ def test_step_outside_the_run_gives_no_figure():
         fit.step_tau(time, values, 1e-6, 5e-6)
 
 
+def test_settling_tau_of_a_tail_after_a_slew():
+    # a 50 mV slew, then an exponential tail of 55 ns from 10 mV
+    time = np.arange(0, 2e-6, STEP)
+    tail = 0.01 * np.exp(-(time - 0.1e-6) / 55e-9)
+    values = 0.7 + np.where(time < 0.1e-6, 0.05 - 0.4e6 * time, tail)
+    assert fit.settling_tau(time, values, 0, 1.5e-6, 0.3e-3, 3e-3) == pytest.approx(55e-9, rel=0.01)
+
+
+def test_settling_tau_needs_a_decaying_tail():
+    time = np.arange(0, 2e-6, STEP)
+    with pytest.raises(MeasureError):
+        fit.settling_tau(time, np.full(len(time), 0.7), 0, 1.5e-6, 0.3e-3, 3e-3)
+    # a tail that starts below the window
+    with pytest.raises(MeasureError):
+        fit.settling_tau(time, 0.7 + 0.2e-3 * np.exp(-time / 55e-9), 0, 1.5e-6, 0.3e-3, 3e-3)
+
+
 # ------------------------------------------------------------------------------
 # Static transfers
 # ------------------------------------------------------------------------------
@@ -261,30 +278,160 @@ def test_switch_conductance_needs_a_lag_and_the_ramp():
 
 
 # ------------------------------------------------------------------------------
+# Least squares
+# ------------------------------------------------------------------------------
+def test_least_squares_finds_an_exponential():
+    time = np.linspace(0, 1e-6, 200)
+    values = 0.3 * np.exp(-time / 120e-9) + 0.02
+
+    def residuals(x):
+        return x[0] * np.exp(-time / (x[1] * 1e-9)) + x[2] - values
+
+    best, error = fit.least_squares(residuals, [0.2, 80.0, 0.0])
+    assert best == pytest.approx([0.3, 120.0, 0.02], rel=1e-4, abs=1e-6)
+    assert np.max(np.abs(error)) < 1e-8
+
+
+# ------------------------------------------------------------------------------
+# Column line
+# ------------------------------------------------------------------------------
+COLUMN = {"col_tau": 40e-9, "col_slew": 1.0e6, "col_slew_level": 0.5, "col_slew_slope": 0.4}
+
+
+def test_column_falls_at_the_source_slew_far_above_its_target():
+    # at 0.8 V the slew is 1 V/us (1 + 0.4 x 0.3) = 1.12 V/us
+    column = fit.column_response(COLUMN, 0.8, 0.2, 20)
+    assert (0.8 - column[9]) / 10e-9 == pytest.approx(1.12e6, rel=0.01)
+
+
+def test_column_slew_grows_with_its_level():
+    flat = fit.column_response({**COLUMN, "col_slew_slope": 0.0}, 0.8, 0.2, 300)
+    sloped = fit.column_response(COLUMN, 0.8, 0.2, 300)
+    # dv/dt = -S (1 + s (v - level)) far above the target: v - level + 1/s decays at S s
+    expected = 0.5 - 1 / 0.4 + (0.8 - 0.5 + 1 / 0.4) * math.exp(-1e6 * 0.4 * 300e-9)
+    assert sloped[-1] == pytest.approx(expected, abs=0.5e-3)
+    assert flat[-1] == pytest.approx(0.8 - 0.3, abs=0.5e-3)
+
+
+def test_column_settles_with_col_tau_near_its_target():
+    column = fit.column_response(COLUMN, 0.602, 0.6, 200)
+    # 2 mV is a small part of a = slew col_tau, so the tail is first order
+    assert (column[99] - 0.6) / 2e-3 == pytest.approx(math.exp(-100 / 40), rel=0.03)
+    assert (column[199] - 0.6) / (column[99] - 0.6) == pytest.approx(math.exp(-100 / 40), rel=0.02)
+
+
+def test_column_step_is_exact_for_any_step():
+    # one 1 ns step against 1000 steps of 1 ps over the same nanosecond
+    fine = 0.75
+    for _ in range(1000):
+        fine = fit.column_step(fine, 0.6, COLUMN, 1e-12)
+    assert fit.column_step(0.75, 0.6, COLUMN) == pytest.approx(fine, abs=2e-6)
+
+
+def test_column_rises_within_a_few_scales_in_one_step():
+    # The follower sources exp(0.5 V / a) times the source's current, so one
+    # step leaves a ln(col_tau / step) to go, with a = 0.92 V/us x 40 ns at 0.3 V.
+    column = fit.column_response(COLUMN, 0.3, 0.8, 1)
+    scale = 0.92e6 * 40e-9
+    assert column[0] == pytest.approx(0.8 + scale * math.log(-math.expm1(-1 / 40)), abs=1e-4)
+    assert 0.8 - column[0] == pytest.approx(0.136, abs=0.001)
+
+
+def column_falls(parameters):
+    return [fit.column_response(parameters, 0.82, target, 1500) for target in (0.6, 0.45, 0.37)]
+
+
+def test_column_slew_level_and_slope_recovered():
+    level, slope, error = fit.fit_column_slew(column_falls(COLUMN), {**COLUMN, "col_slew_slope": 0.0}, 0.6)
+    assert level == pytest.approx(COLUMN["col_slew_level"], abs=0.01)
+    assert slope == pytest.approx(COLUMN["col_slew_slope"], rel=0.02)
+    assert error < 0.1e-3
+
+
+def test_column_slew_fit_needs_slewing_falls():
+    falls = column_falls(COLUMN)
+    with pytest.raises(MeasureError):
+        fit.fit_column_slew(falls[:1], COLUMN, 0.6)
+    small = [fit.column_response(COLUMN, 0.62, 0.6, 500) for _ in range(3)]
+    with pytest.raises(MeasureError):
+        fit.fit_column_slew(small, COLUMN, 0.6)
+
+
+def test_column_slew_must_stay_positive():
+    with pytest.raises(MeasureError):
+        fit.column_slew(-2.0, COLUMN)
+
+
+# ------------------------------------------------------------------------------
 # Follower dynamics
 # ------------------------------------------------------------------------------
-FOLLOWER = {"buf_tau": 130e-9, "buf_zero": 50e-9, "out_sink": 2.6e-6, "out_slope": 0.035,
-            "buf_slew_rise": 0.66e6, "buf_slew_fall": 0.51e6,
+FOLLOWER = {"buf_tau": 110e-9, "buf_zero": 80e-9, "buf_lag": 25e-9, "buf_slew_rise": 0.63e6,
+            "buf_slew_fall": 0.59e6, "buf_slew_slope": 0.43, "out_sink": 3.3e-6, "out_slope": 0.06,
+            "out_conductance": 0.26, "col_line_v": 0.825,
             **{f"sw_log{index}": value for index, value in enumerate(SWITCH)}}
 
 
+def test_first_stage_is_the_input_pairs_tanh():
+    p = FOLLOWER
+    # small errors integrate at 1 / buf_tau either way, large ones slew
+    assert fit.first_stage(1e-4, 0.825, p) == pytest.approx(1e-4 / p["buf_tau"], rel=1e-3)
+    assert fit.first_stage(-1e-4, 0.825, p) == pytest.approx(-1e-4 / p["buf_tau"], rel=1e-3)
+    assert fit.first_stage(0.5, 0.825, p) == pytest.approx(p["buf_slew_rise"], rel=1e-5)
+    assert fit.first_stage(-0.5, 0.825, p) == pytest.approx(-p["buf_slew_fall"], rel=1e-5)
+    # 0.3 V below the reset level the tail carries 1 - 0.43 x 0.3 of its current
+    assert fit.first_stage(-0.5, 0.525, p) == pytest.approx(-p["buf_slew_fall"] * (1 - 0.129), rel=1e-5)
+    # at one linear range the pair gives tanh(1) of its slew
+    error = p["buf_slew_fall"] * p["buf_tau"]
+    assert fit.first_stage(-error, 0.825, p) == pytest.approx(-p["buf_slew_fall"] * math.tanh(1), rel=1e-6)
+
+
+def test_rest_drive_holds_the_output_without_current():
+    for level in (0.3, 0.6, 0.825, 1.0):
+        drive = fit.rest_drive(level, FOLLOWER)
+        assert fit.stage_current(level, drive, 0.0, FOLLOWER) == pytest.approx(0.0, abs=1e-15)
+    # the sink grows with the output, so the drive rises above it
+    assert fit.rest_drive(0.825, FOLLOWER) == pytest.approx(0.825)
+    assert fit.rest_drive(0.5, FOLLOWER) < 0.5 < 1.0 < fit.rest_drive(1.0, FOLLOWER)
+
+
+def test_miller_current_enters_the_output_on_a_fall():
+    drive = fit.rest_drive(0.7, FOLLOWER)
+    # the compensation capacitor takes 1.45 pF x 0.5 V/us = 0.725 uA out of
+    # the output while the Miller node rises and gives it back while it falls
+    assert fit.stage_current(0.7, drive, 0.5e6, FOLLOWER) == pytest.approx(-0.725e-6, rel=1e-6)
+    assert fit.stage_current(0.7, drive, -0.5e6, FOLLOWER) == pytest.approx(0.725e-6, rel=1e-6)
+
+
 def test_output_stage_balances_the_switch_current():
-    for drive, hold in ((0.8, 0.5), (0.5, 0.8)):
-        out = fit.output_stage(drive, 2.6e-6, 0.035, 100e-6, hold)
-        source = 2.6e-6 * (math.exp((drive - out) / 0.035) - 1)
-        assert source == pytest.approx(100e-6 * (out - hold), abs=1e-12)
-        assert min(drive, hold) < out < max(drive, hold)
-    # a hold far above the output draws the whole sink current and no more
-    out = fit.output_stage(0.3, 2.6e-6, 0.035, 100e-6, 0.8)
-    assert 100e-6 * (0.8 - out) == pytest.approx(2.6e-6, rel=1e-3)
+    for drive, hold, rate in ((0.8, 0.5, 0.0), (0.5, 0.8, 0.0), (0.6, 0.5, -0.4e6)):
+        out = fit.output_stage(drive, rate, FOLLOWER, 100e-6, hold)
+        assert fit.stage_current(out, drive, rate, FOLLOWER) == pytest.approx(100e-6 * (out - hold), abs=1e-12)
+    # a hold far above the output draws the whole sink current at that level and no more
+    out = fit.output_stage(0.3, 0.0, FOLLOWER, 100e-6, 0.8)
+    sink = FOLLOWER["out_sink"] * (1 + FOLLOWER["out_conductance"] * (out - FOLLOWER["col_line_v"]))
+    assert 100e-6 * (0.8 - out) == pytest.approx(sink, rel=1e-3)
 
 
-def test_follower_hold_slews_on_the_sink_current():
-    # the hold starts 0.25 V above a still input and falls at out_sink / 2 pF
+def test_follower_hold_slews_on_the_sink_less_the_miller_current():
+    # the hold starts 0.25 V above a still input; the first stage slews the
+    # Miller node down, whose capacitor feeds the output, so the hold falls
+    # at (out_sink (1 + c (v - col_line_v)) - 1.45 pF x slew) / 2 pF
+    p = FOLLOWER
     steps = 400
-    held = fit.follower_response(FOLLOWER, np.full(steps, 0.6), np.ones(steps, bool), 0.6, 0.85)
+    out, held = fit.follower_response(p, np.full(steps, 0.6), np.ones(steps, bool), 0.6, 0.85)
     slope = (held[50] - held[150]) / (100 * fit.MODEL_STEP)
-    assert slope == pytest.approx(FOLLOWER["out_sink"] / fit.HOLD_CAPACITANCE, rel=0.05)
+    level = 0.5 * (out[50] + out[150])
+    slew = p["buf_slew_fall"] * (1 + p["buf_slew_slope"] * (level - p["col_line_v"]))
+    sink = p["out_sink"] * (1 + p["out_conductance"] * (level - p["col_line_v"]))
+    assert slope == pytest.approx((sink - fit.MILLER_CAPACITANCE * slew) / fit.HOLD_CAPACITANCE, rel=0.05)
+
+
+def test_follower_settles_at_its_input():
+    steps = 3000
+    target = np.concatenate([np.full(20, 0.825), np.full(steps - 20, 0.45)])
+    out, held = fit.follower_response(FOLLOWER, target, np.ones(steps, bool), 0.825, 0.825)
+    assert out[-1] == pytest.approx(0.45, abs=1e-5)
+    assert held[-1] == pytest.approx(0.45, abs=1e-5)
 
 
 def follower_rows(parameters):
@@ -296,8 +443,8 @@ def follower_rows(parameters):
         target = np.concatenate([np.full(20, 0.825), np.maximum(0.825 - 1e6 * fit.MODEL_STEP * np.arange(steps - 20),
                                                                level)])
         closed = np.arange(steps) >= 20
-        hold = fit.follower_response(parameters, target, closed, 0.825, previous)
-        rows.append((target, closed, 0.825, previous, hold, [320, 620, 1020]))
+        out, hold = fit.follower_response(parameters, target, closed, 0.825, previous)
+        rows.append(fit.Trace(target, closed, out, hold, 140, [320, 620, 1020]))
         previous = level
     return rows
 
@@ -305,15 +452,30 @@ def follower_rows(parameters):
 @pytest.fixture(scope="module")
 def fitted_follower():
     fixed = {name: FOLLOWER[name] for name in FOLLOWER if name not in fit.DYNAMICS}
-    start = {"buf_tau": 100e-9, "buf_zero": 30e-9, "out_sink": 2e-6, "out_slope": 0.04}
+    start = {"buf_tau": 90e-9, "buf_zero": 50e-9, "buf_lag": 20e-9, "buf_slew_fall": 0.5e6, "buf_slew_slope": 0.0,
+             "out_sink": 2.5e-6, "out_slope": 0.04, "out_conductance": 0.1}
     return fit.fit_follower_dynamics(follower_rows(FOLLOWER), fixed, start)
 
 
 def test_follower_dynamics_recovered(fitted_follower):
-    fitted, residual = fitted_follower
-    assert fitted["buf_tau"] == pytest.approx(FOLLOWER["buf_tau"], rel=0.1)
-    assert fitted["out_sink"] == pytest.approx(FOLLOWER["out_sink"], rel=0.1)
-    assert residual < 0.2e-3
+    fitted, rms, worst = fitted_follower
+    for name in ("buf_tau", "buf_slew_fall", "out_sink"):
+        assert fitted[name] == pytest.approx(FOLLOWER[name], rel=0.05)
+    assert fitted["buf_slew_slope"] == pytest.approx(FOLLOWER["buf_slew_slope"], abs=0.05)
+    assert rms < 0.05e-3
+    assert worst < 0.1e-3
+
+
+def test_rise_slew_recovered_alone():
+    steps = 1500
+    target = np.concatenate([np.full(20, 0.45), np.full(steps - 20, 0.75)])
+    closed = np.ones(steps, bool)
+    out, hold = fit.follower_response(FOLLOWER, target, closed, 0.45, 0.45)
+    fixed = {name: FOLLOWER[name] for name in FOLLOWER if name not in fit.RISE}
+    fitted, rms, _ = fit.fit_follower_dynamics([fit.Trace(target, closed, out, hold)], fixed,
+                                               {"buf_slew_rise": 0.4e6}, fit.RISE, 1)
+    assert fitted["buf_slew_rise"] == pytest.approx(FOLLOWER["buf_slew_rise"], rel=0.01)
+    assert rms < 0.05e-3
 
 
 def test_follower_dynamics_needs_rows_and_probes():
@@ -322,10 +484,15 @@ def test_follower_dynamics_needs_rows_and_probes():
     rows = follower_rows(FOLLOWER)
     with pytest.raises(MeasureError):
         fit.fit_follower_dynamics(rows[:2], fixed, start)
-    target, closed, output, hold, held, _ = rows[0]
+    row = rows[0]
     with pytest.raises(MeasureError):
-        fit.fit_follower_dynamics([(target, closed, output, hold, held, [320, 620, 5000])] + rows[1:], fixed, start)
+        fit.fit_follower_dynamics([fit.Trace(row.target, row.closed, row.out, row.hold, 140, [320, 5000])] + rows[1:],
+                                  fixed, start)
     with pytest.raises(MeasureError):
-        fit.fit_follower_dynamics([(target, closed[:500], output, hold, held, [320])] + rows[1:], fixed, start)
+        fit.fit_follower_dynamics([fit.Trace(row.target, row.closed[:500], row.out, row.hold, 140)] + rows[1:],
+                                  fixed, start)
+    with pytest.raises(MeasureError):
+        fit.fit_follower_dynamics([fit.Trace(row.target, row.closed, row.out, row.hold, 1095)] + rows[1:],
+                                  fixed, start)
     with pytest.raises(MeasureError):
         fit.fit_follower_dynamics(rows, fixed, {**start, "out_sink": -1e-6})

@@ -57,3 +57,15 @@ def test_standby_deck_writes_what_the_measurement_reads():
     assert saved == model_standby.WAVES
     echoed = re.findall(r'^echo "(\w+) = \$&\w+" >>? standby_plan\.txt$', text, re.MULTILINE)
     assert echoed == model_standby.PLAN
+
+
+def test_buffer_rows_keep_the_columns_timing():
+    # 100 ns ticks of the sequencer: a row of LAST_TICK + 1 ticks and the
+    # signal sample until SHS_FALL
+    sequencer = (ROOT / "rtl" / "sequencer.sv").read_text()
+    ticks = {name: int(value) for name, value in
+             re.findall(r"localparam logic \[\d+:0\] (\w+)\s*=\s*\d+'d(\d+);", sequencer)}
+    deck = model_run.BUFFER_DECK.read_text()
+    params = dict(re.findall(r"^\.param (\w+)\s*=\s*(\S+)$", deck, re.MULTILINE))
+    assert params["period"] == f"{(ticks['LAST_TICK'] + 1) // 10}u"
+    assert params["t_track"] == f"{ticks['SHS_FALL'] // 10}u"

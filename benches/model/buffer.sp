@@ -21,8 +21,8 @@ model block run: follower steps, sample switch and column rows
 .param first   = {vdd - 0.15}
 .param spacing = {-(vdd - 0.3) / 4}
 .param t_rows  = {t_level + 5 * dwell}
-.param period  = 3u
-.param t_track = 2u
+.param period  = 7u
+.param t_track = 3u
 .param t_ramp  = {t_rows + 2u}
 .param t_floor = {t_rows + 5u}
 .param pd_top  = {vdd + 0.035}
@@ -116,7 +116,11 @@ vrst  ctl_rst 0 0
 * switch closes as the photodiode steps from its reset level to a signal,
 * while the hold still carries the previous row's level, and it opens again
 * after t_track. The signals take the column 0, 75, 225, 375 and 450 mV below
-* its reset level, which stays above the 0.15 V floor at every corner.
+* its reset level, which stays above the 0.15 V floor at every corner. The
+* period and t_track are the column's row and its signal sample, so each row
+* starts after the follower has stood at the reset level as long as in the
+* column. Its input pairs' hand-over recovers over microseconds, and a row
+* that starts 1 us after the last one has fallen 2 to 5 mV further 0.6 us in.
 vpdr  pd_row 0 pwl(0 {pd_top} {t_rows} {pd_top} {t_rows + 5n} {pd_high}
 +                 {t_rows + t_track + 50n} {pd_high} {t_rows + t_track + 55n} {pd_top}
 +                 {t_rows + 2 * period} {pd_top} {t_rows + 2 * period + 5n} {pd_top - 0.087}

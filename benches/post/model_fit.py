@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -45,6 +46,25 @@ def step_tau(time, values, t_step, t_end, name="step", least=1e-3):
     """First-order time constant from the 10% and 90% times of a step."""
     _, t10, t90 = _fractions(time, values, t_step, t_end, 0.1, 0.9, least, name, "to time")
     return (t90 - t10) / math.log(9)
+
+
+def settling_tau(time, values, start, stop, low, high, name="settling"):
+    """Time constant of an exponential tail that has settled at stop: a line
+    through ln(values - settled) over the samples from start to stop, from
+    where the excess last falls below high to where it first falls to low."""
+    settled = value_at(time, values, stop)
+    inside = (time > start) & (time < stop)
+    time, excess = time[inside], values[inside] - settled
+    above = np.nonzero(excess >= high)[0]
+    first = above[-1] + 1 if len(above) else 0
+    ends = np.nonzero((np.arange(len(excess)) > first) & (excess <= low))[0]
+    if not len(ends) or ends[0] - first < 4:
+        raise MeasureError(f"{name}: fewer than 4 samples settle from {1e3 * high:.3g} to {1e3 * low:.3g} mV")
+    use = slice(first, ends[0])
+    slope, _ = np.polyfit(time[use], np.log(excess[use]), 1)
+    if not slope < 0:
+        raise MeasureError(f"{name}: the tail does not decay")
+    return float(-1 / slope)
 
 
 def step_slew(time, values, t_step, t_end, name="step", least=0.05):
@@ -220,23 +240,152 @@ def switch_at(coefficients, level):
 
 
 # ------------------------------------------------------------------------------
+# Least squares
+# ------------------------------------------------------------------------------
+def least_squares(residuals, start, iterations=40, step=1e-4):
+    """Levenberg-Marquardt search from start for the least sum of squares of
+    residuals(x), with a forward-difference Jacobian. Returns the best point
+    and its residuals."""
+    x = np.array(start, float)
+    error = residuals(x)
+    cost = float(error @ error)
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((len(error), len(x)))
+        for index in range(len(x)):
+            moved = x.copy()
+            moved[index] += step
+            jacobian[:, index] = (residuals(moved) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        for _ in range(12):
+            trial = x - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
+            trial_error = residuals(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if trial_cost < cost:
+                break
+            damping *= 4
+        else:
+            break
+        gain = (cost - trial_cost) / cost
+        x, error, cost = trial, trial_error, trial_cost
+        damping = max(damping / 3, 1e-7)
+        if gain < 1e-9:
+            break
+    return x, error
+
+
+# ------------------------------------------------------------------------------
+# Column line
+# ------------------------------------------------------------------------------
+# The column's follower is off more than KNEE exponential scales above its
+# target.
+KNEE = 2.0
+
+
+def column_slew(level, parameters):
+    """Column source's slew at a column level, growing with its drain voltage."""
+    slew = parameters["col_slew"] * (1 + parameters["col_slew_slope"] * (level - parameters["col_slew_level"]))
+    if not slew > 0:
+        raise MeasureError(f"the column's slew is not positive at {level:.3g} V")
+    return slew
+
+
+def column_step(now, target, parameters, step=MODEL_STEP):
+    """The column one step on. The source sinks its slew's current and the
+    follower sources it times exp((target - v) / a), with a = slew col_tau,
+    which is solved exactly over the step at the present slew."""
+    tau = parameters["col_tau"]
+    scale = column_slew(now, parameters) * tau
+    late = (now - target) / scale - step / tau
+    floor = math.log(-math.expm1(-step / tau))
+    return target + scale * (max(late, floor) + math.log1p(math.exp(-abs(late - floor))))
+
+
+def column_response(parameters, start, target, count):
+    """The column over count model steps from start toward a still target."""
+    column = np.empty(count)
+    level = start
+    for index in range(count):
+        level = column_step(level, target, parameters)
+        column[index] = level
+    return column
+
+
+def fit_column_slew(falls, parameters, start_level, knee=KNEE):
+    """col_slew_level and col_slew_slope by least squares on column falls,
+    with col_tau and col_slew as measured.
+
+    Each fall is sampled every model step from the end of its input edge and
+    ends settled, so its last sample is its target. Only samples more than
+    knee times col_slew col_tau above the target count, where the source
+    alone sets the fall. Returns the two and the worst residual, in V.
+    """
+    if len(falls) < 2:
+        raise MeasureError(f"{len(falls)} column falls: need 2 to fit the column's slew")
+    above = knee * parameters["col_slew"] * parameters["col_tau"]
+    slewing = [np.nonzero(fall[1:] - fall[-1] > above)[0] for fall in falls]
+    if sum(len(samples) >= 20 for samples in slewing) < 2:
+        raise MeasureError(f"fewer than 2 column falls slew for 20 ns more than {1e3 * above:.3g} mV "
+                           "above their targets")
+
+    def residuals(x):
+        trial = dict(parameters, col_slew_level=x[0], col_slew_slope=x[1])
+        try:
+            return np.concatenate([(column_response(trial, fall[0], fall[-1], len(fall) - 1) - fall[1:])[samples]
+                                   for fall, samples in zip(falls, slewing)])
+        except MeasureError:
+            return np.full(sum(len(samples) for samples in slewing), 1.0)
+
+    best, error = least_squares(residuals, [start_level, 0.0])
+    return float(best[0]), float(best[1]), float(np.max(np.abs(error)))
+
+
+# ------------------------------------------------------------------------------
 # Follower dynamics
 # ------------------------------------------------------------------------------
-def output_stage(drive, sink, slope, conductance, hold):
-    """Output node with one sample branch closed: the class-A stage's current
-    sink (exp((drive - out) / slope) - 1) equals the branch's current
-    conductance (out - hold). The root lies between hold and drive."""
-    low, high = min(hold, drive), max(hold, drive)
-    out = 0.5 * (low + high)
+# design value of the buffer's compensation capacitor, in F
+MILLER_CAPACITANCE = 1.45e-12
+
+
+def stage_current(out, drive, rate, parameters):
+    """Current that the output stage gives the sample branches: the PMOS,
+    exponential in its gate drive, less the sink, which grows with the
+    output, and less the compensation capacitor's current into the output."""
+    sink, slope = parameters["out_sink"], parameters["out_slope"]
+    grow = math.exp(min((drive - out) / slope, 60.0))
+    load = 1 + parameters["out_conductance"] * (out - parameters["col_line_v"])
+    return sink * (grow - load) - MILLER_CAPACITANCE * rate
+
+
+def output_stage(drive, rate, parameters, branch=0.0, hold=0.0):
+    """Output node where the stage's current equals the branch's,
+    branch (out - hold). The current falls as the output rises, so the root
+    is bracketed and found by Newton steps that bisect when they leave it."""
+    sink, slope = parameters["out_sink"], parameters["out_slope"]
+
+    def error(out):
+        return stage_current(out, drive, rate, parameters) - branch * (out - hold)
+
+    low, high = min(hold, drive) - 0.1, max(hold, drive) + 0.1
     for _ in range(60):
-        exponent = min((drive - out) / slope, 60.0)
-        grow = math.exp(exponent)
-        error = sink * (grow - 1) - conductance * (out - hold)
-        if error > 0:
+        if error(low) > 0:
+            break
+        low -= 0.1
+    for _ in range(60):
+        if error(high) < 0:
+            break
+        high += 0.1
+    out = drive
+    for _ in range(60):
+        value = error(out)
+        if value > 0:
             low = out
         else:
             high = out
-        step = out + error / (sink * grow / slope + conductance)
+        falling = sink * math.exp(min((drive - out) / slope, 60.0)) / slope \
+            + sink * parameters["out_conductance"] + branch
+        step = out + value / falling
         if not low < step < high:
             step = 0.5 * (low + high)
         if abs(step - out) < 1e-12:
@@ -245,97 +394,113 @@ def output_stage(drive, sink, slope, conductance, hold):
     return out
 
 
-def follower_response(parameters, target, closed, start_output, start_hold):
-    """Hold of one sample branch on the model's follower, one model step a
-    sample, by the equations of model/column.sv. The run starts settled at
-    start_output with the hold at start_hold."""
-    tau, zero = parameters["buf_tau"], parameters["buf_zero"]
-    rise, fall = parameters["buf_slew_rise"], parameters["buf_slew_fall"]
-    sink, slope = parameters["out_sink"], parameters["out_slope"]
-    switch = [parameters[f"sw_log{index}"] for index in range(4)]
-    follow = 1 - math.exp(-MODEL_STEP / zero)
+def rest_drive(level, parameters):
+    """Drive that holds the output at level with no branch closed."""
+    load = 1 + parameters["out_conductance"] * (level - parameters["col_line_v"])
+    if not load > 0:
+        raise MeasureError(f"the output stage's sink is not positive at {level:.3g} V")
+    return level + parameters["out_slope"] * math.log(load)
 
-    miller, rate, out, hold = start_output, 0.0, start_output, start_hold
-    held = np.empty(len(target))
+
+def first_stage(error, level, parameters):
+    """Miller node's rate for an input error: the input pair's tanh, scaled
+    by its tail current, which grows with the common mode at level."""
+    limit = parameters["buf_slew_rise"] if error > 0 else parameters["buf_slew_fall"]
+    tail = 1 + parameters["buf_slew_slope"] * (level - parameters["col_line_v"])
+    if not tail > 0:
+        raise MeasureError(f"the buffer's slew is not positive at {level:.3g} V")
+    return limit * tail * math.tanh(error / (limit * parameters["buf_tau"]))
+
+
+def follower_response(parameters, target, closed, start_output, start_hold):
+    """Output and hold of one sample branch on the model's follower, one
+    model step a sample, by the equations of model/column.sv. The run starts
+    at rest at start_output with the hold at start_hold."""
+    zero = parameters["buf_zero"]
+    follow = -math.expm1(-MODEL_STEP / parameters["buf_lag"])
+    switch = [parameters[f"sw_log{index}"] for index in range(4)]
+
+    miller, rate, out, hold = rest_drive(start_output, parameters), 0.0, start_output, start_hold
+    outs, holds = np.empty(len(target)), np.empty(len(target))
     for index, (level, on) in enumerate(zip(target, closed)):
-        wanted = min(max((level - out) / tau, -fall), rise)
-        rate += (wanted - rate) * follow
+        rate += (first_stage(level - out, max(level, out), parameters) - rate) * follow
         miller += rate * MODEL_STEP
         drive = miller + zero * rate
         if on:
             branch = 1 / (1 / switch_at(switch, hold) + MODEL_STEP / HOLD_CAPACITANCE)
-            out = output_stage(drive, sink, slope, branch, hold)
+            out = output_stage(drive, rate, parameters, branch, hold)
             hold += (out - hold) * branch * MODEL_STEP / HOLD_CAPACITANCE
         else:
-            out = drive
-        held[index] = hold
-    return held
+            out = output_stage(drive, rate, parameters)
+        outs[index], holds[index] = out, hold
+    return outs, holds
 
 
-def minimise(cost, start, spread=0.3, iterations=300):
-    """Nelder-Mead search from start; returns the best point and its cost."""
-    points = [np.array(start, float)]
-    for index in range(len(start)):
-        point = np.array(start, float)
-        point[index] += spread
-        points.append(point)
-    costs = [cost(point) for point in points]
-    for _ in range(iterations):
-        order = np.argsort(costs)
-        points, costs = [points[i] for i in order], [costs[i] for i in order]
-        centre = np.mean(points[:-1], axis=0)
-        reflected = 2 * centre - points[-1]
-        reflected_cost = cost(reflected)
-        if reflected_cost < costs[0]:
-            expanded = 3 * centre - 2 * points[-1]
-            expanded_cost = cost(expanded)
-            points[-1], costs[-1] = (expanded, expanded_cost) if expanded_cost < reflected_cost \
-                else (reflected, reflected_cost)
-        elif reflected_cost < costs[-2]:
-            points[-1], costs[-1] = reflected, reflected_cost
-        else:
-            contracted = 0.5 * (centre + points[-1])
-            contracted_cost = cost(contracted)
-            if contracted_cost < costs[-1]:
-                points[-1], costs[-1] = contracted, contracted_cost
-            else:
-                for index in range(1, len(points)):
-                    points[index] = 0.5 * (points[0] + points[index])
-                    costs[index] = cost(points[index])
-    best = int(np.argmin(costs))
-    return points[best], costs[best]
+@dataclass
+class Trace:
+    """A block run's follower input, switch, output and hold, sampled every
+    model step, which the fit compares from sample first on. probes are
+    samples whose hold residual is reported."""
+    target: np.ndarray
+    closed: np.ndarray
+    out: np.ndarray
+    hold: np.ndarray
+    first: int = 0
+    probes: list = field(default_factory=list)
 
 
-# fitted follower parameters, each searched on a log scale
-DYNAMICS = ("buf_tau", "buf_zero", "out_sink", "out_slope")
+# Follower parameters that the column rows fit, and the rise slew, which the
+# follower's rising steps fit. All but the slope of the slews are positive
+# and searched on a log scale.
+DYNAMICS = ("buf_tau", "buf_zero", "buf_lag", "buf_slew_fall", "buf_slew_slope", "out_sink", "out_slope",
+            "out_conductance")
+RISE = ("buf_slew_rise",)
+LINEAR = ("buf_slew_slope",)
+
+# The output counts half as much as the hold, which the model is judged on.
+OUTPUT_WEIGHT = 0.5
 
 
-def fit_follower_dynamics(rows, fixed, start):
-    """buf_tau, buf_zero, out_sink and out_slope by least squares on the hold
-    at the probe samples of each row.
+def fit_follower_dynamics(traces, fixed, start, names=DYNAMICS, least=3):
+    """The follower's parameters in names by least squares on the output and
+    hold of each trace.
 
-    rows holds (target, closed, start_output, start_hold, hold, probes) for
-    each row, sampled every model step; fixed holds the other parameters and
-    start the first guess of the four. Returns the four and the worst
-    residual at a probe, in V.
+    fixed holds the other parameters and start the first guess. Returns the
+    fitted parameters, the rms residual over the traces and the worst hold
+    residual at a probe, both in V.
     """
-    if len(rows) < 3:
-        raise MeasureError(f"{len(rows)} rows: need 3 to fit the follower's dynamics")
-    for target, closed, _, _, hold, probes in rows:
-        if not len(target) == len(closed) == len(hold) or max(probes) >= len(hold):
-            raise MeasureError("a row's waves differ in length or end before its probes")
-    if not all(start[name] > 0 for name in DYNAMICS):
+    if len(traces) < least:
+        raise MeasureError(f"{len(traces)} traces: need {least} to fit the follower's {', '.join(names)}")
+    for trace in traces:
+        if not len(trace.target) == len(trace.closed) == len(trace.out) == len(trace.hold):
+            raise MeasureError("a trace's waves differ in length")
+        if not 0 <= trace.first < len(trace.hold) - 10 or any(probe >= len(trace.hold) for probe in trace.probes):
+            raise MeasureError("a trace ends before its fit or its probes")
+    if not all(start[name] > 0 for name in names if name not in LINEAR):
         raise MeasureError("the follower's first guess is not positive")
 
-    def residuals(logs):
-        parameters = dict(fixed, **{name: math.exp(value) for name, value in zip(DYNAMICS, logs)})
-        errors = []
-        for target, closed, start_output, start_hold, hold, probes in rows:
-            model = follower_response(parameters, target, closed, start_output, start_hold)
-            errors.extend(model[probes] - hold[probes])
-        return np.array(errors)
+    def unpack(x):
+        return dict(fixed, **{name: value if name in LINEAR else math.exp(value) for name, value in zip(names, x)})
 
-    best, _ = minimise(lambda logs: float(np.sum(residuals(logs) ** 2)),
-                       [math.log(start[name]) for name in DYNAMICS])
-    fitted = {name: math.exp(value) for name, value in zip(DYNAMICS, best)}
-    return fitted, float(np.max(np.abs(residuals(best))))
+    # A trial outside the model's range counts as 1 V everywhere.
+    def residuals(x):
+        errors = []
+        try:
+            parameters = unpack(x)
+            for trace in traces:
+                out, hold = follower_response(parameters, trace.target, trace.closed, trace.out[0], trace.hold[0])
+                errors.append(hold[trace.first:] - trace.hold[trace.first:])
+                errors.append(OUTPUT_WEIGHT * (out[trace.first:] - trace.out[trace.first:]))
+        except (MeasureError, OverflowError, ZeroDivisionError):
+            return np.full(sum(2 * (len(trace.hold) - trace.first) for trace in traces), 1.0)
+        return np.concatenate(errors)
+
+    best, error = least_squares(residuals, [start[name] if name in LINEAR else math.log(start[name])
+                                            for name in names])
+    fitted = unpack(best)
+    worst = 0.0
+    for trace in traces:
+        _, hold = follower_response(fitted, trace.target, trace.closed, trace.out[0], trace.hold[0])
+        for probe in trace.probes:
+            worst = max(worst, abs(hold[probe] - trace.hold[probe]))
+    return {name: fitted[name] for name in names}, float(np.sqrt(np.mean(error ** 2))), worst
