@@ -34,15 +34,21 @@ runs=(
     "default  -Psequencer_tb.SHORT=1"
 )
 
-failures=0
+# The four runs are independent, so they run side by side, one thread each.
+names=()
 for run in "${runs[@]}"; do
     read -r name options <<< "$run"
-    log=$work/sequencer_tb_$name.log
+    names+=("$name")
     # shellcheck disable=SC2086
     iverilog -g2012 -Wall $options -o "$work/sequencer_tb_$name.vvp" \
         rtl/sequencer.sv model/column.sv tb/sequencer_tb.sv >&2
-    vvp -n "$work/sequencer_tb_$name.vvp" "+model_params=$params" > "$log" 2>&1 || true
+    vvp -n "$work/sequencer_tb_$name.vvp" "+model_params=$params" > "$work/sequencer_tb_$name.log" 2>&1 &
+done
+wait
 
+failures=0
+for name in "${names[@]}"; do
+    log=$work/sequencer_tb_$name.log
     bench=$(grep -E '^failures = [0-9]+$' "$log" || true)
     if [ "$(printf '%s\n' "$bench" | grep -c .)" -ne 1 ] || grep -q -E 'FATAL|timed out' "$log"; then
         echo "run_logic: the sequencer bench ($name) gave no summary; see $log" >&2

@@ -18,32 +18,64 @@ def icarus():
         pytest.fail("Icarus Verilog is not installed")
 
 
-def run_copy(tmp_path, patch=None, drop=None, garble=None):
-    for folder in ("rtl", "tb", "model"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
+def prepare_copy(folder, patch=None, drop=None, garble=None):
+    for name in ("rtl", "tb", "model"):
+        shutil.copytree(ROOT / name, folder / name)
     if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=tmp_path, check=True)
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, check=True)
     if drop:
-        (tmp_path / drop).unlink()
+        (folder / drop).unlink()
     if garble:
-        (tmp_path / garble).write_text("c_pd = seventeen\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "work"))
+        (folder / garble).write_text("c_pd = seventeen\n")
+    return dict(os.environ, SIGNOFF_DIR=str(folder / "work"))
+
+
+def run_copy(tmp_path, patch=None, drop=None, garble=None):
+    environment = prepare_copy(tmp_path, patch, drop, garble)
     return subprocess.run(["bash", "tb/run_logic.sh"], cwd=tmp_path, capture_output=True, text=True,
                           env=environment)
+
+
+# Each whole bench takes about 40 s in one thread, so the copies run side by side.
+PLANTED = {
+    "clean":         None,
+    "unreset":       "tests/faults/row_counter_unreset.patch",
+    "shs_early":     "tests/cases/logic/shs_early.patch",
+    "enable_split":  "tests/cases/logic/enable_split.patch",
+    "light_doubled": "tests/cases/logic/model_light_doubled.patch",
+    "lead_in_early": "tests/cases/logic/lead_in_release_early.patch",
+}
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    running = {}
+    for name, patch in PLANTED.items():
+        folder = tmp_path_factory.mktemp(name)
+        environment = prepare_copy(folder, patch)
+        running[name] = subprocess.Popen(["bash", "tb/run_logic.sh"], cwd=folder, env=environment,
+                                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    results = {}
+    for name, process in running.items():
+        stdout, stderr = process.communicate(timeout=900)
+        results[name] = subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+    return results
 
 
 def figures(result):
     return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in result.stdout.splitlines()}
 
 
-def test_clean_sequencer_has_no_unknowns(tmp_path):
-    result = run_copy(tmp_path)
+def test_clean_sequencer_has_no_unknowns(planted):
+    result = planted["clean"]
     assert result.returncode == 0, result.stderr
     assert figures(result) == {"reset_unknowns": 0, "reset_wrong_values": 0, "failures": 0}
 
 
-def test_unreset_counter_is_caught(tmp_path):
-    result = run_copy(tmp_path, patch="tests/faults/row_counter_unreset.patch")
+def test_unreset_counter_is_caught(planted):
+    result = planted["unreset"]
     assert result.returncode == 0, result.stderr
     assert figures(result)["reset_unknowns"] > 0
 
@@ -54,26 +86,9 @@ def test_missing_source_fails(tmp_path):
     assert result.stdout == ""
 
 
-def test_early_signal_sample_is_caught(tmp_path):
-    result = run_copy(tmp_path, patch="tests/cases/logic/shs_early.patch")
-    assert result.returncode == 0, result.stderr
-    assert figures(result)["failures"] > 0
-
-
-def test_counters_on_the_raw_enable_are_caught(tmp_path):
-    result = run_copy(tmp_path, patch="tests/cases/logic/enable_split.patch")
-    assert result.returncode == 0, result.stderr
-    assert figures(result)["failures"] > 0
-
-
-def test_doubled_light_in_the_model_is_caught(tmp_path):
-    result = run_copy(tmp_path, patch="tests/cases/logic/model_light_doubled.patch")
-    assert result.returncode == 0, result.stderr
-    assert figures(result)["failures"] > 0
-
-
-def test_lead_in_releasing_the_reset_early_is_caught(tmp_path):
-    result = run_copy(tmp_path, patch="tests/cases/logic/lead_in_release_early.patch")
+@pytest.mark.parametrize("name", ["shs_early", "enable_split", "light_doubled", "lead_in_early"])
+def test_planted_case_is_caught(planted, name):
+    result = planted[name]
     assert result.returncode == 0, result.stderr
     assert figures(result)["failures"] > 0
 
