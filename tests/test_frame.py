@@ -111,9 +111,12 @@ def test_late_error_away_from_edges_counts():
     assert measure(table, PLAN)["wake_us"] == pytest.approx(50 * TICK * 1e6, abs=0.05)
 
 
-def test_a_wake_past_the_first_sample_fails():
-    with pytest.raises(MeasureError):
-        measure(frame_table(wake_tau=2.0e-6), PLAN)
+# A column that never wakes in the lead-in gives no wake, but its standby
+# current and rows are still judged.
+def test_a_wake_past_the_lead_in_gives_no_wake():
+    figures = measure(frame_table(wake_tau=2.0e-6), PLAN)
+    assert "wake_us" not in figures
+    assert figures["standby_na"] == pytest.approx(0.7, rel=1e-3)
 
 
 def test_missing_second_start_fails():

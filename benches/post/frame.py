@@ -114,8 +114,27 @@ def measure(table, plan):
     standby = average(time, table["i(vdd)"], start, stop)
     pixel = average(time, table["i(vpix)"], start, stop)
 
-    lead_in = second_frame[0][0] - row
-    sample, error = wake_error(table, wake, lead_in, first_frame[1][0], tick, mid)
+    figures = {"standby_na": 1e9 * abs(standby), "pixel_standby_na": 1e9 * abs(pixel)}
+    steady = first_frame[2][1]
+    figures.update({
+        "cds_steady_mv": 1e3 * steady,
+        "first_row_mv": 1e3 * abs(second_frame[0][1] - steady),
+        "power_up_row_mv": 1e3 * abs(first_frame[0][1] - steady),
+    })
+
+    # A column that never wakes still has a standby current to judge, so the
+    # wake's figures are left out alone and their reason printed.
+    try:
+        figures.update(wake_figures(table, wake, second_frame[0][0] - row, first_frame[1][0], tick, mid))
+    except MeasureError as error:
+        print(f"frame: {error}", file=sys.stderr)
+    return figures
+
+
+def wake_figures(table, wake, lead_in, steady, tick, mid):
+    """Wake, its milestones from stby falling, in us."""
+    time = table["time"]
+    sample, error = wake_error(table, wake, lead_in, steady, tick, mid)
     wake_seconds = last_outside(sample, error, TOLERANCE, wake)
     slew_seconds = last_outside(sample, error, SLEW_BAND, wake)
 
@@ -131,18 +150,11 @@ def measure(table, plan):
     bias_window = (time >= wake) & (time <= lead_in + STATIC_END * tick)
     bias_seconds = last_outside(time[bias_window], bias[bias_window] - bias_final,
                                 BIAS_BAND * abs(bias_final), wake)
-
-    steady = first_frame[2][1]
     return {
-        "standby_na": 1e9 * abs(standby),
-        "pixel_standby_na": 1e9 * abs(pixel),
         "wake_us": 1e6 * wake_seconds,
         "wake_rise_us": 1e6 * rise_seconds,
         "wake_slew_us": 1e6 * slew_seconds,
         "wake_bias_us": 1e6 * bias_seconds,
-        "cds_steady_mv": 1e3 * steady,
-        "first_row_mv": 1e3 * abs(second_frame[0][1] - steady),
-        "power_up_row_mv": 1e3 * abs(first_frame[0][1] - steady),
     }
 
 
