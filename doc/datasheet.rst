@@ -42,12 +42,21 @@ extracted, from the run of section 4, except the layout's, which comes from
 - Every row line driven from VDD through a level shifter, and every row met
   with the logic supply at 1.08 V under VDD at 1.32 V and the reverse, at
   ff_hot and ss_cold (doc/crossings.rst)
-- 11.88 uW a column at 1.2 V and 27 C, under the stretch target of 12 uW
-- Buffer drawn in 173.3 by 129.5 um, DRC clean with the kit's whole deck
+- 11.28 uW a column while it reads at 1.2 V and 27 C, under the stretch
+  target of 12 uW (`signoff run signoff/rrbuf.toml`, buffer extracted)
+- Frames of 1 to 255 rows on a start pulse, with standby between them at
+  0.87 nA a column at tt and 11.3 nA at ff_hot, every pixel held in reset,
+  a wake of 5.64 us or less, and a first row within 0.36 mV of a steady
+  row's CDS (frame bench, buffer extracted, `signoff sim
+  signoff/readout.toml frame`)
+- 0.135 uW a column on average at 120 rows and 10 frames a second (model
+  bench at tt)
+- Buffer drawn in 173.3 by 141.5 um, DRC clean with the kit's whole deck
   and LVS matched
 - Real-number SystemVerilog model whose parameters come from block runs at
-  each corner, within 0.60 mV of the transistor column's CDS and 1.81 mV
-  of its signal hold while settling, at typical
+  each corner, within 0.63 mV of the transistor column's CDS and 0.94 mV
+  of its signal hold while settling, at typical (`signoff sim
+  signoff/readout.toml model --corner tt`, buffer extracted)
 
 2. Block diagram and pins
 -------------------------
@@ -87,6 +96,8 @@ col          analog    column line, 1 pF
 buf          output    buffer output
 hold_sig     output    held signal level, 2 pF cap_cmim
 hold_rst     output    held reset level, 2 pF cap_cmim
+stby         input     standby of the buffer and the column source, high cuts
+                       every branch, analog supply levels
 vdd, vss     supply    analog supply and ground
 ============ ========= =============================================================
 
@@ -100,23 +111,27 @@ inp    input     non-inverting input, the column line
 inn    input     inverting input
 out    output    output, 2 pF of hold capacitor when sampling
 ibias  input     reference current, 200 nA into the pin
+stby   input     standby, high cuts every branch, c2 to VDD and out to ground
 vdd    supply    analog supply
 vss    supply    ground
 ====== ========= ============================================
 
-The table below lists the ports of the sequencer (rtl/sequencer.sv).
+The table below lists the ports of the sequencer (rtl/sequencer.sv), whose
+parameter ROWS sets the rows of a frame (1 to 255, 120 by default).
 
 ========= ========= ==========================================================
 Pin       Direction Function
 ========= ========= ==========================================================
 clk       input     10 MHz clock
 rst_n     input     reset, asserted at once, released through two flip-flops
-en        input     runs the rows while high, through two flip-flops
-sel       output    column driven, high whenever the sequencer runs
-pix_rst_n output    pixel reset, active low, held low in reset
+en        input     enables frames while high, through two flip-flops, standby while low
+start     input     a rising edge begins a frame, through two flip-flops
+sel       output    column driven, high from the lead-in to the frame's last row
+pix_rst_n output    pixel reset, active low, held low in reset and standby
 shs       output    signal sample
 shr       output    reset sample
-row[7:0]  output    row counter, advanced at tick 0 of each row
+stby      output    high in reset and between frames
+row[7:0]  output    row counter, advanced at tick 0 of each row, 0 in the lead-in
 ========= ========= ==========================================================
 
 3. Operating conditions
@@ -152,8 +167,8 @@ same benches on the schematic.
 
 .. include:: characteristics.rst
 
-5. Timing of a row
-------------------
+5. Timing of rows and frames
+----------------------------
 
 One row takes 70 clock periods (7 us at 10 MHz). The table below gives the
 tick of each edge, counted from the start of the row. shs and shr are never
@@ -180,6 +195,43 @@ other row is read. The reset line's slow release lets the reset switch's
 channel charge drain to VDD, which keeps the photodiode's kick at ff_hot near
 39 mV instead of 95 mV (pixel bench, schematic). shr therefore rises one tick
 after the reset ends.
+
+Rows come in frames. A start pulse, through its own two-flop synchroniser,
+begins a frame of ROWS rows (a parameter of 1 to 255, 120 by default) when
+en is high, and the sequencer returns to standby after the last row. The
+modes are given in the table below.
+
+========== ==== ==== ========= ============================================
+Mode       stby sel  pix_rst_n Column
+========== ==== ==== ========= ============================================
+reset      1    0    0         asleep, every pixel held in reset
+standby    1    0    0         asleep, every pixel held in reset
+lead-in    0    1    0, then 1 waking onto row 0's pixel held in reset
+row        0    1    pulse     reading, as in the row table above
+========== ==== ==== ========= ============================================
+
+stby falls on the clock after a start is seen, and the lead-in row begins.
+It selects row 0 with its pixel held in reset until tick 35, where every row
+releases its pixel, and closes neither sample. The column and the buffer
+therefore wake onto a still level, and the first row's pixel integrates
+exactly as long as in any other row. Row 0 begins 70 clocks after stby
+falls, and its signal is sampled 10 us after it. After the last row's tick
+69, stby rises on the same clock as sel and pix_rst_n fall.
+
+A start during a frame is kept, and the next frame follows the last row at
+once with its own lead-in and no standby. A second start while one is kept
+counts as the same one. en low and rst_n low both end a frame at once and
+clear a kept start. A start while en is low is ignored, and a start held
+high through the reset counts once it is released.
+
+In standby every branch of the buffer and of the column source is cut. Each
+branch whose only off device would be an lv NMOS passes a thick-oxide
+switch, every other path passes a long lv PMOS at zero VSG, and every device
+that is on in standby is thick oxide. The buffer pulls c2 to VDD at once and
+its output to ground over a few hundred ns after it, so the output PMOS is
+off before its drain falls. The column source pulls its mirror gate and the
+column to ground, and the bias references of the benches stop through a
+thick-oxide switch, as a shared generator's would.
 
 6. Typical curves
 -----------------
@@ -218,6 +270,12 @@ where a caption says otherwise. Each plot's title names its run.
    Output noise density at the signal hold node at every corner (noise
    bench, .noise estimate, reset kT/C excluded).
 
+.. figure:: plots/average_power.png
+
+   Average supply power of one column against frame rate at 120 rows, from
+   the column model with the block runs' currents (model bench at tt,
+   schematic, doc/plots/plot_average_power.py).
+
 .. figure:: plots/cds_transfer.png
 
    CDS output against photocurrent over the whole swing, from the column
@@ -234,13 +292,14 @@ doc/model_transfer.rst holds the table of the transfer, row by row.
 
 The buffer is the drawn block. layout/rrbuf.py places the kit's PCells and
 draws straight wires on fixed tracks, and `make layout` writes
-build/gds/rrbuf.gds. The cell measures 173.3 by 129.5 um, 22,452 um²
+build/gds/rrbuf.gds. The cell measures 173.3 by 141.5 um, 24,532 um²
 (rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`), with zero DRC errors
 against the kit's whole deck and an LVS match in the same run. The input
 pairs are common-centroid in one row with dummies outside, the bias and tail
 mirrors are interleaved unit fingers, the cascode mirror xmn1/xmn2 is two
 single fingers side by side between dummies, and each level-shifter follower
-has its own n-well with its body on its source.
+has its own n-well with its body on its source. The thick-oxide standby
+devices sit at the row ends, outside the dummies.
 
 .. figure:: plots/rrbuf_layout.png
 
@@ -261,17 +320,37 @@ Part                 Equation
 photodiode           C(d) dpd/dt = -(i_light + i_dark + i_dark_slope d),
                      C(d) = c_pd + c_pd_slope d, pd = pd_reset_v while reset
 source follower      column target = col_line_v - sf_gain d - sf_curve d² / 2
-column line          first-order step to the target with col_tau, falling no faster than col_slew
-Miller node          rate = (buf_offset + buf_gain column - out) / buf_tau, within
-                     buf_slew_rise and buf_slew_fall and lagged by buf_zero,
-                     drive = Miller node + buf_zero rate
-output node          out_sink (exp((drive - out) / out_slope) - 1) = g (out - hold)
-                     for the closed sample branches, out = drive with none closed
+column line          the column source sinks S = col_slew (1 + col_slew_slope
+                     (col - col_slew_level)) against the follower's
+                     S exp((target - col) / (S col_tau)), solved over each step
+first stage          rate' = (r(e) - rate) / buf_lag with e = buf_offset +
+                     buf_gain col - out and r(e) = L k tanh(e / (L buf_tau)),
+                     L = buf_slew_rise or buf_slew_fall, k = 1 + buf_slew_slope
+                     (v - col_line_v) at the higher of input and output
+Miller node          dm/dt = rate, drive = m + buf_zero rate
+output node          out_sink (exp((drive - out) / out_slope) - 1 - out_conductance
+                     (out - col_line_v)) - Cc rate = g (out - hold) for the
+                     closed sample branches, Cc the 1.45 pF Miller capacitor
 sample and hold      each closed branch charges its 2 pF hold through
                      g = exp(sw_log0 + sw_log1 v + sw_log2 v² + sw_log3 v³), and the
                      hold steps by inj_offset + inj_slope hold when its switch opens
 CDS                  cds = hold_rst - hold_sig
 ==================== ==============================================================
+
+In standby (stby high) the model's column has no pixel selected, its
+buffer output is at ground and its supply is the standby current. After
+stby falls the output stays at ground until wake_start and then rises in a
+line to the level it follows, which it reaches at wake_time, and the
+equations above take over from there. The model also gives the average
+supply power of one column over whole frames of R rows at a frame rate f,
+with the lead-in row, a row time T of 7 us and the bench's supply VDD::
+
+    P = VDD (I_active (R + 1) T f + (I_standby + R I_pixel,standby) (1 - (R + 1) T f))
+
+in which I_active is the column's supply current while it reads (the
+pixel's included) and I_pixel,standby the current of one pixel held in
+reset. The model bench prints it as model.average_uw at 120 rows and 10
+frames a second.
 
 The parameters come from the model bench, a command bench
 (benches/model_run.py) that simulates short decks through the run's own
@@ -282,8 +361,13 @@ column's cycle of two rows with seven levels of light for the photodiode's
 capacitance and dark discharge. The buffer deck steps the follower for its
 slews, holds it at five levels for its gain, offset and the sample switch's
 injection, ramps a hold slowly through the switch for its conductance, and
-runs column-like rows from a second pixel for the Miller node's time
-constant and zero and the output stage's current law. The bench then runs
+runs column-like rows from a second pixel, with the column's 7 us rows and
+3 us signal samples, for the first stage, the Miller node and the output
+stage, fitted by Levenberg-Marquardt on each row's whole output and hold.
+The column's time constant comes from the read photodiode's settling after
+each reselection, where it floats as it does in the column. The standby deck reads
+three rows of one pixel, stands by for 60 us and wakes, for the supply
+currents awake and in standby and the wake times. The bench then runs
 the model in Icarus and the transistor column in ngspice over the column
 bench's rows, and prints the worst difference of the settled CDS output
 (model.cds_diff_mv) and of the signal hold 0.3, 0.6 and 1.0 us after each
@@ -316,15 +400,17 @@ extraction, power, unity-gain flatness, phase margin and settling on the
 extracted netlist at every corner) and ends SIGNOFF PASS.
 `signoff run signoff/readout.toml` judges every row of the specification and
 the project's own rows with the buffer extracted, the sequencer's bench,
-reset test and flow, and its four planted faults, and ended SIGNOFF PASS in
-the run that made the tables of section 4. The README gives every row's
+reset test and flow, and its five planted faults. It ended SIGNOFF PASS in
+the run that made the tables of section 4, before standby was added. With
+standby, every row passed in .ci/run of commit 2b6c5b5, where the planted
+fault standby_c2_free gave no figure; the next commit mends that. The README gives every row's
 figure at every corner, on the schematic and with the buffer extracted.
 
 signoff/pending, which CI prints, is empty. The plan targets below are not
 rows and are not met.
 
-- The level shifter's pole lies 17.2 times above the unity-gain frequency at
-  ff_hot on the extracted buffer, against the plan's 20, and 14.5 times with
+- The level shifter's pole lies 16.4 times above the unity-gain frequency at
+  ff_hot on the extracted buffer, against the plan's 20, and 13.8 times with
   the followers' n-well junctions added (doc/loop_well.rst).
 - The output pole lies 2.50 times above it at ff_hot, against 3.
 - The whole-column cds bench takes about 16 minutes of wall time a corner on

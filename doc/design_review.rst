@@ -351,3 +351,111 @@ the same netlists.
      - .ci/run in a fresh clone; tb/sequencer_tb.sv and the logic test's
        planted case enable_split; rows row_overlap, row_wrong_reset and
        row_release_margin; doc/loop_well.rst.
+
+6. Review of standby between frames
+-----------------------------------
+
+A review of the plan's standby, frames and column strip, before they were
+built, found the cases below. The table gives each with its fix and the row,
+run or test that now covers it. Figures without a run name come from the
+frame and model benches of `signoff sim signoff/readout.toml` with the
+buffer extracted, as each place says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 28 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Pulling the output to ground alone drags c2 down through the Miller
+       capacitor, and the output PMOS sinks microamps into the pull. Bias
+       devices with their gates at ground still leak, about 1/400 of their
+       current at tt and 1/12 at ff_hot.
+     - Serious
+     - c2 is pulled to VDD by a strong thick-oxide switch, and the output
+       pull waits for the slow rise of stby_d. Every branch whose only off
+       device would be an lv NMOS has a thick-oxide switch, every other
+       path passes a long lv PMOS at zero VSG, and every device that is on
+       in standby is thick oxide, whose gate does not tunnel. The column
+       source's mirror gate and the column go to ground.
+     - Rows standby_typical (tt) and standby at every corner, from the end
+       of 20 us of standby in the frame bench; the budget of section 6.1;
+       planted fault standby_c2_free.
+   * - H2
+     - A first pixel that integrates longer than a steady row's reads more
+       CDS, about 2.4 mV at ff_hot for 5 us more.
+     - Serious
+     - Every pixel is held in reset through standby. stby falls one whole
+       row before the first read, and that lead-in row selects the first
+       row with its pixel in reset until tick 35, the tick at which every
+       row releases its pixel, so the first pixel integrates exactly as a
+       steady row's. A lead-in that instead selected another row released
+       the first pixel while the column rose from ground, which lifted it
+       by 147 mV (doc/failures.rst, note 8.5).
+     - Row first_row at every corner, on one pixel read in every row under
+       steady light; the sequencer's bench, which checks every row's CDS
+       after standby with the model.
+   * - H3
+     - Wake had no budget and no margin: charging the bias gates from the
+       reference, c2, the output's slew from ground and final settling add
+       to about 6.7 us at ss_cold.
+     - Serious
+     - The lead-in gives the buffer a whole row and 3 us, 10 us from stby
+       falling to the first sample. The budget of section 6.2 holds 1 us or
+       more of margin to the 9 us row at ss_cold and ss_hot.
+     - Row wake at every corner, judged over the lead-in against a steady
+       row's same ticks.
+   * - H4
+     - A select gate above VDD needs about 1.5 V on a 1.2 V oxide. One cell
+       holding both sample branches cannot match sample in LVS. The higher
+       column at reset costs the stretch power row some current. The row
+       counter counts 255 rows at most.
+     - Minor
+     - The select is a PMOS in the follower's drain (section 5, G1). The
+       sample branch is one cell placed twice when the strip is drawn.
+       Power is 11.28 uW at tt on the schematic, with the column current
+       still 1.26 uA. ROWS is checked at elaboration to lie within 1 to
+       255.
+     - Rows power_low and column_current; tests/test_logic.py, which
+       compiles ROWS of 0 and 256 and expects both to fail.
+
+6.1 Standby current by device
+.............................
+
+The budget below splits the column's standby supply current at ff_hot by
+the device it enters through. Most of it is subthreshold current of the
+long PMOS whose gates are pulled to VDD (fold sources, level-shifter
+sources, output stage) and gate current into the nodes held at VDD. The
+whole column draws 11.6 nA there, against the 20 nA row, and the frame
+bench gives the same on the schematic. The pixels are not in it: each pixel
+held in reset, with its follower's gate at VDD over a grounded column, draws
+a further 3.1 nA at ff_hot and 0.57 nA at tt from its own supply (frame
+bench, schematic), which the model counts in the average power.
+
+.. include:: standby_budget.rst
+
+6.2 Wake budget
+...............
+
+The table below splits the wake at ss_cold and ss_hot into its parts, from
+the frame bench's milestones after stby falls: the buffer's bias gate within
+2% of its woken level, the output passing a tenth of its level at the end of
+the lead-in, and the output within 10 mV and within 1 mV of a steady row's.
+The figures come from `signoff sim signoff/readout.toml frame seqcheck` with
+the buffer extracted.
+
+======================================== ======= ======= ====
+Part                                     ss_cold ss_hot  Unit
+======================================== ======= ======= ====
+Bias gates charged from the reference    0.97    1.32    us
+First stage and c2, to the output's rise 2.66    1.78    us
+Output slew from ground                  1.60    1.78    us
+Final settling to 1 mV                   0.41    0.50    us
+Wake                                     5.64    5.38    us
+Margin to the 9 us row                   3.36    3.62    us
+Margin to the first sample at 10 us      4.36    4.62    us
+======================================== ======= ======= ====

@@ -398,3 +398,79 @@ each note says. None of those runs is kept.
    0.5 us after reselection, inside the reselection's settling. A second
    pixel now holds column b near its reset level, as the other row does in
    the column, and the window starts 1.0 us after reselection.
+
+8. Standby between frames
+-------------------------
+
+The notes below were met when the buffer and the column source gained
+standby and the sequencer gained frames. Their figures come from development
+runs of `signoff sim signoff/readout.toml BENCH --corner tt --schematic`, from
+`python3 sizing/standby_budget.py` and from ngspice decks with ideal controls
+that are not kept, as each note says.
+
+8.1 Thick-oxide switch in the replica's drain
+   The first cut put the switch of the current-sensing replica in its drain.
+   An NMOS switch whose gate is at VDD holds its source a threshold below,
+   about VDD - 0.7 V, so at high common mode the replica had no headroom and
+   the shifted tail stayed on. The UGB ratios moved from 0.978 and 1.041 to
+   0.914 and 1.119 (loop bench, tt, schematic). Both switch-circuit branches
+   are now cut at their sources, with widths that follow xmst and xmsr, and
+   the ratios are 0.968 and 1.040.
+
+8.2 Bias branches cut in their drains
+   The pb and pc branches are cut between their NMOS mirror outputs and the
+   diode-connected PMOS, where the switch lowers the mirror's drain voltage
+   from about 0.85 V to 0.5 V. The fold and cascode bias currents fall a
+   little with the output conductance, so power falls from 11.88 to
+   11.28 uW and the rising settle from 0.925 to 0.995 us at tt (schematic).
+   Cutting them at the sources instead would change every mirror ratio of
+   ibias, so the drain cut is kept and the margins are recorded.
+
+8.3 Gate leakage of the node pulls
+   The first pulls were lv devices, which are on in standby with their gates
+   at a rail. An lv NMOS gate at 1.2 V leaks about 0.5 nA/um2 at tt and
+   4.8 nA/um2 at ff_hot at 1.32 V (ngspice, one device), and the output
+   pull and the delay inverter's pull-up alone carried about 0.3 nA at tt.
+   Every device that is on in standby is now thick oxide, whose gate does
+   not tunnel.
+
+8.4 c2 free while the output is pulled down
+   Without the pull on c2, the output's fall drags c2 down through the
+   Miller capacitor and the output PMOS sinks 3.2 uA into the output pull
+   in standby (deck with ideal controls, tt). The pull on c2 is strong, and
+   the output pull waits for the slow rise of stby_d. The planted fault
+   standby_c2_free leaves c2 free.
+
+8.5 First row after standby lifted by the column's wake
+   In the first frame bench the lead-in selected the frame's last row and
+   released the first row's pixel as the lead-in began. The column rose from
+   ground to the reset level within 100 ns of the release and lifted that
+   photodiode by 147 mV through its follower's channel, as in note 7.2, and
+   the first row's CDS was 167 mV off a steady row's at tt. The lead-in now
+   selects the first row itself and holds its pixel in reset until tick 35,
+   so the column and the buffer wake onto a still level and the pixel is
+   released as in every row. first_row_mv is then 0.04 mV at tt.
+
+8.6 Follower gate leakage of a pixel held in reset
+   A pixel held in reset has its follower's gate at VDD and its channel at
+   the grounded column, and the gate tunnels about 0.27 nA at tt and 2.8 nA
+   at ff_hot. The frame bench takes the pixels from their own supply, and
+   the model adds 120 of them to the average power.
+
+8.7 Sample edges in the wake figure
+   The frame bench judges the lead-in's output against the same tick of a
+   steady row, which opens and closes its samples where the lead-in has
+   none. The kicks of those edges, misaligned by about 1 ns between the two
+   rows, read as a 7.0 us wake at tt against 4.46 us away from them. The
+   output is not judged within 100 ns of a sample edge in either row.
+
+8.8 Model dynamics after the standby change
+   After the standby devices and the frame's lead-in, model_dynamics read
+   2.18 mV on the extracted buffer at tt, against its 2 mV. The buffer's
+   block run rested its rows for 1 us where the column rests for about
+   3.5 us, and the input pairs' hand-over recovers over microseconds, so the
+   fit followed a faster fall than the column's and the output stage's
+   slope absorbed the difference (model bench at tt, run folders kept in
+   development only). The block run now rests for the column's 7 us rows,
+   the first stage saturates as its pair's tanh with its own lag, and the
+   output node carries the Miller capacitor's current, which gives 0.94 mV.

@@ -2,8 +2,13 @@
 
 enkindle-readout is the column readout of an always-on vision chip on IHP
 SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
-unity-gain buffer and correlated double sampling, at 11.88 uW a column
-(power bench at tt, with the buffer as extracted from its layout).
+unity-gain buffer and correlated double sampling, at 11.28 uW a column
+while it reads (power bench at tt, `signoff run signoff/rrbuf.toml`, buffer
+extracted). Rows come in frames, and between frames the column stands by at
+0.87 nA with every pixel held in reset, wakes in 4.9 us, and reads its first
+row within 0.3 mV of a steady row (frame bench at tt, buffer extracted), for
+0.135 uW a column on average at 120 rows and 10 frames a second (model
+bench at tt).
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
 with a current-sensing switch that hands the tail current from the shifted
@@ -30,12 +35,12 @@ sequencer, which is synthesisable SystemVerilog.
 | Block | File | Ports | Contents |
 |---|---|---|---|
 | pixel3t | cells/pixel3t.spice | pd col sel_n rst_n vdd vss | Thick-oxide PMOS hard reset to VDD (0.3/2 um), NMOS source follower (1/0.5 um) onto the column, PMOS select (1/0.5 um) in the follower's drain, on while sel_n is low |
-| colsource | cells/colsource.spice | col ibias vdd vss | 1:4 NMOS mirror of 4/8 um units, 250 nA reference to 1.18 to 1.34 uA at the reset level (pixel bench, schematic) |
+| colsource | cells/colsource.spice | col ibias stby vdd vss | 1:4 NMOS mirror of 4/8 um units, 250 nA reference to 1.18 to 1.34 uA at the reset level (pixel bench, schematic); in standby its gate and the column go to ground through thick-oxide pulls |
 | rowdriver | cells/rowdriver.spice | in out vddl vdd vss | Level shifter from the logic supply to VDD with a line driver, for the select and sample lines |
 | resetdriver | cells/resetdriver.spice | in out vddl vdd vss | The same shifter with a starved pull-up (0.15/3 um), which releases the reset lines over about 50 ns |
-| rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; drawn |
+| rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias stby vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; standby by thick-oxide branch switches and node pulls, c2 to VDD before the output to ground; drawn |
 | sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (1/0.5 um a device), complement inverter, 2 pF cap_cmim |
-| sequencer | rtl/sequencer.sv | clk rst_n en sel pix_rst_n shs shr row | 10 MHz, 70 clocks a row, pix_rst_n held low in reset, rst_n and en each through a two-flop synchroniser |
+| sequencer | rtl/sequencer.sv | clk rst_n en start sel pix_rst_n shs shr stby row | 10 MHz, 70 clocks a row, frames of ROWS rows (1 to 255, 120 by default) on a start pulse, each after a lead-in row; standby with every pixel held in reset between frames and in reset; rst_n, en and start each through a two-flop synchroniser |
 
 cells/column.spice wires two pixels with their bench photodiodes (the kit's
 dpantenna, 4 by 4 um), the 1 pF line, the column source, the buffer as a
@@ -52,9 +57,12 @@ the array's edge serve every column.
 
 The buffer is the drawn block. layout/rrbuf.py places the kit's PCells one
 at a time and draws straight wires on fixed tracks, and `make layout` writes
-build/gds/rrbuf.gds from it (never committed). The cell measures 173.3 by
-129.5 um, 22,452 um² (rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`),
-and its extracted wiring adds 773 fF.
+build/gds/rrbuf.gds from it (never committed), after checking every device,
+port and passive against cells/rrbuf.spice. The cell measures 173.3 by
+141.5 um, 24,532 um² (rrbuf.area_um2 of `signoff run signoff/rrbuf.toml`),
+and its extracted wiring adds 897 fF. The standby devices raised it from
+173.3 by 129.5 um and 773 fF, while c1, mg and c2 keep their earlier wiring
+(19.9, 20.3 and 32.7 fF against 20.1, 21.4 and 32.4 fF).
 
 The rows are laid out as follows, from the bottom.
 
@@ -67,6 +75,12 @@ The rows are laid out as follows, from the bottom.
 | NMOS input pairs | xm1/xm2, xm3/xm4, replica xms1/xms2 | each pair common-centroid in one row, replica split to both ends, dummies outside |
 | PMOS level-shifter sources | xmlb1, xmlb2, clamps xmk1/xmk2 | side by side, clamps between them |
 | Output | xmls1, xmls2, xrz, xcc | each follower in its own n-well with its body on its source, rppd in four straight segments, cap_cmim top plate on c2 |
+
+The 18 thick-oxide standby devices sit at the ends of the bias, fold and
+cascode rows, outside the dummies, so the matched fingers keep their order.
+The c1 and mg pulls sit in the fold row and the c2 pull beside the c2
+cascode, and the tracks of the nets that never leave their row are placed
+away from c1 and mg.
 
 The level-shifter sources are placed in a row of their own, next to the
 followers, because interleaving them with the fold sources doubled the wire
@@ -120,12 +134,36 @@ rows print at every corner.
 | column_current (uA, project row) | >= 1.0 | 1.26 / 1.26 | 1.18 / 1.18 | 1.21 / 1.21 | 1.34 / 1.34 |
 | column_slew (V/us, model's block run, project row) | >= 0.857 | 1.009 / 0.985 | 0.917 / 0.896 | 0.949 / 0.927 | 1.086 / 1.062 |
 | function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.55 / 0.54 | | |
-| model_dynamics (mV, judged at tt, project row) | <= 2 | 2.04 / 1.81 | 4.45 / 4.96 | 3.85 / 3.35 | 4.18 / 5.48 |
+| model_dynamics (mV, judged at tt, project row) | <= 2 | not run / 0.94 | not run / 2.06 | not run / 3.18 | not run / 1.72 |
 | fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.061 / 0.091 | | | |
 | fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.122 / 0.250 | | | |
 | row_overlap (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | row_wrong_reset (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | row_release_margin (ns, project row) | >= 0 | 59.6 / 59.6 | 49.2 / 49.2 | 33.8 / 33.8 | 60.9 / 60.9 |
+| standby_typical (nA, typical, project row) | <= 1 | 0.927 / 0.869 | | | |
+| standby (nA, project row) | <= 20 | 0.93 / 0.87 | 0.24 / 0.28 | 2.67 / 2.85 | 11.60 / 11.30 |
+| wake (us, project row) | <= 9 | 4.46 / 4.90 | 5.14 / 5.64 | 4.95 / 5.38 | 4.05 / 4.32 |
+| first_row (mV, project row) | <= 1 | 0.039 / 0.297 | 0.089 / 0.122 | 0.076 / 0.354 | 0.070 / 0.122 |
+| average_power (uW, model, typical, project row) | <= 0.2 | 0.135 / 0.135 | | | |
+
+The rows above the standby rows are those of the run before standby was
+added, and have not been tabled again since. After it, on the schematic
+(`make schematic-run`, every row met): power 11.28 uW, ugb_flat_low 0.897
+(ss_cold), ugb_flat_high 1.083 (ss_cold), phase margin 78.2 deg (ff_hot),
+settle_rise 1.28 us and settle_fall 1.22 us (ss_hot), function_mismatch
+0.70% (ss_cold), sat_margin_high 2.77 mV (ff_hot), release margin 35.1 ns
+(ss_hot). The drawn buffer's own rows (`signoff run signoff/rrbuf.toml`,
+extracted): power 11.28 uW, ugb ratios 0.898 and 1.081, phase margin
+72.4 deg, settling 1.22 and 1.25 us. In .ci/run in a fresh clone of
+commit 2b6c5b5, all 35 rows of `signoff run signoff/readout.toml` passed
+with the buffer extracted, and only the planted fault standby_c2_free
+failed, which the next commit mends; that run's figures were not tabled.
+The model_dynamics figures above come from `signoff sim
+signoff/readout.toml model --corner C` on the extracted buffer after the
+model's buffer law was reworked, and its schematic figures were not run
+again. The standby rows' extracted figures come from `signoff sim
+signoff/readout.toml frame seqcheck` on the same netlists, and their
+schematic figures from `make schematic-run`.
 
 The extracted offset and function_mismatch figures draw their samples
 device by device on the drawn fingers, so they are other draws than the
@@ -136,9 +174,8 @@ bench fits at that corner, against the transistor column over the column
 bench's judged rows (section 6): model_agreement on the settled CDS output,
 model_dynamics on the signal hold 0.3, 0.6 and 1.0 us after each row's step.
 Both are judged at tt and printed at every corner. model_dynamics meets its
-2 mV with 0.19 mV to spare on the extracted buffer, and reads 2.04 mV on the
-schematic, where no row judges it. At the other corners the model's buffer
-and switch fits are looser (3.4 to 5.5 mV). The project row column_current
+2 mV with 1.06 mV to spare on the extracted buffer. At the other corners the
+fits are looser (1.7 to 3.2 mV). The project row column_current
 holds the column line current at the reset level (pixel bench) at the
 settling budget's 1 uA, and column_slew holds the column's fall slew in the
 model's block run at 0.3 V in that budget's 0.35 us. The reset level rose by
@@ -181,11 +218,29 @@ signoff/pending lists every row not met and every part not built, with its
 reason, and CI prints it. It is empty now. Plan targets not met, none of them
 a row:
 
-- The level shifter's pole lies 17.2 times above the unity-gain frequency at
-  ff_hot and 18.1 times at tt on the extracted buffer, against the plan's 20.
+- The level shifter's pole lies 16.4 times above the unity-gain frequency at
+  ff_hot and 17.0 times at tt on the extracted buffer, against the plan's 20.
   With each follower's n-well junction added (`make loop-well`,
   doc/loop_well.rst, extracted buffer plus the kit's junction figures) it
-  falls to 14.5 and 15.4 times, and the phase margin to 72.9 and 80.5 deg.
+  falls to 13.8 and 14.4 times, and the phase margin to 72.1 and 79.1 deg.
+  The standby's pb switch cost about one unity-gain frequency of it, because
+  it lowers the shifter sources' current a little.
+- standby_typical meets its 1 nA at tt with 13% to spare on the extracted
+  buffer (0.87 nA) and 7% on the schematic (0.93 nA) after 20 us of
+  standby. The current still falls as the internal nodes settle: the model's
+  block run reads 0.76 nA after 60 us. Most of it is gate current into the
+  nodes held at VDD and the subthreshold current of the long PMOS whose
+  gates are pulled up (doc/standby_budget.rst).
+- A pixel held in reset draws 0.57 nA at tt and 3.1 nA at ff_hot through its
+  follower's gate, from the pixels' supply, which the standby rows leave out
+  and the average power counts (120 pixels, 0.039 uW of the 0.135 uW).
+- The first row reads like a steady row because the lead-in releases the
+  first row's pixel one row before its read. In an array of many rows, the
+  other rows are released when the lead-in begins and integrate until their
+  own reads, unless the row decoder releases each row one row before it is
+  read.
+- model_dynamics is printed above 2 mV at ss_hot (3.18 mV) and ss_cold
+  (2.06 mV), where the model's column knee lags the transistors'.
   Restoring it needs more follower current, which would cost the 12 uW
   stretch row, or smaller input pairs, which would cost offset.
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
@@ -227,8 +282,11 @@ the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
 its rows runs on the extracted buffer too. In .ci/run in a fresh clone of
-the commit that judged the model on its settling, both configurations ended
-SIGNOFF PASS with signoff/pending empty. The --release runs of both were
+commit 2b6c5b5, which added standby, every row of signoff/readout.toml
+passed and its planted fault standby_c2_free failed to give a figure; the
+commit after it mends that, and its own .ci/run had not ended when these
+figures were written. signoff/rrbuf.toml ended SIGNOFF PASS on the same
+layout (`signoff run signoff/rrbuf.toml`, outside CI). The --release runs of both were
 made earlier, in a clean clone of the commit that added the datasheet, and
 have not been repeated since the pixel's select moved into the follower's
 drain.
@@ -281,7 +339,21 @@ selected and one pixel is always read. The seqcheck bench runs the
 co-simulated sequencer, decoder and row drivers alone, and its overlap,
 wrong-reset and release-margin figures are rows at every corner.
 
-Five planted faults are run by signoff in a copy of the project:
+The frame bench (benches/frame.sp, measured by benches/post/frame.py) runs
+the co-simulated sequencer, built with four rows a frame, over a column of
+one pixel read in every row under steady light: a frame, 20 us of standby
+and the next frame's first row. The pixel, the row drivers and the shared
+bias generator's core draw from supplies of their own, and the column's
+share of each reference is a PMOS mirror copy cut by a thick-oxide switch.
+standby_na is the column's supply current over the microsecond that ends
+0.1 us before stby falls. wake_us is the last time after stby falls at which
+the output lies more than 1 mV from a steady row's output at the same tick
+of the row, or, while the lead-in still holds its pixel in reset, from its
+own level just before the release; it is judged over the lead-in, and
+neither row is judged within 100 ns of a sample edge. first_row_mv is the
+second frame's first CDS against the first frame's third.
+
+Six planted faults are run by signoff in a copy of the project:
 tests/faults/sample_pmos_phase.patch takes the sample switch's PMOS gate from
 the wrong phase and must fail function_typical,
 tests/faults/row_counter_unreset.patch leaves the row counter out of the
@@ -289,7 +361,9 @@ sequencer's reset and must fail logic_reset,
 tests/faults/colsource_one_finger.patch leaves the column source one of its
 four output fingers and must fail column_current (pixel bench), and
 tests/faults/model_slow_settling.patch makes the model settle three times
-more slowly and must fail model_dynamics, and
+more slowly and must fail model_dynamics,
+tests/faults/standby_c2_free.patch leaves c2 free in standby, in the
+schematic and the layout alike, and must fail standby_typical, and
 tests/faults/rrbuf_mim_plates.patch swaps the Miller capacitor's plate
 connections in the layout script and must fail LVS. The column-source fault
 also moves the model. In `make model-fault` (the model bench at tt, buffer
@@ -308,22 +382,29 @@ the worst difference of the signal hold between model and transistors 0.3,
 0.6 and 1.0 us after each judged row's step, from the same two runs. The
 first judged row is left out of that figure, because its hold still carries
 a first read, whose photodiode starts at its power-up level in the
-transistors. The model's buffer has a Miller node driven by the error at its
-output, an output stage with its own current law, and the sample switches'
-conductance charging the 2 pF holds, each fitted in the buffer's block run. It shares no results with
+transistors. The model's buffer has a first stage that saturates as its input pair's
+tanh, with a tail current that grows with common mode and a lag of its own,
+a Miller node, an output stage with its own current law and the Miller
+capacitor's current, and the sample switches' conductance charging the 2 pF
+holds, each fitted in the buffer's block run, whose rows rest for the
+column's 7 us. The model also sleeps and wakes with stby and gives the
+average power over whole frames (doc/datasheet.rst, section 8). It shares no results with
 other benches and writes no cache. tests/test_model.py checks the model's
 integration, dark discharge, follower, buffer levels, injection, time
 constant and slew against their closed forms, and that a missing or garbled
 parameter file stops it. The sequencer's bench
 (tb/sequencer_tb.sv) runs the sequencer with the model and
-model/params_tt.txt over twelve rows and enable cycles, with en changing
-10 ps before and after a clock edge, and checks every clock that the
-outputs follow the tick counter, so that no enable splits a row. It checks the tick
+model/params_tt.txt over whole frames with standby between them: frames
+back to back, starts in the lead-in and in a row, reset and en in standby
+and in a row, en changing 10 ps before and after a clock edge, and ROWS of
+1, 4, 120 and 255. It checks every clock that the outputs follow the frame
+and tick counters, so that no enable or start splits a row. It checks the tick
 of every edge of sel, pix_rst_n, shs and shr, that the samples and the pixel
 reset never overlap, the row counter, and each row's CDS output against the
-light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early and counters
-that read en past its synchroniser in copies of the sequencer, and doubled
-light in a copy of the model, and the bench must count failures for each.
+light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early, counters
+that read en past its synchroniser and a lead-in that releases its pixel at
+tick 0 in copies of the sequencer, and doubled light in a copy of the model,
+and the bench must count failures for each.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
@@ -345,7 +426,7 @@ Run times, each from one run on this 8-core machine:
 | cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
 | cds bench, one corner, the buffer extracted | 1130 to 1164 s of wall time, the four corners side by side (20:13:37 to 20:33:01 by the run folders' file times in the .ci/run below) |
 | model bench, one corner, the buffer extracted | 172 to 186 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
-| .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict, 1657 s from the gm/ID tables on (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s) |
+| .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict before standby was added (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s); about 1780 s to the readout verdict of commit 2b6c5b5 (readout rows 1435 s, readout faults 232 s), before the rrbuf rows, so over the 30 minutes by about 100 s once those are added |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
