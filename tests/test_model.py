@@ -263,6 +263,14 @@ def compile_bench(folder, name, text):
     return output
 
 
+def bench_figures(folder, name, text, parameters):
+    """Figures that a small bench of the model prints with the given parameters."""
+    output = compile_bench(folder, name, text)
+    code, printout = run(output, write_parameters(folder / "params.txt", parameters))
+    assert code == 0, printout
+    return printed(printout)
+
+
 @pytest.fixture(scope="module")
 def switch_program(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("switch"), "switch", SWITCH_BENCH)
@@ -347,11 +355,7 @@ SLEWING = {**KNOWN, "buf_slew_rise": 0.2e6, "buf_slew_fall": 0.2e6, "buf_slew_sl
 
 @pytest.fixture(scope="module")
 def slewed(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("slew")
-    output = compile_bench(folder, "slew", SLEW_BENCH)
-    code, text = run(output, write_parameters(folder / "params.txt", SLEWING))
-    assert code == 0, text
-    return printed(text)
+    return bench_figures(tmp_path_factory.mktemp("slew"), "slew", SLEW_BENCH, SLEWING)
 
 
 def test_follower_slews_on_its_tail_current(slewed):
@@ -402,11 +406,7 @@ endmodule
 
 @pytest.fixture(scope="module")
 def woken(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wake")
-    output = compile_bench(folder, "wake", WAKE_BENCH)
-    code, text = run(output, write_parameters(folder / "params.txt", KNOWN))
-    assert code == 0, text
-    return printed(text)
+    return bench_figures(tmp_path_factory.mktemp("wake"), "wake", WAKE_BENCH, KNOWN)
 
 
 def test_standby_grounds_the_column_and_buffer(woken):
