@@ -1,6 +1,6 @@
-frame bench: standby, wake and the first row after standby
+frame bench: standby, wake and every row's first read after standby
 * ==============================================================================
-* frame.sp   two frames of four rows with standby between
+* frame.sp   two-pixel column, two frames of four rows, standby between
 * ==============================================================================
 
 .include $ROOT/benches/rowlogic.spice
@@ -18,18 +18,24 @@ frame bench: standby, wake and the first row after standby
 * ------------------------------------------------------------------------------
 
 * The first frame starts soon after the reset, reads its four rows and
-* returns to standby. The second starts after 20 us of standby and is
-* stopped once its first row is held.
+* returns to standby. The second starts after 20 us of standby. Each pixel
+* reads rows of one parity, so each frame reads it first after standby and
+* then once more. One pixel is dark and the other lit in the first frame,
+* and the lights swap halfway through standby, while both are held in reset.
 .param ramp     = 2u
 .param row      = 7u
 .param t_reset  = {ramp + 0.45u}
 .param t_start1 = {ramp + 1.05u}
 .param t_start2 = {t_start1 + 5 * row + 20u}
-.param t_stop   = {t_start2 + 2 * row + 0.8u}
+.param t_swap   = {t_start2 - 10u}
+.param t_stop   = {t_start2 + 5 * row + 0.8u}
 .param light    = 300p
 .csparam t_stop   = {t_stop}
 .csparam t_start2 = {t_start2}
+.csparam t_swap   = {t_swap}
+.csparam light    = {light}
 .csparam vdd_analog = {vdd}
+.csparam vdd_logic = {vdd_logic}
 .csparam row = {row}
 
 * ------------------------------------------------------------------------------
@@ -74,14 +80,17 @@ rstart start_src start 1k
 * Sequencer and column
 * ------------------------------------------------------------------------------
 
-* One pixel is read in every row, so each row's pixel was released one row
-* before its read, as the lead-in releases the first row's. Its light is
-* steady, so equal windows give equal CDS.
-xlogic  clk rst_n en start sel_n prst_n shs shr stby vddl vdda 0 rowsingle
+* The pixels and photodiodes are those of the bench column, on a supply of
+* their own. Each light is steady through a frame, and the pixels integrate
+* through their own reads too.
+xlogic  clk rst_n en start sel0_n sel1_n prst0_n prst1_n shs shr stby row0 vddl vdda 0 rowlogic
 
-xdpd    0 pd dpantenna w=4u l=4u
-xpix    pd col sel_n prst_n vpix 0 pixel3t
-ipd     pd 0 {light}
+xdpd0   0 pd0 dpantenna w=4u l=4u
+xdpd1   0 pd1 dpantenna w=4u l=4u
+xpix0   pd0 col sel0_n prst0_n vpix 0 pixel3t
+xpix1   pd1 col sel1_n prst1_n vpix 0 pixel3t
+ipd0    pd0 0 pwl(0 0 {t_swap} 0 {t_swap + 10n} {light})
+ipd1    pd1 0 pwl(0 {light} {t_swap} {light} {t_swap + 10n} 0)
 cline   col 0 1p
 xsource col ibias_col stby vdd 0 colsource
 xbuffer col buf buf ibias_buf stby vdd 0 rrbuf
@@ -96,12 +105,15 @@ xreset  buf hold_rst shr vdd 0 sample
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(stby) v(shs) v(shr) v(buf) v(ibias_buf) v(hold_sig) v(hold_rst) i(vdd) i(vpix)
+save v(stby) v(shs) v(shr) v(row0) v(buf) v(ibias_buf) v(hold_sig) v(hold_rst) i(vdd) i(vpix)
 echo "tstop = $&t_stop" > frame_plan.txt
 echo "t_start2 = $&t_start2" >> frame_plan.txt
+echo "t_swap = $&t_swap" >> frame_plan.txt
+echo "light = $&light" >> frame_plan.txt
 echo "row = $&row" >> frame_plan.txt
 echo "vdd_analog = $&vdd_analog" >> frame_plan.txt
+echo "vdd_logic = $&vdd_logic" >> frame_plan.txt
 tran 20n $&t_stop
-wrdata frame.txt v(stby) v(shs) v(shr) v(buf) v(ibias_buf) v(hold_sig) v(hold_rst) i(vdd) i(vpix)
+wrdata frame.txt v(stby) v(shs) v(shr) v(row0) v(buf) v(ibias_buf) v(hold_sig) v(hold_rst) i(vdd) i(vpix)
 .endc
 .end

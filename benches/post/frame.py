@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# frame.py   standby current, wake and first row of the frame bench
+# frame.py   standby current, wake and first reads of the frame bench
 # ==============================================================================
 
 import os
@@ -20,6 +20,14 @@ READ_AFTER = 200e-9
 TOLERANCE = 1e-3
 SLEW_BAND = 10e-3
 BIAS_BAND = 0.02
+# rows a frame, from the sequencer's build, and pixels on the column
+ROWS = 4
+PIXELS = 2
+# The row line is read this long after shs rises, once the row has settled.
+ROW_PROBE = 1e-6
+# A lit pixel's steady read must exceed every dark one's by this much, so
+# that a column that reads no light can't match its first reads.
+LIGHT_FLOOR = 20e-3
 # the output has started to rise once it passes a tenth of its woken level
 RISE_FRACTION = 0.1
 # standby current over the microsecond that ends 0.1 us before stby falls
@@ -27,7 +35,8 @@ STANDBY_WINDOW = (1.1e-6, 0.1e-6)
 # The still part of the lead-in is judged against its own level just before
 # the reset release, so a wake that ends within about 0.5 us of that release
 # reads a little short. Each later tick is judged against the same tick of a
-# steady row, where the pixel has the same history.
+# steady row of the same pixel and light, where the pixel has the same
+# history.
 STATIC_END = 34.5
 # The wake is judged over the lead-in. From the first row on, the first hold's
 # charge sharing differs from a steady row's, because that hold has sat
@@ -37,12 +46,17 @@ COMPARE_END = TICKS - 1
 # has no samples, so the output is not judged this close to any such edge in
 # either waveform.
 EDGE_GUARD = 100e-9
-WAVES = ["v(stby)", "v(shs)", "v(shr)", "v(buf)", "v(ibias_buf)", "v(hold_sig)", "v(hold_rst)",
+WAVES = ["v(stby)", "v(shs)", "v(shr)", "v(row0)", "v(buf)", "v(ibias_buf)", "v(hold_sig)", "v(hold_rst)",
          "i(vdd)", "i(vpix)"]
 
 
-def rows_of(table, mid):
-    """Start (shs rise) and CDS in V of every row, in order."""
+def pixel_at(table, when, logic_mid):
+    """Pixel that the decoder reads at when: 1 while row0 is high."""
+    return int(value_at(table["time"], table["v(row0)"], when) > logic_mid)
+
+
+def rows_of(table, mid, logic_mid):
+    """Start (shs rise), CDS in V and pixel of every row, in order."""
     time = table["time"]
     starts = crossings(time, table["v(shs)"], mid, +1)
     holds = crossings(time, table["v(shr)"], mid, -1)
@@ -57,8 +71,79 @@ def rows_of(table, mid):
             raise MeasureError(f"the row starting at {1e6 * start:.2f} us is never held")
         read = after[0] + READ_AFTER
         rows.append((start, value_at(time, table["v(hold_rst)"], read)
-                     - value_at(time, table["v(hold_sig)"], read)))
+                     - value_at(time, table["v(hold_sig)"], read), pixel_at(table, start + ROW_PROBE, logic_mid)))
     return rows
+
+
+def first_reads(frames, lit):
+    """Each pixel's first read after standby against its second read of the
+    same frame, at the same light: the worst error in V over every frame and
+    pixel, dark and lit apart, and the second reads' CDS."""
+    errors = {False: [], True: []}
+    steady = {False: [], True: []}
+    for frame, lit_pixel in zip(frames, lit):
+        for pixel in range(PIXELS):
+            first, second = frame[pixel][1], frame[pixel + PIXELS][1]
+            errors[pixel == lit_pixel].append(abs(first - second))
+            steady[pixel == lit_pixel].append(second)
+    if min(steady[True]) - max(steady[False]) < LIGHT_FLOOR:
+        raise MeasureError(f"the lit reads ({1e3 * min(steady[True]):.1f} mV) lie within "
+                           f"{1e3 * LIGHT_FLOOR:.0f} mV of the dark ones ({1e3 * max(steady[False]):.1f} mV)")
+    return errors, steady
+
+
+def measure(table, plan):
+    time = table["time"]
+    row = plan["row"]
+    tick = row / TICKS
+    mid = 0.5 * plan["vdd_analog"]
+    logic_mid = 0.5 * plan["vdd_logic"]
+
+    falls = [fall for fall in crossings(time, table["v(stby)"], mid, -1) if fall > plan["t_start2"]]
+    if not falls:
+        raise MeasureError("stby never fell after the second start")
+    wake = falls[0]
+
+    rows = rows_of(table, mid, logic_mid)
+    frames = [[entry for entry in rows if entry[0] < wake], [entry for entry in rows if entry[0] > wake]]
+    if [len(frame) for frame in frames] != [ROWS, ROWS]:
+        raise MeasureError(f"{len(frames[0])} rows before standby and {len(frames[1])} after it, "
+                           f"need {ROWS} and {ROWS}")
+    for frame in frames:
+        if [entry[2] for entry in frame] != [number % PIXELS for number in range(ROWS)]:
+            raise MeasureError("the rows of a frame do not read the pixels in turn from pixel 0")
+    if abs(frames[1][0][0] - wake - row) > tick:
+        raise MeasureError(f"the first row starts {1e6 * (frames[1][0][0] - wake):.2f} us after "
+                           "stby falls, not one row")
+    if not frames[0][-1][0] + row < plan["t_swap"] < wake:
+        raise MeasureError("the lights do not swap in standby")
+
+    start, stop = wake - STANDBY_WINDOW[0], wake - STANDBY_WINDOW[1]
+    standby = average(time, table["i(vdd)"], start, stop)
+    pixel = average(time, table["i(vpix)"], start, stop)
+    figures = {"standby_na": 1e9 * abs(standby), "pixel_standby_na": 1e9 * abs(pixel) / PIXELS}
+
+    # pixel 1 is lit in the first frame and pixel 0 in the second
+    errors, steady = first_reads(frames, [1, 0])
+    figures.update({
+        "cds_dark_mv": 1e3 * max(abs(value) for value in steady[False]),
+        "cds_lit_mv": 1e3 * min(steady[True]),
+        "first_dark_mv": 1e3 * max(errors[False]),
+        "first_lit_mv": 1e3 * max(errors[True]),
+        "first_row_mv": 1e3 * max(errors[False] + errors[True]),
+    })
+
+    # A column that never wakes still has a standby current to judge, so the
+    # wake's figures are left out alone and their reason printed. The
+    # lead-in's pixel is compared with its own last read of the frame.
+    lead_in = frames[1][0][0] - row
+    lead_pixel = pixel_at(table, lead_in + ROW_PROBE, logic_mid)
+    reference = [entry[0] for entry in frames[1] if entry[2] == lead_pixel][-1]
+    try:
+        figures.update(wake_figures(table, wake, lead_in, reference, tick, mid))
+    except MeasureError as error:
+        print(f"frame: {error}", file=sys.stderr)
+    return figures
 
 
 def wake_error(table, wake, lead_in, steady, tick, mid):
@@ -87,48 +172,6 @@ def wake_error(table, wake, lead_in, steady, tick, mid):
             nearest = np.abs(points[:, None] - edges[None, :]).min(axis=1)
             keep &= nearest > EDGE_GUARD
     return sample[keep], (output[window] - reference)[keep]
-
-
-def measure(table, plan):
-    time = table["time"]
-    row = plan["row"]
-    tick = row / TICKS
-    mid = 0.5 * plan["vdd_analog"]
-
-    falls = [fall for fall in crossings(time, table["v(stby)"], mid, -1) if fall > plan["t_start2"]]
-    if not falls:
-        raise MeasureError("stby never fell after the second start")
-    wake = falls[0]
-
-    rows = rows_of(table, mid)
-    first_frame = [entry for entry in rows if entry[0] < wake]
-    second_frame = [entry for entry in rows if entry[0] > wake]
-    if len(first_frame) != 4 or not second_frame:
-        raise MeasureError(f"{len(first_frame)} rows before standby and {len(second_frame)} after it, "
-                           "need 4 and 1")
-    if abs(second_frame[0][0] - wake - row) > tick:
-        raise MeasureError(f"the first row starts {1e6 * (second_frame[0][0] - wake):.2f} us after "
-                           "stby falls, not one row")
-
-    start, stop = wake - STANDBY_WINDOW[0], wake - STANDBY_WINDOW[1]
-    standby = average(time, table["i(vdd)"], start, stop)
-    pixel = average(time, table["i(vpix)"], start, stop)
-
-    figures = {"standby_na": 1e9 * abs(standby), "pixel_standby_na": 1e9 * abs(pixel)}
-    steady = first_frame[2][1]
-    figures.update({
-        "cds_steady_mv": 1e3 * steady,
-        "first_row_mv": 1e3 * abs(second_frame[0][1] - steady),
-        "power_up_row_mv": 1e3 * abs(first_frame[0][1] - steady),
-    })
-
-    # A column that never wakes still has a standby current to judge, so the
-    # wake's figures are left out alone and their reason printed.
-    try:
-        figures.update(wake_figures(table, wake, second_frame[0][0] - row, first_frame[1][0], tick, mid))
-    except MeasureError as error:
-        print(f"frame: {error}", file=sys.stderr)
-    return figures
 
 
 def wake_figures(table, wake, lead_in, steady, tick, mid):
@@ -162,7 +205,8 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
     def compute():
-        plan = read_values(folder / "frame_plan.txt", ["tstop", "t_start2", "row", "vdd_analog"])
+        plan = read_values(folder / "frame_plan.txt",
+                           ["tstop", "t_start2", "t_swap", "light", "row", "vdd_analog", "vdd_logic"])
         table = read_table(folder / "frame.txt", ["time"] + WAVES)
         check_finished(table["time"], plan["tstop"], "frame")
         return measure(table, plan)
