@@ -13,8 +13,8 @@ cds bench: CDS gain over 100 judged rows
 .param first = {ramp + 9.5u}
 .param rows = 100
 .param tstop = {first + (rows + 2) * row + 0.5u}
-.param light_low = 70p
-.param light_high = 700p
+.param light_low = 140p
+.param light_high = 1.4n
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}

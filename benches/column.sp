@@ -18,7 +18,7 @@ column bench: whole column from photocurrent to CDS output
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
 .csparam vdd_analog = {vdd}
-.func light(t) = 150p * (t > first + 2 * row) + 300p * (t > first + 3 * row) + 300p * (t > first + 4 * row)
+.func light(t) = 300p * (t > first + 2 * row) + 600p * (t > first + 3 * row) + 600p * (t > first + 4 * row)
 
 .control
 set num_threads=1

@@ -14,11 +14,13 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+import frame as frame_bench  # noqa: E402
 import light as light_schedule  # noqa: E402
 import model_fit as fit  # noqa: E402
 import model_standby as standby  # noqa: E402
 from loop_run import NetlistError, environment, simulate  # noqa: E402
-from model_compare import PROBE_DELAYS, compare, compare_dynamics, read_model_rows, read_model_steps  # noqa: E402
+from model_compare import (PROBE_DELAYS, compare, compare_dynamics, compare_frames, read_model_rows,  # noqa: E402
+                           read_model_steps)
 from rows import WAVES, read_rows  # noqa: E402
 from tables import MeasureError, read_table, read_values, report  # noqa: E402
 from waves import check_finished, crossings, value_at  # noqa: E402
@@ -28,7 +30,9 @@ BUFFER_DECK  = ROOT / "benches" / "model" / "buffer.sp"
 STANDBY_DECK = ROOT / "benches" / "model" / "standby.sp"
 COLUMN_DECK  = ROOT / "benches" / "column.sp"
 COLUMN_BENCH = ROOT / "benches" / "column_bench.spice"
+FRAME_DECK   = ROOT / "benches" / "frame.sp"
 MODEL_FILES  = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column.sv", ROOT / "model" / "rows_tb.sv"]
+FRAME_FILES  = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column.sv", ROOT / "model" / "frames_tb.sv"]
 STDCELLS     = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INCLUDE      = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
@@ -75,6 +79,11 @@ STAGE_CONDUCTANCE = 0.1
 # Column falls are read from the end of their 5 ns input edge for FALL_SPAN.
 EDGE      = 5e-9
 FALL_SPAN = 1.5e-6
+
+# The frame bench reads two frames, and the model bench takes its times and
+# light from these .param lines of its deck.
+FRAMES       = 2
+FRAME_PARAMS = ["ramp", "t_reset", "t_start1", "t_start2", "t_swap", "light", "t_stop"]
 
 # Parameters in SI units, and how each is printed as a figure.
 PRINTED = [
@@ -148,6 +157,26 @@ def column_deck(text):
     if "wrdata column.txt" not in text:
         raise MeasureError("the column deck writes no column.txt")
     return text
+
+
+def frame_deck(text):
+    """The frame bench's deck, which must write the table that frame.py reads."""
+    if "wrdata frame.txt" not in text:
+        raise MeasureError("the frame deck writes no frame.txt")
+    return text
+
+
+def frame_times(text):
+    """Times in s and light in A of the frame deck, from its .param lines."""
+    names = {}
+    for line in text.splitlines():
+        match = light_schedule.PARAM.match(line)
+        if match:
+            names[match.group(1).lower()] = light_schedule.evaluate(match.group(2), names)
+    missing = [name for name in FRAME_PARAMS if name not in names]
+    if missing:
+        raise MeasureError("the frame deck gives no " + ", ".join(missing))
+    return {name: names[name] for name in FRAME_PARAMS}
 
 
 # ------------------------------------------------------------------------------
@@ -337,22 +366,36 @@ def write_parameters(path, parameters):
 # ------------------------------------------------------------------------------
 # Model rows
 # ------------------------------------------------------------------------------
-def run_model(folder, names, light_text, stop):
-    steps = light_schedule.schedule(light_text, names, stop)
-    (folder / "light.txt").write_text("".join(f"{t:.12e} {amperes:.6e}\n" for t, amperes in steps))
-    program = folder / "rows_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, MODEL_FILES)],
+def simulate_model(folder, name, files, arguments):
+    """Output of a model testbench compiled from files and run in folder
+    with the fitted parameters, also written to name.txt."""
+    program = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, files)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError("the model does not compile: " + compiled.stderr.strip()[:400])
-    with open(folder / "model_rows.txt", "w") as output:
+    log = folder / f"{name}.txt"
+    with open(log, "w") as output:
         ran = subprocess.run(["vvp", "-n", str(program), f"+model_params={folder / 'model_params.txt'}",
-                              f"+light={folder / 'light.txt'}", f"+stop={stop:.9e}"],
-                             cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = (folder / "model_rows.txt").read_text()
+                              *arguments], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
     if ran.returncode != 0 or "FATAL" in text.upper() or "model_end" not in text:
-        raise MeasureError("the model run failed; see model_rows.txt")
+        raise MeasureError(f"the model run failed; see {log.name}")
+    return text
+
+
+def run_model(folder, names, light_text, stop):
+    steps = light_schedule.schedule(light_text, names, stop)
+    (folder / "light.txt").write_text("".join(f"{t:.12e} {amperes:.6e}\n" for t, amperes in steps))
+    text = simulate_model(folder, "model_rows", MODEL_FILES,
+                          [f"+light={folder / 'light.txt'}", f"+stop={stop:.9e}"])
     return read_model_rows(text), read_model_steps(text)
+
+
+def run_frames(folder, times):
+    """Every row that the model reads over the frame bench's two frames."""
+    arguments = [f"+{name}={value:.12e}" for name, value in times.items()]
+    return read_model_rows(simulate_model(folder, "model_frames", FRAME_FILES, arguments), first_reads=True)
 
 
 # ------------------------------------------------------------------------------
@@ -403,6 +446,20 @@ def main():
         figures = compare(transistor_rows, model_rows, int(plan["rows"]))
         figures.update(compare_dynamics(table, model_steps, int(plan["rows"]), plan["vdd_logic"],
                                         plan["vdd_analog"]))
+
+        # Transistor column and model over the frame bench's two frames. The
+        # deck's own cell includes come after the run's netlist, so ngspice
+        # keeps the netlist's cells and ignores them as redefinitions.
+        frame_text = FRAME_DECK.read_text()
+        times = frame_times(frame_text)
+        run_deck(folder, "frame", frame_deck(frame_text), includes)
+        frame_plan = read_values(folder / "frame_plan.txt", ["tstop", "vdd_analog", "vdd_logic"])
+        frame_table = read_table(folder / "frame.txt", ["time"] + frame_bench.WAVES)
+        check_finished(frame_table["time"], frame_plan["tstop"], "frame run")
+        transistor_frames = frame_bench.rows_of(frame_table, frame_plan["vdd_analog"] / 2,
+                                                frame_plan["vdd_logic"] / 2)
+        figures.update(compare_frames(transistor_frames, run_frames(folder, times), FRAMES * frame_bench.ROWS))
+
         figures["average_uw"] = 1e6 * watts
         for name, printed, scale in PRINTED:
             figures[printed] = parameters[name] * scale

@@ -2,7 +2,7 @@
 * rowlogic.spice   co-simulated sequencer, decoder and row drivers
 * ==============================================================================
 
-.subckt rowcore clk rst_n en start sel_a pixrst_a row0_a shs shr stby vddl vdda vss
+.subckt rowcore clk rst_n en start sel_a pixrst_a row0_a hold_a shs_a shs shr stby vddl vdda vss
 
 * ------------------------------------------------------------------------------
 * Input buffers and bridges
@@ -31,14 +31,15 @@ aadc    [clk rstn_buf en_buf start_buf] [dclk drst_n den dstart] rowlogic_adc
 * The deck that includes this file gives the model rowlogic_seq, so that
 * each bench picks the sequencer's build, and with it the frame's rows.
 aseq    [dclk drst_n den dstart]
-+       [dsel dpix_rst_n dshs dshr dstby drow7 drow6 drow5 drow4 drow3 drow2 drow1 drow0]
++       [dsel dpix_rst_n dshs dshr dstby drow7 drow6 drow5 drow4 drow3 drow2 drow1 drow0 dhold]
 +       rowlogic_seq
 
 * ------------------------------------------------------------------------------
 * Output bridges
 * ------------------------------------------------------------------------------
 
-adac    [dsel dpix_rst_n dshs dshr dstby drow0] [sel_a pixrst_a shs_a shr_a stby_a row0_a] rowlogic_dac
+adac    [dsel dpix_rst_n dshs dshr dstby drow0 dhold] [sel_a pixrst_a shs_a shr_a stby_a row0_a hold_a]
++       rowlogic_dac
 .model  rowlogic_dac dac_bridge out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2}
 +       input_load=1f t_rise=0.2n t_fall=0.2n
 
@@ -66,17 +67,22 @@ cwstby  stby     vss      50f
 
 .subckt rowlogic clk rst_n en start sel0_n sel1_n prst0_n prst1_n shs shr stby row0 vddl vdda vss
 
-xcore   clk rst_n en start sel_a pixrst_a row0_a shs shr stby vddl vdda vss rowcore
+xcore   clk rst_n en start sel_a pixrst_a row0_a hold_a shs_a shs shr stby vddl vdda vss rowcore
 
 * ------------------------------------------------------------------------------
 * Two-pixel decoder
 * ------------------------------------------------------------------------------
 
+* The addressed pixel follows pix_rst_n and the other one is held in reset
+* while hold is high. Every pixel is held in reset while sel is low.
 xirow   row0_n   row0_a            vddl vss sg13g2_inv_1
+xihold  hold_n   hold_a            vddl vss sg13g2_inv_1
 xasel0  sel0_d   sel_a    row0_n   vddl vss sg13g2_and2_1
 xasel1  sel1_d   sel_a    row0_a   vddl vss sg13g2_and2_1
-xorst0  prst0_d  pixrst_a sel1_d   vddl vss sg13g2_or2_1
-xorst1  prst1_d  pixrst_a sel0_d   vddl vss sg13g2_or2_1
+xmrst0  free0    pixrst_a hold_n   row0_a vddl vss sg13g2_mux2_1
+xmrst1  free1    hold_n   pixrst_a row0_a vddl vss sg13g2_mux2_1
+xarst0  prst0_d  sel_a    free0    vddl vss sg13g2_and2_1
+xarst1  prst1_d  sel_a    free1    vddl vss sg13g2_and2_1
 
 * ------------------------------------------------------------------------------
 * Line drivers
@@ -92,7 +98,12 @@ xdsel0  sel0n_d  sel0_n   vddl vdda vss rowdriver
 xdsel1  sel1n_d  sel1_n   vddl vdda vss rowdriver
 xdrst0  prst0_d  prst0_n  vddl vdda vss resetdriver
 xdrst1  prst1_d  prst1_n  vddl vdda vss resetdriver
-xdrow   row0     row0_a   vddl vss sg13g2_buf_1
+
+* row0 gives the benches the read row's pixel. It is latched while shs is
+* high, so the shutter's address does not show on it, and cleared in reset,
+* so that it powers up in a known state.
+xishs   shs_n    shs_a             vddl vss sg13g2_inv_1
+xlrow   row0     row0_a   shs_n    rst_n    vddl vss sg13g2_dllrq_1
 
 * estimated wire loads
 cwsel0  sel0_n   vss      50f

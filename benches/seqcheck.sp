@@ -103,6 +103,8 @@ let period_min = 1
 let period_max = 0
 let alternating = 0
 let wrong_reset = 0
+let shutters = 0
+let held = 0
 let row = 1
 while row le rows
   let next_row = row + 1
@@ -116,27 +118,86 @@ while row le rows
   let t_probe = t_start + 1u
   meas tran row0_level find v(row0) at=$&t_probe >> measures.log
 
-  * the read pixel follows row0, the other one is left alone
+  * The read pixel follows row0, the read row latched while shs is high. The
+  * other pixel is held in reset from the row's second tick to the end of the
+  * read pixel's reset, then addressed alone for its shutter: selected, reset
+  * and released before it is deselected, and left alone after it.
   if row0_level gt logic_mid
+    let pixel = 1
+  else
+    let pixel = 0
+  end
+  * an edge that never comes leaves these, which fail the row
+  let read_sel_off = 0
+  let shutter_rst_fall = 1
+  let shutter_rst_off = 1
+  let shutter_sel_off = 0
+  let shutter_sel_max = 1
+  let shutter_read_min = 0
+  if pixel eq 1
     meas tran t_rst_fall when v(prst1_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
     meas tran t_rst_rise when v(prst1_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
     meas tran t_rst_off when v(prst1_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_max max v(sel1_n) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_min min v(sel0_n) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_rst_min min v(prst0_n) from=$&t_start to=$&t_end >> measures.log
+    meas tran read_sel_off when v(sel1_n)=$&low rise=1 td=$&t_rst_fall >> measures.log
+    meas tran read_early_max max v(sel1_n) from=$&t_start to=$&t_rst_rise >> measures.log
+    let t_held = t_start + 200n
+    let t_unheld = t_rst_rise - 50n
+    meas tran held_max max v(prst0_n) from=$&t_held to=$&t_unheld >> measures.log
+    meas tran before_sel_min min v(sel0_n) from=$&t_start to=$&t_unheld >> measures.log
+    let t_shutter = t_rst_rise + 50n
+    meas tran shutter_rst_fall when v(prst0_n)=$&mid fall=1 td=$&t_shutter >> measures.log
+    meas tran shutter_rst_off when v(prst0_n)=$&high rise=1 td=$&shutter_rst_fall >> measures.log
+    meas tran shutter_sel_off when v(sel0_n)=$&low rise=1 td=$&shutter_rst_fall >> measures.log
+    let t_selected = shutter_rst_fall - 50n
+    let t_after = shutter_sel_off + 100n
+    meas tran shutter_sel_max max v(sel0_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
+    meas tran shutter_read_min min v(sel1_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
+    meas tran read_late_max max v(sel1_n) from=$&t_after to=$&t_end >> measures.log
+    let t_released = t_rst_off + 10n
+    meas tran read_rst_min min v(prst1_n) from=$&t_released to=$&t_end >> measures.log
+    meas tran after_sel_min min v(sel0_n) from=$&t_after to=$&t_end >> measures.log
+    meas tran after_rst_min min v(prst0_n) from=$&t_after to=$&t_end >> measures.log
   else
     meas tran t_rst_fall when v(prst0_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
     meas tran t_rst_rise when v(prst0_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
     meas tran t_rst_off when v(prst0_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_max max v(sel0_n) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_min min v(sel1_n) from=$&t_start to=$&t_end >> measures.log
-    meas tran other_rst_min min v(prst1_n) from=$&t_start to=$&t_end >> measures.log
+    meas tran read_sel_off when v(sel0_n)=$&low rise=1 td=$&t_rst_fall >> measures.log
+    meas tran read_early_max max v(sel0_n) from=$&t_start to=$&t_rst_rise >> measures.log
+    let t_held = t_start + 200n
+    let t_unheld = t_rst_rise - 50n
+    meas tran held_max max v(prst1_n) from=$&t_held to=$&t_unheld >> measures.log
+    meas tran before_sel_min min v(sel1_n) from=$&t_start to=$&t_unheld >> measures.log
+    let t_shutter = t_rst_rise + 50n
+    meas tran shutter_rst_fall when v(prst1_n)=$&mid fall=1 td=$&t_shutter >> measures.log
+    meas tran shutter_rst_off when v(prst1_n)=$&high rise=1 td=$&shutter_rst_fall >> measures.log
+    meas tran shutter_sel_off when v(sel1_n)=$&low rise=1 td=$&shutter_rst_fall >> measures.log
+    let t_selected = shutter_rst_fall - 50n
+    let t_after = shutter_sel_off + 100n
+    meas tran shutter_sel_max max v(sel1_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
+    meas tran shutter_read_min min v(sel0_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
+    meas tran read_late_max max v(sel0_n) from=$&t_after to=$&t_end >> measures.log
+    let t_released = t_rst_off + 10n
+    meas tran read_rst_min min v(prst0_n) from=$&t_released to=$&t_end >> measures.log
+    meas tran after_sel_min min v(sel1_n) from=$&t_after to=$&t_end >> measures.log
+    meas tran after_rst_min min v(prst1_n) from=$&t_after to=$&t_end >> measures.log
   end
   meas tran t_shr_on when v(shr)=$&low rise=1 td=$&t_shs_fall >> measures.log
+  let read_max = read_early_max
+  if read_late_max gt read_max
+    let read_max = read_late_max
+  end
+  let other_min = before_sel_min
+  if after_sel_min lt other_min
+    let other_min = after_sel_min
+  end
+  let other_rst_min = after_rst_min
+  if read_rst_min lt other_rst_min
+    let other_rst_min = read_rst_min
+  end
 
   * first row after reset reads row 0, then rows alternate
   let expected = (row + 1) % 2
-  if (row0_level gt logic_mid) eq expected
+  if pixel eq expected
     if read_max lt low
       if other_min gt high
         let alternating = alternating + 1
@@ -145,6 +206,25 @@ while row le rows
   end
   if other_rst_min lt high
     let wrong_reset = wrong_reset + 1
+  end
+  if held_max lt low
+    let held = held + 1
+  end
+
+  * the shutter's pixel is addressed alone through its reset and released
+  * before it is deselected, and the read pixel before the shutter
+  if shutter_sel_max lt low
+    if shutter_read_min gt high
+      if shutter_sel_off gt shutter_rst_off
+        let shutters = shutters + 1
+      end
+    end
+  end
+  if shutter_sel_off - shutter_rst_off lt release_margin
+    let release_margin = shutter_sel_off - shutter_rst_off
+  end
+  if read_sel_off - t_rst_off lt release_margin
+    let release_margin = read_sel_off - t_rst_off
   end
 
   if t_shs_fall - t_shs_rise lt shs_width
@@ -158,6 +238,9 @@ while row le rows
   end
   if t_rst_fall - t_shs_fall lt shs_to_reset
     let shs_to_reset = t_rst_fall - t_shs_fall
+  end
+  if shutter_rst_fall - t_shs_fall lt shs_to_reset
+    let shs_to_reset = shutter_rst_fall - t_shs_fall
   end
   if t_shr_rise - t_rst_rise lt reset_to_shr
     let reset_to_shr = t_shr_rise - t_rst_rise
@@ -179,7 +262,10 @@ end
 * is judged from the end of the supply ramp, as the power-on figures are,
 * because the shifters' outputs sit at half of a supply of a few hundred mV
 * early in the ramp (0.15 V with the logic at 1.08 V under VDD at 1.32 V).
-let reset_on = ((v(prst0_n) lt high) + (v(prst1_n) lt high)) gt 0
+* A pixel counts while its select line is below mid-supply, because the
+* pixel that is not addressed is held in reset through the signal sample and
+* takes no part in it.
+let reset_on = (((v(prst0_n) lt high) * (v(sel0_n) lt mid)) + ((v(prst1_n) lt high) * (v(sel1_n) lt mid))) gt 0
 let sample_on = ((v(shs) gt low) + (v(shr) gt low)) gt 0
 let both_samples = (v(shs) gt low) * (v(shr) gt low)
 let supplied = time ge 1.05e-6
@@ -220,6 +306,8 @@ echo "shs_to_reset_ns = $&shs_to_reset_ns"
 echo "reset_to_shr_ns = $&reset_to_shr_ns"
 echo "release_margin_ns = $&release_margin_ns"
 echo "sel_alternating_rows = $&alternating"
+echo "held_rows = $&held"
+echo "shutter_rows = $&shutters"
 echo "wrong_pixel_resets = $&wrong_reset"
 echo "overlap_violations = $&overlap_violations"
 echo "reset_hold_max_v = $&reset_hold_max_v"

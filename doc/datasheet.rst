@@ -127,11 +127,14 @@ rst_n     input     reset, asserted at once, released through two flip-flops
 en        input     enables frames while high, through two flip-flops, standby while low
 start     input     a rising edge begins a frame, through two flip-flops
 sel       output    column driven, high from the lead-in to the frame's last row
-pix_rst_n output    pixel reset, active low, held low in reset and standby
+pix_rst_n output    pixel reset of the addressed row, active low, held low in reset and standby
 shs       output    signal sample
 shr       output    reset sample
 stby      output    high in reset and between frames
-row[7:0]  output    row counter, advanced at tick 0 of each row, 0 in the lead-in
+row[7:0]  output    addressed row: the read row, advanced at tick 0 of each row, and the
+                    next row (0 after the last) from tick 36 to tick 39, its shutter
+hold      output    every row but the addressed one held in reset, ticks 1 to 34, and in
+                    reset and standby
 ========= ========= ==========================================================
 
 3. Operating conditions
@@ -180,42 +183,62 @@ two clocks after it is seen, through its synchroniser.
 ==== ==========================================================
 Tick Event
 ==== ==========================================================
-0    row advances to the next pixel, shs rises
+0    row advances to the read row, shs rises
+1    hold rises, every other row held in reset
 30   shs falls, signal sampled 3 us after the column step
-31   pix_rst_n falls, hard reset of the photodiode
-35   pix_rst_n rises, the reset line is released over about 50 ns
-36   shr rises
+31   pix_rst_n falls, hard reset of the read row's photodiode
+35   pix_rst_n rises, the reset line is released over about 50 ns,
+     and hold falls
+36   row addresses the next row, the shutter
+37   pix_rst_n falls, the next row's photodiode reset again
+39   pix_rst_n rises, the next row's pixel is released
+40   row addresses the read row again
+41   shr rises
 66   shr falls, reset sampled 3.1 us after the reset ends
 ==== ==========================================================
 
 The pixel read at a row therefore gives its signal at tick 30 and, after
 its reset, its reset level at tick 66, and the CDS output of that row is
-hold_rst minus hold_sig. Each pixel integrates for the 7 us in which the
-other row is read. The reset line's slow release lets the reset switch's
-channel charge drain to VDD, which keeps the photodiode's kick at ff_hot near
-39 mV instead of 95 mV (pixel bench, schematic). shr therefore rises one tick
-after the reset ends.
+hold_rst minus hold_sig. The reset line's slow release lets the reset
+switch's channel charge drain to VDD, which keeps the photodiode's kick at
+ff_hot near 39 mV instead of 95 mV (pixel bench, schematic). shr rises one
+tick after the read row is addressed again.
+
+The row decoder beside the array selects the row that row addresses while
+sel is high. The addressed row's pixel follows pix_rst_n, every other row's
+pixel is held in reset while hold is high and left released while it is
+low, and every row's pixel is held in reset while sel is low. Each row's
+shutter therefore finds the next row's pixel at VDD, resets it again while
+it is selected alone, releases it at tick 39 and deselects it one tick
+later. Both releases of a row start from the reset level, so neither
+depends on the light of another row. Every pixel is released selected
+alone and deselected once before each of its samples, so CDS cancels the
+kick that deselection gives its photodiode. A pixel integrates from its
+shutter's release at tick 39 of the row before its read to its signal
+sample at tick 30, 61 ticks in every row of every frame, and through its
+own reset sample from tick 35 to tick 66.
 
 Rows come in frames. A start pulse, through its own two-flop synchroniser,
 begins a frame of ROWS rows (a parameter of 1 to 255, 120 by default) when
 en is high, and the sequencer returns to standby after the last row. The
 modes are given in the table below.
 
-========== ==== ==== ========= ============================================
-Mode       stby sel  pix_rst_n Column
-========== ==== ==== ========= ============================================
-reset      1    0    0         asleep, every pixel held in reset
-standby    1    0    0         asleep, every pixel held in reset
-lead-in    0    1    0, then 1 waking onto row 0's pixel held in reset
-row        0    1    pulse     reading, as in the row table above
-========== ==== ==== ========= ============================================
+========== ==== ==== ========== ============================================
+Mode       stby sel  pix_rst_n  Column
+========== ==== ==== ========== ============================================
+reset      1    0    0          asleep, every pixel held in reset
+standby    1    0    0          asleep, every pixel held in reset
+lead-in    0    1    0, pulse   waking onto the last row's pixel held in reset
+row        0    1    two pulses reading, as in the row table above
+========== ==== ==== ========== ============================================
 
 stby falls on the clock after a start is seen, and the lead-in row begins.
-It selects row 0 with its pixel held in reset until tick 35, where every row
-releases its pixel, and closes neither sample. The column and the buffer
-therefore wake onto a still level, and the first row's pixel integrates
-exactly as long as in any other row. Row 0 begins 70 clocks after stby
-falls, and its signal is sampled 10 us after it. After the last row's tick
+It is a row of the last row's number that closes neither sample, and it
+holds every pixel in reset until tick 35, so the column and the buffer wake
+onto a still level. Its shutter releases row 0 at tick 39, as every row's
+shutter releases the next row, so the first row's pixel integrates exactly
+as long as in any other row. Row 0 begins 70 clocks after stby falls, and
+its signal is sampled 10 us after it. After the last row's tick
 69, stby rises on the same clock as sel and pix_rst_n fall.
 
 A start during a frame is kept, and the next frame follows the last row at
@@ -309,8 +332,9 @@ devices sit at the row ends, outside the dummies.
 ---------------
 
 model/column.sv is a real-number model of the column for simulation. It
-takes the sequencer's sel, pix_rst_n, shs and shr, the pixel row and a
-photocurrent, and gives both held levels and their difference. It steps
+takes the sequencer's sel, pix_rst_n, hold, shs, shr and stby, the
+addressed row's pixel and each pixel's photocurrent, and gives both held
+levels and their difference. Its decoder is the bench column's of section 5. It steps
 every 1 ns by the equations below, in which d = pd_reset_v - pd is the
 photodiode's drop below its reset level.
 
@@ -367,11 +391,14 @@ stage, fitted by Levenberg-Marquardt on each row's whole output and hold.
 The column's time constant comes from the read photodiode's settling after
 each reselection, where it floats as it does in the column. The standby deck reads
 three rows of one pixel, stands by for 60 us and wakes, for the supply
-currents awake and in standby and the wake times. The bench then runs
-the model in Icarus and the transistor column in ngspice over the column
-bench's rows, and prints the worst difference of the settled CDS output
-(model.cds_diff_mv) and of the signal hold 0.3, 0.6 and 1.0 us after each
-judged row's step (model.dyn_diff_mv) beside every parameter.
+currents awake and in standby and the wake times, the pixel's after 60 us
+of standby. The bench then runs the model in Icarus and the transistor
+column in ngspice over the column bench's rows, and prints the worst
+difference of the settled CDS output (model.cds_diff_mv) and of the signal
+hold 0.3, 0.6 and 1.0 us after each judged row's step (model.dyn_diff_mv)
+beside every parameter. It runs both over the frame bench's two frames as
+well, and prints the worst difference of every row's CDS output there,
+first reads after standby included (model.frame_diff_mv).
 
 The table below gives the parameters by corner.
 

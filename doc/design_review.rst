@@ -390,15 +390,13 @@ buffer extracted, as each place says.
        CDS, about 2.4 mV at ff_hot for 5 us more.
      - Serious
      - Every pixel is held in reset through standby. stby falls one whole
-       row before the first read, and that lead-in row selects the first
-       row with its pixel in reset until tick 35, the tick at which every
-       row releases its pixel, so the first pixel integrates exactly as a
-       steady row's. A lead-in that instead selected another row released
-       the first pixel while the column rose from ground, which lifted it
-       by 147 mV (doc/failures.rst, note 8.5).
-     - Row first_row at every corner, on one pixel read in every row under
-       steady light; the sequencer's bench, which checks every row's CDS
-       after standby with the model.
+       row before the first read. That lead-in row holds every pixel in
+       reset until tick 35, and its shutter releases the first row at
+       tick 39, as every row's shutter releases the next row, so every
+       pixel integrates for 61 ticks before its read.
+     - Row first_row at every corner, on the two-pixel column under steady
+       light, dark and lit; row model_frames at tt; the sequencer's bench,
+       which checks every row's CDS after standby with the model.
    * - H3
      - Wake had no budget and no margin: charging the bias gates from the
        reference, c2, the output's slew from ground and final settling add
@@ -422,6 +420,12 @@ buffer extracted, as each place says.
        255.
      - Rows power_low and column_current; tests/test_logic.py, which
        compiles ROWS of 0 and 256 and expects both to fail.
+   * - H5
+     - Rows the lead-in passes over were released deselected as the column
+       woke from ground, and read a dark pixel 163 mV off at tt.
+     - Serious
+     - A shutter releases each row selected alone, one row before its read.
+     - Rows first_row and model_frames.
 
 6.1 Standby current by device
 .............................
@@ -433,8 +437,8 @@ sources, output stage) and gate current into the nodes held at VDD. The
 whole column draws 11.6 nA there, against the 20 nA row, and the frame
 bench gives the same on the schematic. The pixels are not in it: each pixel
 held in reset, with its follower's gate at VDD over a grounded column, draws
-a further 3.1 nA at ff_hot and 0.57 nA at tt from its own supply (frame
-bench, schematic), which the model counts in the average power.
+a further current from its own supply (datasheet, section 1), which the
+model counts in the average power.
 
 .. include:: standby_budget.rst
 

@@ -446,16 +446,15 @@ that are not kept, as each note says.
    released the first row's pixel as the lead-in began. The column rose from
    ground to the reset level within 100 ns of the release and lifted that
    photodiode by 147 mV through its follower's channel, as in note 7.2, and
-   the first row's CDS was 167 mV off a steady row's at tt. The lead-in now
-   selects the first row itself and holds its pixel in reset until tick 35,
-   so the column and the buffer wake onto a still level and the pixel is
-   released as in every row. first_row_mv is then 0.04 mV at tt.
+   the first row's CDS was 167 mV off a steady row's at tt. The lead-in was
+   made to select the first row itself and hold its pixel in reset until
+   tick 35, which mended the first row alone (note 8.9).
 
 8.6 Follower gate leakage of a pixel held in reset
    A pixel held in reset has its follower's gate at VDD and its channel at
-   the grounded column, and the gate tunnels about 0.27 nA at tt and 2.8 nA
-   at ff_hot. The frame bench takes the pixels from their own supply, and
-   the model adds 120 of them to the average power.
+   the grounded column, and the gate tunnels into it (the figure is in the
+   datasheet's features). The frame bench takes the pixels from their own
+   supply, and the model adds 120 of them to the average power.
 
 8.7 Sample edges in the wake figure
    The frame bench judges the lead-in's output against the same tick of a
@@ -474,3 +473,41 @@ that are not kept, as each note says.
    development only). The block run now rests for the column's 7 us rows,
    the first stage saturates as its pair's tanh with its own lag, and the
    output node carries the Miller capacitor's current, which gives 0.94 mV.
+
+8.9 First reads after standby of the rows that the lead-in passes over
+   The frame bench read one pixel in every row, so it never released a row
+   while the row was deselected. On the two-pixel column, with the decoder
+   resetting a pixel only while its row is selected, every row but row 0 was
+   released as stby fell and the column rose from ground, which lifted its
+   photodiode above VDD through its follower's channel. Such a pixel also
+   missed the kick of its deselection, which CDS cancels only for a pixel
+   released while selected. At tt on the extracted buffer the dark pixel 1
+   read -162.4 mV on its first read after standby against 1.35 mV on its
+   second, and the lit one 134.7 mV against 229.4 mV (frame bench). A first
+   mend reset and released the next row beside the read row, both selected.
+   It met first_row at tt (0.21 mV), but each release then shared the
+   column's current with another row, which lowered the reset level by 5 mV
+   at tt (column bench). A pixel's dark level would then move with the
+   thresholds of its two neighbours in an array, about 1 mV sigma by an
+   estimate from that shift and the follower's threshold mismatch, which
+   the two-pixel column cannot show. A second mend addressed the next row
+   alone between the signal sample and the read row's reset. Its release
+   came 200 ns after the column had left the read row's signal level, and
+   the column settles with a time constant near 77 ns there, so a dark
+   pixel read 0.65 mV more after a row held in reset than after a row lit to
+   80 mV (frame bench at tt, a crosstalk of about 0.5%). Every row but the
+   addressed one is now held in reset until the read row's reset ends, and
+   the shutter then addresses the next row alone, at VDD, so neither
+   release starts from another row's level. first_row_mv is then 0.06,
+   0.38, 0.14 and 0.06 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim
+   signoff/readout.toml frame --corner C`, buffer extracted).
+
+8.10 First row after standby at ss_cold
+   At ss_cold the first read of row 0 after standby lies 0.38 mV above its
+   second read, against 0.06 mV at tt. The lead-in's shutter releases row 0
+   3.9 us after stby falls, while the buffer is still waking (its output
+   settles within 1 mV at 5.7 us there), and the current into the buffer's
+   input moves the column that the released photodiode sees. In a copy of
+   the frame bench at ss_cold whose buffer and buffer reference are kept out
+   of standby, the same figure is 0.04 mV. The row keeps 0.62 mV of margin,
+   so the lead-in stays one row long.

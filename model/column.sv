@@ -12,8 +12,10 @@ module column_model #(
     input  logic       shs,
     input  logic       shr,
     input  logic       row0,
+    input  logic       hold,
     input  logic       stby,
-    input  real        light,
+    input  real        light0,
+    input  real        light1,
     output real        pd0,
     output real        pd1,
     output real        column,
@@ -354,9 +356,10 @@ module column_model #(
     // State
     // ------------------------------------------------------------------------------
 
-    // The decoder reads pixel row0 while sel is high, which drives that
-    // pixel's sel_n line low, and resets a pixel only while the other one is
-    // not selected. Each pixel integrates while the other one is read.
+    // The decoder addresses pixel row0 while sel is high, which drives that
+    // pixel's sel_n line low. The addressed pixel is reset while pix_rst_n is
+    // low and the other one while hold is high, and both while sel is low.
+    // Each pixel integrates its own photocurrent.
     logic reset0;
     logic reset1;
     logic read0;
@@ -364,8 +367,8 @@ module column_model #(
 
     assign read0  = sel && !row0;
     assign read1  = sel && row0;
-    assign reset0 = !pix_rst_n && !read1;
-    assign reset1 = !pix_rst_n && !read0;
+    assign reset0 = !sel || (read0 ? !pix_rst_n : hold);
+    assign reset1 = !sel || (read1 ? !pix_rst_n : hold);
 
     string params_path;
     real   dt;
@@ -408,11 +411,11 @@ module column_model #(
             if (reset0)
                 pd0 = pd_reset_v;
             else
-                pd0 = pd0 - ((row0 ? light : 0.0) + dark(pd0)) * dt / pd_capacitance(pd0);
+                pd0 = pd0 - (light0 + dark(pd0)) * dt / pd_capacitance(pd0);
             if (reset1)
                 pd1 = pd_reset_v;
             else
-                pd1 = pd1 - ((row0 ? 0.0 : light) + dark(pd1)) * dt / pd_capacitance(pd1);
+                pd1 = pd1 - (light1 + dark(pd1)) * dt / pd_capacitance(pd1);
 
             // column line, pulled down by the column source when no pixel drives it
             if (stby === 1'b1)

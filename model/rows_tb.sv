@@ -20,6 +20,7 @@ module column_rows_tb;
     logic       shs;
     logic       shr;
     logic [7:0] row;
+    logic       hold;
 
     real light = 0.0;
     real pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
@@ -42,8 +43,17 @@ module column_rows_tb;
         .shs       (shs),
         .shr       (shr),
         .stby      (),
-        .row       (row)
+        .row       (row),
+        .hold      (hold)
     );
+
+    // Each pixel is lit only while the other one is read, as on transistors,
+    // where row0 is the read row latched while shs is high.
+    logic read_row0 = 1'b0;
+
+    always_latch
+        if (shs)
+            read_row0 = row[0];
 
     column_model model (
         .sel       (sel),
@@ -51,8 +61,10 @@ module column_rows_tb;
         .shs       (shs),
         .shr       (shr),
         .row0      (row[0]),
+        .hold      (hold),
         .stby      (1'b0),
-        .light     (light),
+        .light0    (read_row0 ? light : 0.0),
+        .light1    (read_row0 ? 0.0 : light),
         .pd0       (pd0),
         .pd1       (pd1),
         .column    (column),

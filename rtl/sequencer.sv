@@ -16,7 +16,8 @@ module sequencer #(
     output logic       shs,
     output logic       shr,
     output logic       stby,
-    output logic [7:0] row
+    output logic [7:0] row,
+    output logic       hold
 );
 
     if (ROWS < 1 || ROWS > 255) begin : rows_check
@@ -27,13 +28,18 @@ module sequencer #(
     // Row timing in clock ticks
     // ------------------------------------------------------------------------------
 
-    localparam logic [6:0] LAST_TICK  = 7'd69;
-    localparam logic [6:0] SHS_FALL   = 7'd30;
-    localparam logic [6:0] RESET_FALL = 7'd31;
-    localparam logic [6:0] RESET_RISE = 7'd35;
-    localparam logic [6:0] SHR_RISE   = 7'd36;
-    localparam logic [6:0] SHR_FALL   = 7'd66;
-    localparam logic [7:0] LAST_ROW   = 8'(ROWS - 1);
+    localparam logic [6:0] LAST_TICK     = 7'd69;
+    localparam logic [6:0] HOLD_RISE     = 7'd1;
+    localparam logic [6:0] SHS_FALL      = 7'd30;
+    localparam logic [6:0] RESET_FALL    = 7'd31;
+    localparam logic [6:0] RESET_RISE    = 7'd35;
+    localparam logic [6:0] SHUTTER_START = 7'd36;
+    localparam logic [6:0] SHUTTER_FALL  = 7'd37;
+    localparam logic [6:0] SHUTTER_RISE  = 7'd39;
+    localparam logic [6:0] SHUTTER_END   = 7'd40;
+    localparam logic [6:0] SHR_RISE      = 7'd41;
+    localparam logic [6:0] SHR_FALL      = 7'd66;
+    localparam logic [7:0] LAST_ROW      = 8'(ROWS - 1);
 
     // ------------------------------------------------------------------------------
     // Reset synchronizer
@@ -98,80 +104,100 @@ module sequencer #(
     logic       lead_in;
     logic       pending;
     logic [6:0] tick;
+    logic [7:0] read_row;
 
     logic       next_stby;
     logic       next_lead_in;
     logic       next_pending;
     logic [6:0] next_tick;
-    logic [7:0] next_row;
+    logic [7:0] next_read_row;
 
-    // A frame begins with a lead-in row that selects row 0 and holds its
-    // pixel in reset while the column and buffer wake onto its level. The
-    // pixel is released at tick 35 as in every row, so it integrates exactly
-    // as long as a pixel released in the row before its read. Rows 0 to
+    // A frame begins with a lead-in row, a row of the last row's number
+    // without samples, whose pixel is held in reset until tick 35 so that
+    // the column and buffer wake onto the reset level. Its shutter releases
+    // row 0, as every row's shutter releases the next row. Rows 0 to
     // ROWS - 1 follow. A request during a frame is held and begins the next
     // frame straight after the last row.
     always_comb begin
-        next_stby    = stby;
-        next_lead_in = lead_in;
-        next_pending = pending;
-        next_tick    = tick;
-        next_row     = row;
+        next_stby     = stby;
+        next_lead_in  = lead_in;
+        next_pending  = pending;
+        next_tick     = tick;
+        next_read_row = read_row;
 
         if (!enable) begin
-            next_stby    = 1'b1;
-            next_lead_in = 1'b0;
-            next_pending = 1'b0;
-            next_tick    = 7'd0;
-            next_row     = 8'd0;
+            next_stby     = 1'b1;
+            next_lead_in  = 1'b0;
+            next_pending  = 1'b0;
+            next_tick     = 7'd0;
+            next_read_row = 8'd0;
         end else if (stby) begin
-            next_tick    = 7'd0;
-            next_row     = 8'd0;
+            next_tick     = 7'd0;
+            next_read_row = 8'd0;
             if (request) begin
-                next_stby    = 1'b0;
-                next_lead_in = 1'b1;
+                next_stby     = 1'b0;
+                next_lead_in  = 1'b1;
+                next_read_row = LAST_ROW;
             end
         end else if (tick != LAST_TICK) begin
             next_tick    = tick + 7'd1;
             next_pending = pending || request;
         end else if (lead_in) begin
-            next_lead_in = 1'b0;
-            next_pending = pending || request;
-            next_tick    = 7'd0;
-            next_row     = 8'd0;
-        end else if (row != LAST_ROW) begin
-            next_pending = pending || request;
-            next_tick    = 7'd0;
-            next_row     = row + 8'd1;
+            next_lead_in  = 1'b0;
+            next_pending  = pending || request;
+            next_tick     = 7'd0;
+            next_read_row = 8'd0;
+        end else if (read_row != LAST_ROW) begin
+            next_pending  = pending || request;
+            next_tick     = 7'd0;
+            next_read_row = read_row + 8'd1;
         end else if (pending || request) begin
-            next_lead_in = 1'b1;
-            next_pending = 1'b0;
-            next_tick    = 7'd0;
-            next_row     = 8'd0;
+            next_lead_in  = 1'b1;
+            next_pending  = 1'b0;
+            next_tick     = 7'd0;
+            next_read_row = LAST_ROW;
         end else begin
-            next_stby    = 1'b1;
-            next_tick    = 7'd0;
-            next_row     = 8'd0;
+            next_stby     = 1'b1;
+            next_tick     = 7'd0;
+            next_read_row = 8'd0;
         end
     end
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            lead_in <= 1'b0;
-            pending <= 1'b0;
-            tick    <= 7'd0;
-            row     <= 8'd0;
+            lead_in  <= 1'b0;
+            pending  <= 1'b0;
+            tick     <= 7'd0;
+            read_row <= 8'd0;
         end else begin
-            lead_in <= next_lead_in;
-            pending <= next_pending;
-            tick    <= next_tick;
-            row     <= next_row;
+            lead_in  <= next_lead_in;
+            pending  <= next_pending;
+            tick     <= next_tick;
+            read_row <= next_read_row;
         end
 
     // ------------------------------------------------------------------------------
     // Registered outputs
     // ------------------------------------------------------------------------------
 
+    // The row decoder resets the addressed row's pixel while pix_rst_n is
+    // low, and every other row's while hold is high. The read row is reset
+    // and released as before. hold then lets the others go, and row
+    // addresses the next row alone for its shutter: its pixel, held at VDD,
+    // is reset again for two ticks, so that the column settles from its
+    // small step, and released a tick before it is deselected. Both
+    // releases start from the reset level, so neither depends on the light
+    // of another row, and every pixel is released selected alone and
+    // deselected once before each sample, so CDS cancels the kick of its
+    // deselection. The last row's shutter takes row 0, which the next
+    // lead-in resets again. hold rises a tick after the row advances, so
+    // that the new read row is never held.
+    logic       shutter;
+    logic [7:0] shutter_row;
+
+    assign shutter     = next_tick >= SHUTTER_START && next_tick < SHUTTER_END;
+    assign shutter_row = (next_read_row == LAST_ROW) ? 8'd0 : next_read_row + 8'd1;
+
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             stby      <= 1'b1;
@@ -179,26 +205,36 @@ module sequencer #(
             pix_rst_n <= 1'b0;
             shs       <= 1'b0;
             shr       <= 1'b0;
+            row       <= 8'd0;
+            hold      <= 1'b1;
         end else if (next_stby) begin
             stby      <= 1'b1;
             sel       <= 1'b0;
             pix_rst_n <= 1'b0;
             shs       <= 1'b0;
             shr       <= 1'b0;
+            row       <= 8'd0;
+            hold      <= 1'b1;
         end else if (next_lead_in) begin
             stby      <= 1'b0;
             sel       <= 1'b1;
-            pix_rst_n <= next_tick >= RESET_RISE;
+            pix_rst_n <= !(next_tick < RESET_RISE || next_tick >= SHUTTER_FALL && next_tick < SHUTTER_RISE);
             shs       <= 1'b0;
             shr       <= 1'b0;
+            row       <= shutter ? shutter_row : next_read_row;
+            hold      <= next_tick < RESET_RISE;
         end else begin
             stby      <= 1'b0;
             sel       <= 1'b1;
-            pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < RESET_RISE);
+            pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < RESET_RISE
+                           || next_tick >= SHUTTER_FALL && next_tick < SHUTTER_RISE);
             shs       <= next_tick < SHS_FALL;
             // The reset line is released slowly to spare the photodiode
-            // the reset switch's kick, so shr waits one tick for it.
+            // the reset switch's kick, so shr waits one tick after the read
+            // row is addressed again.
             shr       <= next_tick >= SHR_RISE && next_tick < SHR_FALL;
+            row       <= shutter ? shutter_row : next_read_row;
+            hold      <= next_tick >= HOLD_RISE && next_tick < RESET_RISE;
         end
 
 endmodule

@@ -21,6 +21,7 @@ module sequencer_reset_tb;
     logic       shr;
     logic       stby;
     logic [7:0] row;
+    logic       hold;
 
     int unknowns = 0;
     int wrong    = 0;
@@ -36,7 +37,8 @@ module sequencer_reset_tb;
         .shs       (shs),
         .shr       (shr),
         .stby      (stby),
-        .row       (row)
+        .row       (row),
+        .hold      (hold)
     );
 
     always #(PERIOD / 2) clk = !clk;
@@ -49,7 +51,7 @@ module sequencer_reset_tb;
     // start synchronizers are included because en and start are unknown while
     // the reset holds.
     function automatic bit any_unknown();
-        return (^{sel, pix_rst_n, shs, shr, stby, row, dut.enable_sync, dut.start_sync, dut.start_last})
+        return (^{sel, pix_rst_n, shs, shr, stby, row, hold, dut.enable_sync, dut.start_sync, dut.start_last})
                === 1'bx;
     endfunction
 
@@ -57,18 +59,18 @@ module sequencer_reset_tb;
         checked++;
         if (any_unknown()) begin
             unknowns++;
-            $display({"unknown value %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b ",
+            $display({"unknown value %s at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b hold=%b ",
                       "enable_sync=%b start_sync=%b start_last=%b"},
-                     phase, $time, sel, pix_rst_n, shs, shr, stby, row, dut.enable_sync, dut.start_sync,
+                     phase, $time, sel, pix_rst_n, shs, shr, stby, row, hold, dut.enable_sync, dut.start_sync,
                      dut.start_last);
         end
     endtask
 
     task automatic check_reset_values();
-        if ({sel, pix_rst_n, shs, shr, stby, row} !== {1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 8'd0}) begin
+        if ({sel, pix_rst_n, shs, shr, stby, row, hold} !== {1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 8'd0, 1'b1}) begin
             wrong++;
-            $display("wrong reset value at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b",
-                     $time, sel, pix_rst_n, shs, shr, stby, row);
+            $display("wrong reset value at %0d ns: sel=%b pix_rst_n=%b shs=%b shr=%b stby=%b row=%b hold=%b",
+                     $time, sel, pix_rst_n, shs, shr, stby, row, hold);
         end
     endtask
 

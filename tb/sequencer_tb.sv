@@ -15,7 +15,6 @@ module sequencer_tb #(
     localparam int  HOLD_TICKS = 3;
     localparam real NEAR_NS    = 0.010;
     localparam real READ_NS    = 200.0;
-    localparam real ROW_S      = ROW_TICKS * PERIOD_NS * 1.0e-9;
     localparam real TICK_S     = PERIOD_NS * 1.0e-9;
 
     // The short run checks edges and counters only, so its model steps once a
@@ -23,25 +22,30 @@ module sequencer_tb #(
     localparam real STEP_NS = SHORT ? PERIOD_NS : 1.0;
 
     // edges within a row, in clock ticks after shs rises
-    localparam int SHS_FALL   = 30;
-    localparam int RESET_FALL = 31;
-    localparam int RESET_RISE = 35;
-    localparam int SHR_RISE   = 36;
-    localparam int SHR_FALL   = 66;
+    localparam int HOLD_RISE     = 1;
+    localparam int SHS_FALL      = 30;
+    localparam int RESET_FALL    = 31;
+    localparam int RESET_RISE    = 35;
+    localparam int SHUTTER_START = 36;
+    localparam int SHUTTER_FALL  = 37;
+    localparam int SHUTTER_RISE  = 39;
+    localparam int SHUTTER_END   = 40;
+    localparam int SHR_RISE      = 41;
+    localparam int SHR_FALL      = 66;
 
-    // dark windows, from the end of a pixel's reset to its signal sample
-    localparam int STEADY_DARK      = 2 * ROW_TICKS - RESET_RISE + SHS_FALL;
-    localparam int FIRST_DARK       = ROW_TICKS - RESET_RISE + SHS_FALL;
-    localparam int SECOND_DARK      = 2 * ROW_TICKS + SHS_FALL;
-    localparam int BACK_SECOND_DARK = 3 * ROW_TICKS - RESET_RISE + SHS_FALL;
+    // Every read is exposed from its shutter's release to its signal sample.
+    // Its light falls in the rest of the row before, while the other pixel
+    // is read.
+    localparam int EXPOSURE_TICKS = ROW_TICKS - SHUTTER_RISE + SHS_FALL;
+    localparam int LIGHT_TICKS    = ROW_TICKS - SHUTTER_RISE;
 
     // CDS tolerance against the closed form
     localparam real CDS_ABS = 0.5e-3;
     localparam real CDS_REL = 0.01;
 
     // The bench column holds two pixels. With an odd row count the last row
-    // and row 0 read the same one, and after a back-to-back lead-in row 1's
-    // pixel also takes the last row's light.
+    // and row 0 read the same one, which the lead-in then resets after its
+    // shutter.
     if (!SHORT && ROWS % 2 != 0) begin : rows_check
         $error("sequencer_tb: the full run needs an even row count");
     end
@@ -56,6 +60,7 @@ module sequencer_tb #(
     logic       shr;
     logic       stby;
     logic [7:0] row;
+    logic       hold;
 
     real light = 0.0;
     real pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
@@ -67,13 +72,21 @@ module sequencer_tb #(
 
     sequencer #(.ROWS(ROWS)) sequencer (
         .clk (clk), .rst_n (rst_n), .en (en), .start (start), .sel (sel), .pix_rst_n (pix_rst_n),
-        .shs (shs), .shr (shr), .stby (stby), .row (row)
+        .shs (shs), .shr (shr), .stby (stby), .row (row), .hold (hold)
     );
 
+    // Each pixel is lit only while the other one is read, as the benches'
+    // row0 gives it, the read row latched while shs is high.
+    logic read_row0 = 1'b0;
+
+    always_latch
+        if (shs)
+            read_row0 = row[0];
+
     column_model #(.STEP_NS(STEP_NS)) model (
-        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (shr), .row0 (row[0]), .stby (stby),
-        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
-        .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
+        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (shr), .row0 (row[0]), .hold (hold), .stby (stby),
+        .light0 (read_row0 ? light : 0.0), .light1 (read_row0 ? 0.0 : light), .pd0 (pd0), .pd1 (pd1),
+        .column (column), .buffer (buffer), .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
 
     always #(PERIOD_NS / 2) clk = !clk;
@@ -85,15 +98,14 @@ module sequencer_tb #(
 
     task automatic fail(string what);
         failures++;
-        $display("failure at %0t ns: %s", $time / 1000, what);
+        $display("failure at %0d ns: %s", $time, what);
     endtask
 
     // ------------------------------------------------------------------------------
     // Light of each row and its expected CDS output
     // ------------------------------------------------------------------------------
 
-    // A pixel integrates while the other one is read, so the light given in
-    // row n is read in row n + 1. The lead-in gives row 1's light as well.
+    // The light given in row n is read in row n + 1.
     function automatic real light_of(int read);
         case (read % 5)
             0: return 0.0;
@@ -114,16 +126,18 @@ module sequencer_tb #(
 
     // The follower's static transfer is the model's own, which the model's
     // tests check against its closed form. The signal sample takes the light
-    // of light_rows rows and dark current over dark_ticks. The reset sample
-    // takes dark current from tick 35 to tick 66. The dark current's growth
-    // with the drop is taken at half the light's drop.
-    function automatic real expected_cds(real amperes, int light_rows, int dark_ticks);
+    // over light_ticks and dark current over the whole exposure. The reset
+    // sample takes dark current from its release to shr falling. The dark
+    // current's growth with the drop is taken at the light's mean drop over
+    // the exposure, whose light falls after its first ticks.
+    function automatic real expected_cds(real amperes, int light_ticks);
         real light_charge;
+        real mean_drop;
         real signal_charge;
         real reset_charge;
-        light_charge  = amperes * light_rows * ROW_S;
-        signal_charge = light_charge + (model.i_dark + 0.5 * model.i_dark_slope * drop_of(light_charge))
-                        * dark_ticks * TICK_S;
+        light_charge  = amperes * light_ticks * TICK_S;
+        mean_drop     = drop_of(light_charge) * 0.5 * light_ticks / EXPOSURE_TICKS;
+        signal_charge = light_charge + (model.i_dark + model.i_dark_slope * mean_drop) * EXPOSURE_TICKS * TICK_S;
         reset_charge  = model.i_dark * (SHR_FALL - RESET_RISE) * TICK_S;
         return (1.0 + model.inj_slope) * model.buf_gain
                * (model.follower(model.pd_reset_v - drop_of(reset_charge))
@@ -165,15 +179,39 @@ module sequencer_tb #(
 
     task automatic check_standby(input string what);
         if (stby !== 1'b1 || sel !== 1'b0 || pix_rst_n !== 1'b0 || shs !== 1'b0 || shr !== 1'b0
-            || row !== 8'd0)
-            fail($sformatf("%s: stby %b sel %b pix_rst_n %b shs %b shr %b row %0d", what, stby, sel,
-                           pix_rst_n, shs, shr, row));
+            || row !== 8'd0 || hold !== 1'b1)
+            fail($sformatf("%s: stby %b sel %b pix_rst_n %b shs %b shr %b row %0d hold %b", what, stby, sel,
+                           pix_rst_n, shs, shr, row, hold));
     endtask
+
+    // shutter row of a read row, and the row addressed at a tick
+    function automatic int shutter_of(input int read_row);
+        return (read_row == ROWS - 1) ? 0 : read_row + 1;
+    endfunction
+
+    function automatic int address_of(input int read_row, input int tick);
+        return (tick >= SHUTTER_START && tick < SHUTTER_END) ? shutter_of(read_row) : read_row;
+    endfunction
+
+    function automatic logic reset_of(input int tick);
+        return !(tick >= RESET_FALL && tick < RESET_RISE || tick >= SHUTTER_FALL && tick < SHUTTER_RISE);
+    endfunction
+
+    function automatic logic hold_of(input int tick);
+        return tick >= HOLD_RISE && tick < RESET_RISE;
+    endfunction
+
+    // The lead-in holds its pixel in reset from its start.
+    function automatic logic lead_reset_of(input int tick);
+        return !(tick < RESET_RISE || tick >= SHUTTER_FALL && tick < SHUTTER_RISE);
+    endfunction
 
     task automatic check_state();
         int tick;
+        int read_row;
         bit frame_end;
         tick      = sequencer.tick;
+        read_row  = sequencer.read_row;
         frame_end = !was_stby && !was_lead_in && was_tick == ROW_TICKS - 1 && was_row == ROWS - 1;
 
         if (stby === 1'b1) begin
@@ -194,14 +232,17 @@ module sequencer_tb #(
                 fail("frame ran on with en low");
 
             if (sequencer.lead_in === 1'b1) begin
-                if (row !== 8'd0 || shs !== 1'b0 || shr !== 1'b0 || pix_rst_n !== (tick >= RESET_RISE))
+                if (row !== 8'(address_of(ROWS - 1, tick)) || read_row != ROWS - 1 || shs !== 1'b0
+                    || shr !== 1'b0 || pix_rst_n !== lead_reset_of(tick) || hold !== (tick < RESET_RISE))
                     fail($sformatf("lead-in row %0d shs %b shr %b pix_rst_n %b at tick %0d", row, shs, shr,
                                    pix_rst_n, tick));
             end else if (sequencer.lead_in === 1'b0) begin
-                if (shs !== (tick < SHS_FALL) || pix_rst_n !== !(tick >= RESET_FALL && tick < RESET_RISE)
-                    || shr !== (tick >= SHR_RISE && tick < SHR_FALL))
-                    fail($sformatf("shs %b pix_rst_n %b shr %b do not match tick %0d", shs, pix_rst_n, shr,
-                                   tick));
+                if (shs !== (tick < SHS_FALL) || pix_rst_n !== reset_of(tick)
+                    || shr !== (tick >= SHR_RISE && tick < SHR_FALL) || hold !== hold_of(tick))
+                    fail($sformatf("shs %b pix_rst_n %b shr %b hold %b do not match tick %0d", shs, pix_rst_n,
+                                   shr, hold, tick));
+                if (row !== 8'(address_of(read_row, tick)))
+                    fail($sformatf("row %0d addressed at tick %0d of row %0d", row, tick, read_row));
             end else begin
                 fail("lead_in unknown");
             end
@@ -215,18 +256,18 @@ module sequencer_tb #(
                 fail($sformatf("tick went from %0d to %0d", was_tick, tick));
             end else if (tick == 0) begin
                 if (was_lead_in) begin
-                    if (sequencer.lead_in !== 1'b0 || row !== 8'd0)
-                        fail($sformatf("lead-in followed by row %0d", row));
+                    if (sequencer.lead_in !== 1'b0 || read_row != 0)
+                        fail($sformatf("lead-in followed by row %0d", read_row));
                 end else if (was_row == ROWS - 1) begin
                     if (!(was_pending || was_request))
                         fail("next frame began without a pending start");
                     if (sequencer.lead_in !== 1'b1)
                         fail("back-to-back frame without its lead-in");
-                end else if (sequencer.lead_in !== 1'b0 || row !== was_row + 1) begin
-                    fail($sformatf("row %0d followed row %0d", row, was_row));
+                end else if (sequencer.lead_in !== 1'b0 || read_row != was_row + 1) begin
+                    fail($sformatf("row %0d followed row %0d", read_row, was_row));
                 end
-            end else if (row !== was_row || sequencer.lead_in !== was_lead_in) begin
-                fail($sformatf("row changed from %0d to %0d at tick %0d", was_row, row, tick));
+            end else if (read_row != was_row || sequencer.lead_in !== was_lead_in) begin
+                fail($sformatf("row changed from %0d to %0d at tick %0d", was_row, read_row, tick));
             end
         end else begin
             fail("stby unknown");
@@ -240,7 +281,7 @@ module sequencer_tb #(
         was_request = sequencer.request;
         was_pending = sequencer.pending;
         was_tick    = sequencer.tick;
-        was_row     = row;
+        was_row     = sequencer.read_row;
     endtask
 
     // The first edge after the reset's release leaves the reset values.
@@ -257,7 +298,7 @@ module sequencer_tb #(
         record_state();
     end
 
-    always @(sel or shs or shr or pix_rst_n or stby or row)
+    always @(sel or shs or shr or pix_rst_n or stby or row or hold)
         if (rst_n && $realtime != edge_time)
             fail("output changed between clock edges");
 
@@ -266,33 +307,43 @@ module sequencer_tb #(
     // ------------------------------------------------------------------------------
 
     // Starts just after the edge that begins the lead-in and ends just after
-    // the edge that begins row 0. Row 0 is selected, shs and shr stay low and
-    // pix_rst_n rises at tick 35 only.
+    // the edge that begins row 0. The last row is addressed, but row 0 from
+    // its shutter's start to its end, shs and shr stay low, and pix_rst_n
+    // rises at tick 35 and pulses low for the shutter's reset.
     task automatic check_lead_in();
         logic reset_before;
+        bit   shutter_seen_rise;
+        bit   reset_seen_fall;
         bit   reset_seen_rise;
 
         if (stby !== 1'b0 || sel !== 1'b1 || pix_rst_n !== 1'b0 || shs !== 1'b0 || shr !== 1'b0
-            || row !== 8'd0)
+            || row !== 8'(ROWS - 1))
             fail($sformatf("lead-in starts with stby %b sel %b pix_rst_n %b shs %b shr %b row %0d", stby, sel,
                            pix_rst_n, shs, shr, row));
 
-        reset_seen_rise = 1'b0;
+        shutter_seen_rise = 1'b0;
+        reset_seen_fall   = 1'b0;
+        reset_seen_rise   = 1'b0;
         for (int tick = 1; tick < ROW_TICKS; tick++) begin
             reset_before = pix_rst_n;
             @(posedge clk);
             #1;
-            if (stby !== 1'b0 || sel !== 1'b1 || row !== 8'd0)
+            if (stby !== 1'b0 || sel !== 1'b1 || row !== 8'(address_of(ROWS - 1, tick)))
                 fail($sformatf("lead-in left at tick %0d: stby %b sel %b row %0d", tick, stby, sel, row));
             if (shs !== 1'b0 || shr !== 1'b0)
                 fail($sformatf("sample in the lead-in at tick %0d", tick));
+            if (hold !== (tick < RESET_RISE))
+                fail($sformatf("lead-in hold %b at tick %0d", hold, tick));
             if (pix_rst_n !== reset_before) begin
                 if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
+                else if (pix_rst_n === 1'b0 && tick == SHUTTER_FALL) reset_seen_fall = 1'b1;
+                else if (pix_rst_n === 1'b1 && tick == SHUTTER_RISE) shutter_seen_rise = 1'b1;
                 else fail($sformatf("lead-in pix_rst_n edge to %b at tick %0d", pix_rst_n, tick));
             end
         end
-        if (!reset_seen_rise)
-            fail("lead-in never released the pixel reset");
+        if (!(reset_seen_rise && reset_seen_fall && shutter_seen_rise))
+            fail($sformatf("lead-in missed a pix_rst_n edge: reset %b, shutter %b/%b", reset_seen_rise,
+                           reset_seen_fall, shutter_seen_rise));
 
         @(posedge clk);
         #1;
@@ -305,12 +356,14 @@ module sequencer_tb #(
     // ------------------------------------------------------------------------------
 
     // Starts just after the clock edge on which the row's shs rose, checks
-    // each edge at its tick and the row counter, and ends just after the edge
-    // that ends the row. The CDS output is read 200 ns after shr falls.
+    // each edge at its tick and the row addressed at every tick, and ends
+    // just after the edge that ends the row. The CDS output is read 200 ns
+    // after shr falls.
     real row_cds;
 
     task automatic check_row(input int expected_row, input int read, input bit last, output real output_cds);
         logic shs_seen_fall, reset_seen_fall, reset_seen_rise, shr_seen_rise, shr_seen_fall;
+        logic shutter_seen_fall, shutter_seen_rise;
         logic shs_before, reset_before, shr_before;
 
         if (shs !== 1'b1)
@@ -323,12 +376,14 @@ module sequencer_tb #(
         // next read's light from this row on
         light = light_of(read + 1);
 
-        shs_seen_fall   = 1'b0;
-        reset_seen_fall = 1'b0;
-        reset_seen_rise = 1'b0;
-        shr_seen_rise   = 1'b0;
-        shr_seen_fall   = 1'b0;
-        row_cds         = 0.0;
+        shs_seen_fall     = 1'b0;
+        reset_seen_fall   = 1'b0;
+        reset_seen_rise   = 1'b0;
+        shr_seen_rise     = 1'b0;
+        shr_seen_fall     = 1'b0;
+        shutter_seen_fall = 1'b0;
+        shutter_seen_rise = 1'b0;
+        row_cds           = 0.0;
         for (int tick = 1; tick < ROW_TICKS; tick++) begin
             shs_before   = shs;
             reset_before = pix_rst_n;
@@ -337,6 +392,9 @@ module sequencer_tb #(
             #1;
             if (sel !== 1'b1 || stby !== 1'b0)
                 fail($sformatf("sel low or stby high at tick %0d", tick));
+            if (row !== 8'(address_of(expected_row, tick)) || hold !== hold_of(tick))
+                fail($sformatf("row %0d addressed, hold %b, at tick %0d of row %0d", row, hold, tick,
+                               expected_row));
             if (shs !== shs_before) begin
                 if (shs === 1'b0 && tick == SHS_FALL) begin
                     shs_seen_fall = 1'b1;
@@ -348,6 +406,8 @@ module sequencer_tb #(
             if (pix_rst_n !== reset_before) begin
                 if (pix_rst_n === 1'b0 && tick == RESET_FALL) reset_seen_fall = 1'b1;
                 else if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
+                else if (pix_rst_n === 1'b0 && tick == SHUTTER_FALL) shutter_seen_fall = 1'b1;
+                else if (pix_rst_n === 1'b1 && tick == SHUTTER_RISE) shutter_seen_rise = 1'b1;
                 else fail($sformatf("pix_rst_n edge to %b at tick %0d", pix_rst_n, tick));
             end
             if (shr !== shr_before) begin
@@ -361,9 +421,11 @@ module sequencer_tb #(
                 join_none
         end
         output_cds = row_cds;
-        if (!(shs_seen_fall && reset_seen_fall && reset_seen_rise && shr_seen_rise && shr_seen_fall))
-            fail($sformatf("row %0d missed an edge: shs fall %b, reset %b/%b, shr %b/%b", expected_row,
-                           shs_seen_fall, reset_seen_fall, reset_seen_rise, shr_seen_rise, shr_seen_fall));
+        if (!(shs_seen_fall && shutter_seen_fall && shutter_seen_rise && reset_seen_fall && reset_seen_rise
+              && shr_seen_rise && shr_seen_fall))
+            fail($sformatf("row %0d missed an edge: shs fall %b, shutter %b/%b, reset %b/%b, shr %b/%b",
+                           expected_row, shs_seen_fall, shutter_seen_fall, shutter_seen_rise, reset_seen_fall,
+                           reset_seen_rise, shr_seen_rise, shr_seen_fall));
 
         // the next row starts on the following tick
         @(posedge clk);
@@ -381,15 +443,11 @@ module sequencer_tb #(
     // last frame. It ends just after the edge that follows its last row,
     // which begins the next frame's lead-in when one is pending.
     //
-    // The lead-in selects row 0, so row 0's pixel is held in reset until
-    // tick 35 and gets no light before its read. Row 1's pixel is not reset
-    // while row 0 is selected, so it takes the light of the lead-in and of
-    // row 0. From standby it integrates from the lead-in's start, and back to
-    // back from its reset in the last row.
+    // Every row's pixel is released by its shutter at tick 39 of the row
+    // before its read, row 0's by the lead-in's, so every read is exposed
+    // for the same 61 ticks after standby and back to back.
     task automatic run_frame(input int lead_edge, input bit back_to_back, input bit next_pending, inout int read);
         int  lead_start;
-        int  light_rows;
-        int  dark_ticks;
         real amperes;
         real got;
         real want;
@@ -401,7 +459,7 @@ module sequencer_tb #(
             #1;
         end
         lead_start = ticks;
-        light      = light_of(read + 1);
+        light      = light_of(read);
         check_lead_in();
         if (ticks != lead_start + ROW_TICKS)
             fail($sformatf("first shs rose %0d clocks after the lead-in began", ticks - lead_start));
@@ -412,21 +470,11 @@ module sequencer_tb #(
                 fail($sformatf("first shs fell %0d clocks after the lead-in began", shs_fallen - lead_start));
 
             if (!SHORT) begin
-                if (index == 0) begin
-                    light_rows = 0;
-                    dark_ticks = FIRST_DARK;
-                end else if (index == 1) begin
-                    light_rows = 2;
-                    dark_ticks = back_to_back ? BACK_SECOND_DARK : SECOND_DARK;
-                end else begin
-                    light_rows = 1;
-                    dark_ticks = STEADY_DARK;
-                end
-                amperes = light_rows > 0 ? light_of(read) : 0.0;
-                want    = expected_cds(amperes, light_rows, dark_ticks);
+                amperes = light_of(read);
+                want    = expected_cds(amperes, LIGHT_TICKS);
                 if (got > want + CDS_ABS + CDS_REL * want || got < want - CDS_ABS - CDS_REL * want)
-                    fail($sformatf("row %0d: CDS %.2f mV, expected %.2f mV (%.0f pA over %0d rows, %0d dark ticks)",
-                                   index, 1.0e3 * got, 1.0e3 * want, 1.0e12 * amperes, light_rows, dark_ticks));
+                    fail($sformatf("row %0d: CDS %.2f mV, expected %.2f mV (%.0f pA over %0d ticks)",
+                                   index, 1.0e3 * got, 1.0e3 * want, 1.0e12 * amperes, LIGHT_TICKS));
                 else
                     $display("row %0d: CDS %.2f mV, expected %.2f mV", index, 1.0e3 * got, 1.0e3 * want);
             end
@@ -434,7 +482,7 @@ module sequencer_tb #(
         end
 
         if (next_pending) begin
-            if (stby !== 1'b0 || sel !== 1'b1 || pix_rst_n !== 1'b0 || shs !== 1'b0 || row !== 8'd0)
+            if (stby !== 1'b0 || sel !== 1'b1 || pix_rst_n !== 1'b0 || shs !== 1'b0 || row !== 8'(ROWS - 1))
                 fail("no back-to-back lead-in after the last row");
         end else begin
             check_standby("no standby after the last row");

@@ -31,8 +31,7 @@ def row_wave(tau):
     return np.where(ticks < 31, SIGNAL, np.where(ticks < 35, RESET, released))
 
 
-def frame_table(wake_tau=0.3e-6, reads=READS, standby_a=-0.7e-9, pixel_a=-0.6e-9, bias_tau=0.4e-6,
-                lead_pixel=1):
+def frame_table(wake_tau=0.3e-6, reads=READS, standby_a=-0.7e-9, pixel_a=-0.6e-9, bias_tau=0.4e-6):
     time = np.arange(0, STOP, STEP)
     starts = [lead + (k + 1) * ROW for lead in (LEAD_1, LEAD_2) for k in range(4)]
     frame_1_end = LEAD_1 + 5 * ROW
@@ -43,10 +42,10 @@ def frame_table(wake_tau=0.3e-6, reads=READS, standby_a=-0.7e-9, pixel_a=-0.6e-9
     row0 = np.zeros_like(time)
     for number, start in enumerate(starts):
         shs[(time >= start) & (time < start + 30 * TICK)] = VDD
-        shr[(time >= start + 36 * TICK) & (time < start + 66 * TICK)] = VDD
+        shr[(time >= start + 41 * TICK) & (time < start + 66 * TICK)] = VDD
         row0[(time >= start) & (time < start + ROW)] = VDD_LOGIC * (number % 2)
     for lead in (LEAD_1, LEAD_2):
-        row0[(time >= lead) & (time < lead + ROW)] = VDD_LOGIC * lead_pixel
+        row0[(time >= lead) & (time < lead + ROW)] = VDD_LOGIC
 
     # each row holds its own signal from its shs fall on
     hold_rst = np.full_like(time, RESET)
@@ -92,10 +91,10 @@ def test_known_figures():
     assert figures["first_row_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
-# A wake that outlasts the lead-in's still part is judged against the steady row.
-@pytest.mark.parametrize("lead_pixel", [0, 1])
-def test_wake_past_the_reset_release(lead_pixel):
-    figures = measure(frame_table(wake_tau=0.8e-6, lead_pixel=lead_pixel), PLAN)
+# A wake that outlasts the lead-in's still part is judged against the last
+# row's read, the row that the lead-in addresses.
+def test_wake_past_the_reset_release():
+    figures = measure(frame_table(wake_tau=0.8e-6), PLAN)
     assert figures["wake_us"] == pytest.approx(0.8 * np.log(800), rel=0.01)
 
 
@@ -144,7 +143,7 @@ def spike(table, at, size=5e-3, width=30e-9):
 # The steady row's shr opens at its tick 66, where the lead-in has no sample.
 def test_kick_at_a_sample_edge_is_not_wake():
     table = frame_table()
-    spike(table, LEAD_1 + 2 * ROW + 66 * TICK + 20e-9)
+    spike(table, LEAD_2 + 4 * ROW + 66 * TICK + 20e-9)
     assert measure(table, PLAN)["wake_us"] == pytest.approx(0.3 * np.log(800), rel=0.01)
 
 

@@ -226,8 +226,8 @@ module switch_tb;
     real  light     = 0.0;
     real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
     column_model model (
-        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (1'b0), .row0 (row0),
-        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (1'b0), .row0 (row0), .hold (1'b0),
+        .light0 (light), .light1 (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
         .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
     initial begin
@@ -332,8 +332,8 @@ module slew_tb;
     real  light     = 0.0;
     real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
     column_model model (
-        .sel (1'b1), .pix_rst_n (pix_rst_n), .shs (1'b0), .shr (1'b0), .row0 (row0),
-        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .sel (1'b1), .pix_rst_n (pix_rst_n), .shs (1'b0), .shr (1'b0), .row0 (row0), .hold (1'b0),
+        .light0 (light), .light1 (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
         .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
     initial begin
@@ -381,8 +381,8 @@ module wake_tb;
     logic stby = 1'b0;
     real  pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
     column_model model (
-        .sel (1'b1), .pix_rst_n (1'b0), .shs (1'b0), .shr (1'b0), .row0 (1'b0), .stby (stby),
-        .light (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .sel (1'b1), .pix_rst_n (1'b0), .shs (1'b0), .shr (1'b0), .row0 (1'b0), .hold (1'b0), .stby (stby),
+        .light0 (0.0), .light1 (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
         .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
     initial begin

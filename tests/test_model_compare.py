@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model_compare import PROBE_DELAYS, compare, compare_dynamics, read_model_rows, read_model_steps
+from model_compare import PROBE_DELAYS, compare, compare_dynamics, compare_frames, read_model_rows, read_model_steps
 from rows import Row
 from tables import MeasureError
 
@@ -72,6 +72,77 @@ def test_too_few_rows_fail():
 def test_garbled_model_rows_fail(bad):
     with pytest.raises(MeasureError):
         read_model_rows(model_text([0.1, 0.2]) + bad)
+
+
+# ------------------------------------------------------------------------------
+# Frames with standby between
+# ------------------------------------------------------------------------------
+# CDS outputs of two frames of four rows, pixel 1 lit in the first and pixel
+# 0 in the second
+FRAME_CDS = [0.0004, 0.0758, 0.0002, 0.0758, 0.0760, 0.0002, 0.0758, 0.0002]
+
+
+def frame_rows(outputs=FRAME_CDS):
+    return [(10e-6 + 7e-6 * index, output, index % 2) for index, output in enumerate(outputs)]
+
+
+def frame_text(offsets=None, pixels=None, count=8):
+    offsets = offsets or {}
+    lines = [line(index % 2 if pixels is None else pixels[index], 0.77 - output - offsets.get(index, 0.0), 0.77)
+             for index, output in enumerate(FRAME_CDS[:count])]
+    return "\n".join(lines + ["model_end = 9.385e-05"]) + "\n"
+
+
+def test_frames_keep_the_first_reads():
+    rows = read_model_rows(frame_text(), first_reads=True)
+    assert [row.pixel for row in rows] == [0, 1] * 4
+    assert [row.output for row in rows] == pytest.approx(FRAME_CDS)
+    assert len(read_model_rows(frame_text())) == 6
+
+
+def test_known_frame_difference():
+    # the first read of the first frame is 1.2 mV low, the second frame's 0.5 mV high
+    figures = compare_frames(frame_rows(), read_model_rows(frame_text({0: -1.2e-3, 4: 0.5e-3}), first_reads=True), 8)
+    assert figures["frame_diff_mv"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["frame_diff_signed_mv"] == pytest.approx(-1.2, abs=1e-4)
+    assert figures["frame_worst_row"] == 0
+    assert figures["frame_rows_compared"] == 8
+    assert figures["frame_row4_mv"] == pytest.approx(76.0)
+    assert figures["frame_row4_model_mv"] == pytest.approx(76.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, last", [(0.9e-3, -0.4e-3), (-0.4e-3, 0.9e-3), (-0.9e-3, 0.4e-3), (0.4e-3, -0.9e-3)])
+def test_worst_frame_difference_in_either_order(first, last):
+    worst = first if abs(first) > abs(last) else last
+    figures = compare_frames(frame_rows(), read_model_rows(frame_text({1: first, 7: last}), first_reads=True), 8)
+    assert figures["frame_diff_mv"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["frame_diff_signed_mv"] == pytest.approx(1e3 * worst, abs=1e-4)
+    assert figures["frame_worst_row"] == (1 if worst == first else 7)
+
+
+def test_frame_rows_must_read_the_same_pixel():
+    # the model reads the second frame from pixel 1
+    pixels = [0, 1, 0, 1, 1, 0, 1, 0]
+    with pytest.raises(MeasureError):
+        compare_frames(frame_rows(), read_model_rows(frame_text(pixels=pixels), first_reads=True), 8)
+
+
+def test_too_few_frame_rows_fail():
+    with pytest.raises(MeasureError):
+        compare_frames(frame_rows(), read_model_rows(frame_text(count=7), first_reads=True), 8)
+    with pytest.raises(MeasureError):
+        compare_frames(frame_rows()[:7], read_model_rows(frame_text(), first_reads=True), 8)
+
+
+@pytest.mark.parametrize("bad", [
+    "row pixel=1 column_signal=0.5 column_reset=0.77 held_signal=0.5\n",
+    "row pixel=1 column_signal=0.5 column_reset=0.77 held_signal=inf held_reset=0.77\n",
+    "row pixel=one column_signal=0.5 column_reset=0.77 held_signal=0.5 held_reset=0.77\n",
+])
+def test_garbled_frame_rows_fail(bad):
+    text = frame_text(count=7) + bad
+    with pytest.raises(MeasureError):
+        compare_frames(frame_rows(), read_model_rows(text, first_reads=True), 8)
 
 
 # ------------------------------------------------------------------------------

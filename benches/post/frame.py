@@ -14,8 +14,8 @@ from tables import MeasureError, read_table, read_values, report  # noqa: E402
 from waves import average, check_finished, crossings, last_outside, value_at  # noqa: E402
 
 TICKS = 70
-RESET_RISE = 35
-SHS_FALL = 30
+# the lead-in's pixel is reset from here on as a read row's is
+RESET_FALL = 31
 READ_AFTER = 200e-9
 TOLERANCE = 1e-3
 SLEW_BAND = 10e-3
@@ -32,12 +32,12 @@ LIGHT_FLOOR = 20e-3
 RISE_FRACTION = 0.1
 # standby current over the microsecond that ends 0.1 us before stby falls
 STANDBY_WINDOW = (1.1e-6, 0.1e-6)
-# The still part of the lead-in is judged against its own level just before
-# the reset release, so a wake that ends within about 0.5 us of that release
-# reads a little short. Each later tick is judged against the same tick of a
-# steady row of the same pixel and light, where the pixel has the same
-# history.
-STATIC_END = 34.5
+# The still part of the lead-in, its pixel held in reset, is judged against
+# its own level just before a read row's reset would begin, so a wake that
+# ends within about 0.5 us of it reads a little short. Each later tick is
+# judged against the same tick of a steady row of the same pixel and light,
+# with the same shutter, where the pixels have the same history.
+STATIC_END = RESET_FALL - 0.5
 # The wake is judged over the lead-in. From the first row on, the first hold's
 # charge sharing differs from a steady row's, because that hold has sat
 # through standby, so it would read as wake.
@@ -134,11 +134,10 @@ def measure(table, plan):
     })
 
     # A column that never wakes still has a standby current to judge, so the
-    # wake's figures are left out alone and their reason printed. The
-    # lead-in's pixel is compared with its own last read of the frame.
+    # wake's figures are left out alone and their reason printed. The lead-in
+    # addresses the last row, so it is compared with that row's read.
     lead_in = frames[1][0][0] - row
-    lead_pixel = pixel_at(table, lead_in + ROW_PROBE, logic_mid)
-    reference = [entry[0] for entry in frames[1] if entry[2] == lead_pixel][-1]
+    reference = frames[1][-1][0]
     try:
         figures.update(wake_figures(table, wake, lead_in, reference, tick, mid))
     except MeasureError as error:
@@ -160,7 +159,7 @@ def wake_error(table, wake, lead_in, steady, tick, mid):
     static = value_at(time, output, lead_in + STATIC_END * tick)
     reference = np.full(len(sample), static)
     mapped = sample.copy()
-    released = (sample >= lead_in + RESET_RISE * tick) & (sample < first)
+    released = (sample >= lead_in + RESET_FALL * tick) & (sample < first)
     mapped[released] = sample[released] - lead_in + steady
     reference[released] = np.interp(mapped[released], time, output)
 

@@ -14,8 +14,9 @@ ROW_LINE = re.compile(r"^row pixel=(\d+) column_signal=(\S+) column_reset=(\S+) 
                       r"held_signal=(\S+) held_reset=(\S+)\s*$")
 
 
-def read_model_rows(text):
-    """Rows that the model printed, each pixel's first read left out."""
+def read_model_rows(text, first_reads=False):
+    """Rows that the model printed, each pixel's first read left out unless
+    first_reads is set."""
     rows, seen = [], set()
     for number, line in enumerate(text.splitlines(), start=1):
         if not line.startswith("row "):
@@ -30,7 +31,7 @@ def read_model_rows(text):
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"model rows line {number}: value not finite")
         pixel = int(match.group(1))
-        if pixel not in seen:
+        if pixel not in seen and not first_reads:
             seen.add(pixel)
             continue
         rows.append(Row(pixel, *values))
@@ -60,6 +61,40 @@ def compare(transistor_rows, model_rows, count):
         "cds_max_mv": 1e3 * max(row.output for row in transistor_rows),
         "rows_compared": len(differences),
     }
+
+
+# ------------------------------------------------------------------------------
+# Frames with standby between
+# ------------------------------------------------------------------------------
+def compare_frames(transistor_rows, model_rows, count):
+    """Worst difference of the settled CDS output over the frame bench's
+    rows, model against transistors, in mV.
+
+    transistor_rows are (start, CDS, pixel) as frame.rows_of gives them and
+    model_rows every row that the model printed, first reads included. Both
+    must hold exactly count rows, paired in order, each pair on one pixel.
+    """
+    for side, rows in (("transistors", transistor_rows), ("model", model_rows)):
+        if len(rows) != count:
+            raise MeasureError(f"the {side} read {len(rows)} frame rows, not {count}")
+
+    differences, figures = [], {}
+    for index, ((_, output, pixel), model) in enumerate(zip(transistor_rows, model_rows)):
+        if pixel != model.pixel:
+            raise MeasureError(f"frame row {index}: the model reads pixel {model.pixel}, "
+                               f"the transistors pixel {pixel}")
+        if not math.isfinite(output):
+            raise MeasureError(f"frame row {index}: the transistors' CDS is not finite")
+        differences.append(model.output - output)
+        figures[f"frame_row{index}_mv"] = 1e3 * output
+        figures[f"frame_row{index}_model_mv"] = 1e3 * model.output
+
+    worst = max(range(count), key=lambda index: abs(differences[index]))
+    return {"frame_diff_mv": 1e3 * abs(differences[worst]),
+            "frame_diff_signed_mv": 1e3 * differences[worst],
+            "frame_worst_row": worst,
+            "frame_rows_compared": count,
+            **figures}
 
 
 # ------------------------------------------------------------------------------

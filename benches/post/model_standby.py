@@ -133,8 +133,8 @@ POWER_BENCH = """`timescale 1ns/1ps
 module average_power_tb;
     real pd0, pd1, column, buffer, hold_sig, hold_rst, cds;
     column_model model (
-        .sel (1'b0), .pix_rst_n (1'b0), .shs (1'b0), .shr (1'b0), .row0 (1'b0), .stby (1'b1),
-        .light (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .sel (1'b0), .pix_rst_n (1'b0), .shs (1'b0), .shr (1'b0), .row0 (1'b0), .hold (1'b0), .stby (1'b1),
+        .light0 (0.0), .light1 (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
         .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
     initial begin

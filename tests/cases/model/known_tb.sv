@@ -17,14 +17,16 @@ module known_tb;
     real  high;
 
     column_model model (
-        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (shr), .row0 (row0),
-        .light (light), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
+        .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (shr), .row0 (row0), .hold (1'b0),
+        .light0 (light), .light1 (0.0), .pd0 (pd0), .pd1 (pd1), .column (column), .buffer (buffer),
         .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
 
     initial begin
-        // both pixels reset, then pixel 0 integrates 500 pA for 10 us
+        // both pixels reset, then pixel 0 integrates 500 pA for 10 us while
+        // pixel 1 is read
         #1000 pix_rst_n = 1'b1;
+        sel = 1'b1;
         light = 500.0e-12;
         #10000 light = 0.0;
         $display("pd0 = %.9e", pd0);

@@ -5,9 +5,11 @@ SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
 unity-gain buffer and correlated double sampling, at 11.28 uW a column
 while it reads (power bench at tt, `signoff run signoff/rrbuf.toml`, buffer
 extracted). Rows come in frames, and between frames the column stands by at
-0.87 nA with every pixel held in reset, wakes in 4.9 us, and reads its first
-row within 0.3 mV of a steady row (frame bench at tt, buffer extracted), for
-0.135 uW a column on average at 120 rows and 10 frames a second (model
+0.87 nA, its pixels left out, while each pixel held in reset draws 0.42 nA
+more from the pixels' supply. It wakes in 4.9 us, and each pixel's first
+read after standby lies within 0.22 mV of its next read at the same light,
+dark and lit, on the two-pixel column (frame bench at tt, buffer extracted),
+for 0.135 uW a column on average at 120 rows and 10 frames a second (model
 bench at tt).
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
@@ -40,13 +42,18 @@ sequencer, which is synthesisable SystemVerilog.
 | resetdriver | cells/resetdriver.spice | in out vddl vdd vss | The same shifter with a starved pull-up (0.15/3 um), which releases the reset lines over about 50 ns |
 | rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias stby vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; standby by thick-oxide branch switches and node pulls, c2 to VDD before the output to ground; drawn |
 | sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (1/0.5 um a device), complement inverter, 2 pF cap_cmim |
-| sequencer | rtl/sequencer.sv | clk rst_n en start sel pix_rst_n shs shr stby row | 10 MHz, 70 clocks a row, frames of ROWS rows (1 to 255, 120 by default) on a start pulse, each after a lead-in row; standby with every pixel held in reset between frames and in reset; rst_n, en and start each through a two-flop synchroniser |
+| sequencer | rtl/sequencer.sv | clk rst_n en start sel pix_rst_n shs shr stby row hold | 10 MHz, 70 clocks a row, frames of ROWS rows (1 to 255, 120 by default) on a start pulse, each after a lead-in row; in each row a shutter that addresses the next row alone, resets and releases it; standby with every pixel held in reset between frames and in reset; rst_n, en and start each through a two-flop synchroniser |
 
 cells/column.spice wires two pixels with their bench photodiodes (the kit's
 dpantenna, 4 by 4 um), the 1 pF line, the column source, the buffer as a
 follower and both sample branches. benches/rowlogic.spice runs the sequencer
 in ngspice through d_cosim and Icarus and drives the row lines through XSPICE
-bridges and a two-pixel decoder of kit gates on a separate logic supply. Every
+bridges and a two-pixel decoder of kit gates on a separate logic supply. The
+decoder selects the pixel that row addresses while sel is high. The
+addressed pixel follows pix_rst_n, the other one is held in reset while
+hold is high, and both are held in reset while sel is low. After each row's
+reset the sequencer addresses the next row, so each pixel is reset and
+released selected alone one row before its own read. Every
 line that reaches a pixel or a sample switch then passes a level shifter onto
 the analog supply, so a logic supply below VDD never leaves a reset switch
 half on, and the select lines are active low for the PMOS select. The
@@ -231,14 +238,11 @@ a row:
   block run reads 0.76 nA after 60 us. Most of it is gate current into the
   nodes held at VDD and the subthreshold current of the long PMOS whose
   gates are pulled up (doc/standby_budget.rst).
-- A pixel held in reset draws 0.57 nA at tt and 3.1 nA at ff_hot through its
-  follower's gate, from the pixels' supply, which the standby rows leave out
-  and the average power counts (120 pixels, 0.039 uW of the 0.135 uW).
-- The first row reads like a steady row because the lead-in releases the
-  first row's pixel one row before its read. In an array of many rows, the
-  other rows are released when the lead-in begins and integrate until their
-  own reads, unless the row decoder releases each row one row before it is
-  read.
+- A pixel held in reset draws current through its follower's gate from the
+  pixels' supply, which the standby rows leave out and the average power
+  counts (120 pixels, 0.039 uW of the 0.135 uW). The current falls through
+  standby, and the model takes it from its own block run after 60 us of
+  standby (0.27 nA at tt), below the frame bench's figure after 20 us.
 - model_dynamics is printed above 2 mV at ss_hot (3.18 mV) and ss_cold
   (2.06 mV), where the model's column knee lags the transistors'.
   Restoring it needs more follower current, which would cost the 12 uW
@@ -340,23 +344,27 @@ co-simulated sequencer, decoder and row drivers alone, and its overlap,
 wrong-reset and release-margin figures are rows at every corner.
 
 The frame bench (benches/frame.sp, measured by benches/post/frame.py) runs
-the co-simulated sequencer, built with four rows a frame, over a column of
-one pixel read in every row under steady light: a frame, 20 us of standby
-and the next frame's first row. The pixel, the row drivers and the shared
-bias generator's core draw from supplies of their own, and the column's
-share of each reference is a PMOS mirror copy cut by a thick-oxide switch.
-standby_na is the column's supply current over the microsecond that ends
-0.1 us before stby falls. wake_us is the last time after stby falls at which
-the output lies more than 1 mV from a steady row's output at the same tick
-of the row, or, while the lead-in still holds its pixel in reset, from its
-own level just before the release; it is judged over the lead-in, and
-neither row is judged within 100 ns of a sample edge. first_row_mv is the
-second frame's first CDS against the first frame's third.
+the co-simulated sequencer, built with four rows a frame, and the project's
+decoder over the two-pixel column: a frame, 20 us of standby and a second
+frame. One pixel is dark and the other lit by a steady photocurrent in the
+first frame, and the lights swap in standby. The pixels, the row drivers and
+the shared bias generator's core draw from supplies of their own, and the
+column's share of each reference is a PMOS mirror copy cut by a thick-oxide
+switch. standby_na is the column's supply current over the microsecond that
+ends 0.1 us before stby falls, and pixel_standby_na the pixels' supply
+current there over two. wake_us is the last time after stby falls at which
+the output lies more than 1 mV from the last row's output at the same tick
+of the row, the row that the lead-in addresses, or, while the lead-in still
+holds its pixel in reset, from its own level just before tick 31; it is
+judged over the lead-in, and neither row is judged within 100 ns of a sample
+edge. first_row_mv is the worst difference, over both frames and both
+pixels, dark and lit, between a pixel's first read after standby and its
+second read of the same frame.
 
 Six planted faults are run by signoff in a copy of the project:
 tests/faults/sample_pmos_phase.patch takes the sample switch's PMOS gate from
 the wrong phase and must fail function_typical,
-tests/faults/row_counter_unreset.patch leaves the row counter out of the
+tests/faults/row_counter_unreset.patch leaves the row output out of the
 sequencer's reset and must fail logic_reset,
 tests/faults/colsource_one_finger.patch leaves the column source one of its
 four output fingers and must fail column_current (pixel bench), and
@@ -379,7 +387,10 @@ benches/post/model_fit.py, runs model/column.sv in Icarus over the column
 bench's rows, simulates the transistor column over the same rows, and prints
 cds_diff_mv with every parameter as a figure. It also prints dyn_diff_mv,
 the worst difference of the signal hold between model and transistors 0.3,
-0.6 and 1.0 us after each judged row's step, from the same two runs. The
+0.6 and 1.0 us after each judged row's step, from the same two runs, and
+frame_diff_mv, the worst difference of every row's CDS output between
+model/frames_tb.sv and the transistors over the frame bench's two frames,
+first reads after standby included. The
 first judged row is left out of that figure, because its hold still carries
 a first read, whose photodiode starts at its power-up level in the
 transistors. The model's buffer has a first stage that saturates as its input pair's
@@ -399,12 +410,14 @@ back to back, starts in the lead-in and in a row, reset and en in standby
 and in a row, en changing 10 ps before and after a clock edge, and ROWS of
 1, 4, 120 and 255. It checks every clock that the outputs follow the frame
 and tick counters, so that no enable or start splits a row. It checks the tick
-of every edge of sel, pix_rst_n, shs and shr, that the samples and the pixel
-reset never overlap, the row counter, and each row's CDS output against the
-light it was given, and prints failures, which the logic_bench row reads. tests/test_logic.py plants a signal sample one tick early, counters
-that read en past its synchroniser and a lead-in that releases its pixel at
-tick 0 in copies of the sequencer, and doubled light in a copy of the model,
-and the bench must count failures for each.
+of every edge of sel, pix_rst_n, shs, shr and hold, the row addressed at every
+tick, the shutter's included, that the samples and the read row's reset
+never overlap, and each row's CDS output against the light it was given,
+first reads after standby included, and prints failures, which the
+logic_bench row reads. tests/test_logic.py plants a signal sample one tick
+early, counters that read en past its synchroniser and a lead-in that never
+pulls its pixel reset low in copies of the sequencer, and doubled light in
+a copy of the model, and the bench must count failures for each.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
