@@ -47,11 +47,12 @@ ELECTRICAL = [
     ("CDS noise, .noise estimate",           "noise",  "vn_uvrms",           "uV rms", 1, 0, "<= 500 (stretch)", "all"),
     ("Model against transistors, CDS",       "model",  "cds_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
     ("Model against transistors, settling",  "model",  "dyn_diff_mv",        "mV",    1, 2, "<= 2 at tt", "all"),
+    ("Model against transistors, frames",    "model",  "frame_diff_mv",      "mV",    1, 2, "<= 2 at tt", "all"),
     ("Reset line released ahead of shr",     "seqcheck", "release_margin_ns", "ns",    1, 1, ">= 0",   "all"),
     ("Standby current, a column",            "frame",  "standby_na",         "nA",    1, 3, "<= 1 at tt, <= 20", "all"),
     ("Standby current, a pixel in reset",    "frame",  "pixel_standby_na",   "nA",    1, 3, "",       "all"),
     ("Wake, stby to the output within 1 mV", "frame",  "wake_us",            "us",    1, 2, "<= 9",   "all"),
-    ("First row after standby, to a steady row", "frame", "first_row_mv",    "mV",    1, 3, "<= 1",   "all"),
+    ("First read after standby, to the next", "frame", "first_row_mv",      "mV",    1, 3, "<= 1",   "all"),
     ("Average power, 120 rows at 10 frames/s", "model", "average_uw",        "uW",    1, 3, "<= 0.2 at tt", "all"),
 ]
 

@@ -175,10 +175,10 @@ same benches on the schematic.
 
 One row takes 70 clock periods (7 us at 10 MHz). The table below gives the
 tick of each edge, counted from the start of the row. shs and shr are never
-high together, and the pixel reset never overlaps a sample. The sequencer's
-bench (tb/sequencer_tb.sv) checks each edge at its tick over several rows,
-and en changing 10 ps before and after a clock edge. An enable takes effect
-two clocks after it is seen, through its synchroniser.
+high together, and the addressed row's reset never overlaps a sample. The
+sequencer's bench (tb/sequencer_tb.sv) checks each edge at its tick over
+several rows, and en changing 10 ps before and after a clock edge. An
+enable takes effect two clocks after it is seen, through its synchroniser.
 
 ==== ==========================================================
 Tick Event

@@ -44,6 +44,7 @@ PLANTED = {
     "enable_split":  "tests/cases/logic/enable_split.patch",
     "light_doubled": "tests/cases/logic/model_light_doubled.patch",
     "lead_in_early": "tests/cases/logic/lead_in_release_early.patch",
+    "shutter_skipped": "tests/cases/logic/shutter_skipped.patch",
 }
 
 
@@ -86,7 +87,7 @@ def test_missing_source_fails(tmp_path):
     assert result.stdout == ""
 
 
-@pytest.mark.parametrize("name", ["shs_early", "enable_split", "light_doubled", "lead_in_early"])
+@pytest.mark.parametrize("name", ["shs_early", "enable_split", "light_doubled", "lead_in_early", "shutter_skipped"])
 def test_planted_case_is_caught(planted, name):
     result = planted[name]
     assert result.returncode == 0, result.stderr

@@ -415,9 +415,10 @@ tick, the shutter's included, that the samples and the read row's reset
 never overlap, and each row's CDS output against the light it was given,
 first reads after standby included, and prints failures, which the
 logic_bench row reads. tests/test_logic.py plants a signal sample one tick
-early, counters that read en past its synchroniser and a lead-in that never
-pulls its pixel reset low in copies of the sequencer, and doubled light in
-a copy of the model, and the bench must count failures for each.
+early, counters that read en past its synchroniser, a lead-in that never
+pulls its pixel reset low and read rows that skip the shutter in copies of
+the sequencer, and doubled light in a copy of the model, and the bench must
+count failures for each.
 
 The sequencer's reset test (tb/sequencer_reset_tb.sv, run by
 tb/run_logic.sh) holds rst_n low with en unknown, then runs three rows and
