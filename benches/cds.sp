@@ -1,6 +1,6 @@
 cds bench: CDS gain over 100 judged rows
 * ==============================================================================
-* cds.sp   whole column, column differences from about 40 to 345 mV
+* cds.sp   whole column, column differences from about 40 to 360 mV
 * ==============================================================================
 
 .include $ROOT/benches/rowlogic.spice
@@ -13,8 +13,8 @@ cds bench: CDS gain over 100 judged rows
 .param first = {ramp + 9.5u}
 .param rows = 100
 .param tstop = {first + (rows + 2) * row + 0.5u}
-.param light_low = 140p
-.param light_high = 1.4n
+.param light_low = 160p
+.param light_high = 1.6n
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
