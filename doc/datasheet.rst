@@ -25,38 +25,45 @@ switches are schematics with junction areas.
 -----------
 
 The figures in this list are the worst over the four corners with the buffer
-extracted, from the run of section 4, except the layout's, which comes from
-`signoff run signoff/rrbuf.toml`.
+extracted, from `signoff run signoff/readout.toml` in .ci/run of commit
+ce08da2, except the CDS gain's, which comes from `signoff sim
+signoff/readout.toml cds --corner C` on the commit after it, and the
+layout's, which comes from `signoff run signoff/rrbuf.toml`.
 
 - Input stage of two identical NMOS pairs, one behind a PMOS source-follower
   level shifter, with a current-sensing switch that hands the tail current
   to the direct pair as the common mode rises
 - Unity-gain frequency within 20% of its value at VDD/2 from 0.15 V to
   VDD - 0.15 V at every corner
-- Phase margin of 73 deg or more with 2 pF on the output
-- A 0.3 V column step settles on the hold capacitor to 1 mV within 1.22 us
-- CDS gain within 0.3% of unity for column differences of 36 to 358 mV
+- Phase margin of 72 deg or more with 2 pF on the output
+- A 0.3 V column step settles on the hold capacitor to 1 mV within 1.25 us
+- CDS gain within 0.3% of unity for column differences of 38 to 361 mV,
+  with the photocurrent off while the pixel is read
 - Pixel read on its follower at both samples: the column's slope at the
   reset level is within 0.8% of its mid-swing slope, and the CDS output
-  spreads by 0.25 mV sigma near 150 mV over 30 mismatch samples at tt
+  spreads by 0.17 mV sigma near 150 mV over 30 mismatch samples at tt
 - Every row line driven from VDD through a level shifter, and every row met
   with the logic supply at 1.08 V under VDD at 1.32 V and the reverse, at
   ff_hot and ss_cold (doc/crossings.rst)
-- 11.28 uW a column while it reads at 1.2 V and 27 C, under the stretch
-  target of 12 uW (`signoff run signoff/rrbuf.toml`, buffer extracted)
-- Frames of 1 to 255 rows on a start pulse, with standby between them at
-  0.87 nA a column at tt and 11.3 nA at ff_hot, every pixel held in reset,
-  a wake of 5.64 us or less, and a first row within 0.36 mV of a steady
-  row's CDS (frame bench, buffer extracted, `signoff sim
-  signoff/readout.toml frame`)
+- 11.31 uW a column while it reads at 1.2 V and 27 C, under the stretch
+  target of 12 uW
+- Frames of 1 to 255 rows on a start pulse, every row released by a shutter
+  one row before its read and exposed for 61 ticks
+- Standby between frames at 0.87 nA a column at tt and 11.3 nA at ff_hot,
+  the pixels left out, each pixel held in reset drawing a further 0.42 nA
+  at tt and 3.0 nA at ff_hot from the pixels' supply (frame bench, after
+  20 us of standby)
+- A wake of 5.73 us or less, and each pixel's first read after standby
+  within 0.38 mV of its next read at the same light, dark and lit, on the
+  two-pixel column (frame bench)
 - 0.135 uW a column on average at 120 rows and 10 frames a second (model
   bench at tt)
 - Buffer drawn in 173.3 by 141.5 um, DRC clean with the kit's whole deck
   and LVS matched
 - Real-number SystemVerilog model whose parameters come from block runs at
-  each corner, within 0.63 mV of the transistor column's CDS and 0.94 mV
-  of its signal hold while settling, at typical (`signoff sim
-  signoff/readout.toml model --corner tt`, buffer extracted)
+  each corner, within 0.97 mV of the transistor column's CDS, 1.18 mV of
+  its signal hold while settling and 0.29 mV of every row's CDS through two
+  frames with standby between them, at typical
 
 2. Block diagram and pins
 -------------------------
@@ -166,7 +173,10 @@ Hold capacitors, each                         2                     pF
 The tables in this section are written by doc/characteristics.py from the
 figures that each bench printed in its run folder (`make datasheet`). The
 first comes from the run with the buffer extracted, the second from the
-same benches on the schematic.
+same benches on the schematic. Both were written before the shutter was
+added and have not been written again, because the benches were not run on
+the schematic since. Section 1 and the README's results table give the
+figures with the shutter, with the buffer extracted.
 
 .. include:: characteristics.rst
 
@@ -405,7 +415,7 @@ The table below gives the parameters by corner.
 .. include:: model_parameters.rst
 
 The model agrees with the transistor column within the figures of the
-model rows in section 4 (each at most 2 mV at tt). The first judged row is
+model rows in the README's results table (each at most 2 mV at tt). The first judged row is
 left out of dyn_diff_mv, because its hold still carries a first read, whose
 photodiode starts at its power-up level in the transistors and at
 pd_reset_v in the model.
@@ -427,11 +437,12 @@ extraction, power, unity-gain flatness, phase margin and settling on the
 extracted netlist at every corner) and ends SIGNOFF PASS.
 `signoff run signoff/readout.toml` judges every row of the specification and
 the project's own rows with the buffer extracted, the sequencer's bench,
-reset test and flow, and its five planted faults. It ended SIGNOFF PASS in
-the run that made the tables of section 4, before standby was added. With
-standby, every row passed in .ci/run of commit 2b6c5b5, where the planted
-fault standby_c2_free gave no figure; the next commit mends that. The README gives every row's
-figure at every corner, on the schematic and with the buffer extracted.
+reset test and flow, and its five planted faults. In .ci/run of commit
+ce08da2, which added the shutter, every row passed but the cds rows at
+ss_hot, whose light ramp fell 0.9 mV short of the 300 mV of column
+difference that the bench needs, and every planted fault failed its row.
+The commit after it raises the ramp. The README gives every row's figure at
+every corner with the buffer extracted.
 
 signoff/pending, which CI prints, is empty. The plan targets below are not
 rows and are not met.
@@ -440,7 +451,7 @@ rows and are not met.
   ff_hot on the extracted buffer, against the plan's 20, and 13.8 times with
   the followers' n-well junctions added (doc/loop_well.rst).
 - The output pole lies 2.50 times above it at ff_hot, against 3.
-- The whole-column cds bench takes about 16 minutes of wall time a corner on
-  the extracted buffer, against an aim of 5 CPU minutes.
+- The whole-column cds bench takes about 36 CPU minutes a corner on the
+  extracted buffer, against an aim of 5 CPU minutes.
 - The column current at the reset level is 1.18 to 1.34 uA, above the
   plan's 1 uA.

@@ -448,18 +448,18 @@ model counts in the average power.
 The table below splits the wake at ss_cold and ss_hot into its parts, from
 the frame bench's milestones after stby falls: the buffer's bias gate within
 2% of its woken level, the output passing a tenth of its level at the end of
-the lead-in, and the output within 10 mV and within 1 mV of a steady row's.
-The figures come from `signoff sim signoff/readout.toml frame seqcheck` with
-the buffer extracted.
+the lead-in, and the output within 10 mV and within 1 mV of the last row's
+read, the row that the lead-in addresses. The figures come from the frame
+bench in .ci/run of commit ce08da2, with the buffer extracted.
 
 ======================================== ======= ======= ====
 Part                                     ss_cold ss_hot  Unit
 ======================================== ======= ======= ====
-Bias gates charged from the reference    0.97    1.32    us
-First stage and c2, to the output's rise 2.66    1.78    us
-Output slew from ground                  1.60    1.78    us
-Final settling to 1 mV                   0.41    0.50    us
-Wake                                     5.64    5.38    us
-Margin to the 9 us row                   3.36    3.62    us
-Margin to the first sample at 10 us      4.36    4.62    us
+Bias gates charged from the reference    0.86    1.73    us
+First stage and c2, to the output's rise 2.79    1.39    us
+Output slew from ground                  1.65    1.80    us
+Final settling to 1 mV                   0.42    0.49    us
+Wake                                     5.73    5.41    us
+Margin to the 9 us row                   3.27    3.59    us
+Margin to the first sample at 10 us      4.27    4.59    us
 ======================================== ======= ======= ====

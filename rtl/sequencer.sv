@@ -182,7 +182,7 @@ module sequencer #(
 
     // The row decoder resets the addressed row's pixel while pix_rst_n is
     // low, and every other row's while hold is high. The read row is reset
-    // and released as before. hold then lets the others go, and row
+    // and released first. hold then lets the others go, and row
     // addresses the next row alone for its shutter: its pixel, held at VDD,
     // is reset again for two ticks, so that the column settles from its
     // small step, and released a tick before it is deselected. Both

@@ -2,15 +2,17 @@
 
 enkindle-readout is the column readout of an always-on vision chip on IHP
 SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
-unity-gain buffer and correlated double sampling, at 11.28 uW a column
-while it reads (power bench at tt, `signoff run signoff/rrbuf.toml`, buffer
-extracted). Rows come in frames, and between frames the column stands by at
-0.87 nA, its pixels left out, while each pixel held in reset draws 0.42 nA
-more from the pixels' supply. It wakes in 4.9 us, and each pixel's first
-read after standby lies within 0.22 mV of its next read at the same light,
-dark and lit, on the two-pixel column (frame bench at tt, buffer extracted),
-for 0.135 uW a column on average at 120 rows and 10 frames a second (model
-bench at tt).
+unity-gain buffer and correlated double sampling, at 11.31 uW a column while
+it reads (power bench at tt, buffer extracted). Rows come in frames, and
+between frames the column stands by at 0.87 nA, its pixels left out, while
+each pixel held in reset draws 0.42 nA more from the pixels' supply. It
+wakes in 4.9 us, and each pixel's first read after standby lies within
+0.06 mV of its next read at the same light, dark and lit, on the two-pixel
+column (frame bench at tt, buffer extracted), for 0.135 uW a column on
+average at 120 rows and 10 frames a second (model bench at tt). Every row is
+released by a shutter one row before its read, so every read is exposed for
+the same 61 ticks.
+
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
 with a current-sensing switch that hands the tail current from the shifted
@@ -100,109 +102,101 @@ shows the cell (`make layout-plot`).
 ## 3. Results
 
 The table below holds every row of the specification and of the project's own
-configuration. Each cell gives the schematic figure, then the figure with the
-buffer as extracted from its layout. The extracted figures come from the run
-of `signoff run signoff/readout.toml` in .ci/run in a fresh clone (every row,
-the buffer extracted, the pixel, row drivers, column source and sample
-switches as schematics), in which every row passed. The schematic figures
-come from `signoff sim signoff/readout.toml power loop settle offset cds
-column noise pixel seqcheck fpn --schematic` and the same command for the
-model bench, the benches of `make schematic-run`, run from the same
-circuits. The logic and flow rows come from Icarus and the OpenROAD flow in
-the first run. Rows marked typical are judged at tt alone, and the model
-rows print at every corner.
+configuration, with the buffer as extracted from its layout. The figures come
+from `signoff run signoff/readout.toml` in .ci/run in a fresh clone of commit
+ce08da2 (the buffer extracted, the pixel, row drivers, column source and
+sample switches as schematics), except the cds rows. In that run every row
+passed but the cds rows at ss_hot, whose light ramp reached 299.1 mV of
+column difference against the 300 mV that the bench needs. The next commit
+raised the ramp, and the cds rows come from `signoff sim signoff/readout.toml
+cds --corner C` on that commit. The logic and flow rows come from Icarus and
+the OpenROAD flow in the same run. Rows marked typical are judged at tt
+alone, and the model rows print at every corner. The schematic figures of
+earlier tables were not run again for the shutter.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| power (uW, typical) | <= 24 | 11.88 / 11.88 | | | |
-| ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.978 / 0.980 | 0.916 / 0.916 | 0.986 / 0.989 | 0.956 / 0.956 |
-| ugb_flat_high | <= 1.2 | 1.041 / 1.041 | 1.088 / 1.087 | 1.050 / 1.050 | 1.010 / 1.010 |
-| phase_margin (deg) | >= 55 | 86.4 / 80.9 | 92.1 / 87.3 | 87.5 / 82.7 | 78.5 / 73.1 |
-| settle_rise (us) | <= 3 | 0.93 / 0.88 | 1.15 / 1.10 | 1.19 / 1.14 | 0.77 / 0.71 |
-| settle_fall (us) | <= 3 | 1.01 / 0.98 | 1.17 / 1.22 | 1.22 / 1.20 | 1.19 / 1.18 |
-| offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 1.61 / 1.80 | | | |
-| cds_gain_low | >= 0.99 | 1.0020 / 1.0020 | 1.0014 / 1.0014 | 1.0016 / 1.0016 | 1.0028 / 1.0029 |
-| cds_gain_high | <= 1.01 | 1.0023 / 1.0024 | 1.0017 / 1.0017 | 1.0018 / 1.0018 | 1.0030 / 1.0030 |
-| function_typical (% gain error) | <= 1 | 0.23 / 0.23 | | | |
-| function (% gain error) | <= 1 | 0.23 / 0.23 | 0.17 / 0.17 | 0.18 / 0.18 | 0.29 / 0.29 |
-| model_agreement (mV, judged at tt) | <= 2 | 0.61 / 0.60 | 0.52 / 0.53 | 0.58 / 0.59 | 1.26 / 1.16 |
+| power (uW, typical) | <= 24 | 11.31 | | | |
+| ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.971 | 0.898 | 0.974 | 0.952 |
+| ugb_flat_high | <= 1.2 | 1.039 | 1.081 | 1.045 | 1.011 |
+| phase_margin (deg) | >= 55 | 79.8 | 86.1 | 81.7 | 72.4 |
+| settle_rise (us) | <= 3 | 0.95 | 1.19 | 1.22 | 0.76 |
+| settle_fall (us) | <= 3 | 0.96 | 1.24 | 1.20 | 1.25 |
+| offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 1.54 | | | |
+| cds_gain_low | >= 0.99 | 1.0020 | 1.0014 | 1.0016 | 1.0029 |
+| cds_gain_high | <= 1.01 | 1.0024 | 1.0017 | 1.0018 | 1.0030 |
+| function_typical (% gain error) | <= 1 | 0.23 | | | |
+| function (% gain error) | <= 1 | 0.23 | 0.17 | 0.18 | 0.29 |
+| model_agreement (mV, judged at tt) | <= 2 | 0.97 | 0.89 | 1.48 | 1.88 |
 | logic_bench (failures, Icarus) | 0 | 0 | | | |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | |
 | flow_routed (router violations) | 0 | 0 | | | |
 | flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.6 | | | |
-| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.104 | | | |
-| power_low (uW, stretch) | <= 12 | 11.88 / 11.88 | | | |
-| noise (uV rms, stretch, .noise estimate) | <= 500 | 214 / 222 | 198 / 205 | 225 / 232 | 244 / 254 |
-| reset_level (V, project row) | >= 0.5 | 0.825 / 0.825 | 0.648 / 0.648 | 0.693 / 0.693 | 1.013 / 1.013 |
-| reset_headroom (V, VDD above it, project row) | >= 0.15 | 0.375 / 0.375 | 0.433 / 0.433 | 0.387 / 0.387 | 0.307 / 0.307 |
-| reset_slope (slope at reset over mid-swing, project row) | >= 0.8 | 0.994 / 0.994 | 0.996 / 0.996 | 0.994 / 0.994 | 0.992 / 0.992 |
-| sat_margin_low (mV, project row) | >= 0 | 14.3 / 14.3 | 16.2 / 16.2 | 6.8 / 6.8 | 6.5 / 6.5 |
-| sat_margin_high (mV, project row) | >= 0 | 17.2 / 17.2 | 20.6 / 20.6 | 5.0 / 5.0 | 2.7 / 2.7 |
-| column_current (uA, project row) | >= 1.0 | 1.26 / 1.26 | 1.18 / 1.18 | 1.21 / 1.21 | 1.34 / 1.34 |
-| column_slew (V/us, model's block run, project row) | >= 0.857 | 1.009 / 0.985 | 0.917 / 0.896 | 0.949 / 0.927 | 1.086 / 1.062 |
-| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.55 / 0.54 | | |
-| model_dynamics (mV, judged at tt, project row) | <= 2 | not run / 0.94 | not run / 2.06 | not run / 3.18 | not run / 1.72 |
-| fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.061 / 0.091 | | | |
-| fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.122 / 0.250 | | | |
-| row_overlap (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| row_wrong_reset (project row) | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| row_release_margin (ns, project row) | >= 0 | 59.6 / 59.6 | 49.2 / 49.2 | 33.8 / 33.8 | 60.9 / 60.9 |
-| standby_typical (nA, typical, project row) | <= 1 | 0.927 / 0.869 | | | |
-| standby (nA, project row) | <= 20 | 0.93 / 0.87 | 0.24 / 0.28 | 2.67 / 2.85 | 11.60 / 11.30 |
-| wake (us, project row) | <= 9 | 4.46 / 4.90 | 5.14 / 5.64 | 4.95 / 5.38 | 4.05 / 4.32 |
-| first_row (mV, project row) | <= 1 | 0.039 / 0.297 | 0.089 / 0.122 | 0.076 / 0.354 | 0.070 / 0.122 |
-| average_power (uW, model, typical, project row) | <= 0.2 | 0.135 / 0.135 | | | |
+| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.147 | | | |
+| power_low (uW, stretch) | <= 12 | 11.31 | | | |
+| noise (uV rms, stretch, .noise estimate) | <= 500 | 218 | 201 | 227 | 250 |
+| reset_level (V, project row) | >= 0.5 | 0.825 | 0.648 | 0.693 | 1.014 |
+| reset_headroom (V, VDD above it, project row) | >= 0.15 | 0.375 | 0.433 | 0.387 | 0.307 |
+| reset_slope (slope at reset over mid-swing, project row) | >= 0.8 | 0.994 | 0.996 | 0.994 | 0.992 |
+| sat_margin_low (mV, project row) | >= 0 | 17.0 | 18.9 | 6.8 | 7.0 |
+| sat_margin_high (mV, project row) | >= 0 | 21.0 | 25.3 | 5.0 | 2.8 |
+| column_current (uA, project row) | >= 1.0 | 1.26 | 1.18 | 1.21 | 1.34 |
+| column_slew (V/us, model's block run, project row) | >= 0.857 | 0.984 | 0.895 | 0.926 | 1.061 |
+| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.58 | | |
+| model_dynamics (mV, judged at tt, project row) | <= 2 | 1.18 | 1.73 | 1.90 | 2.78 |
+| model_frames (mV, judged at tt, project row) | <= 2 | 0.29 | 0.57 | 0.27 | 0.39 |
+| fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.050 | | | |
+| fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.167 | | | |
+| row_overlap (project row) | 0 | 0 | 0 | 0 | 0 |
+| row_wrong_reset (project row) | 0 | 0 | 0 | 0 | 0 |
+| row_release_margin (ns, project row) | >= 0 | 60.1 | 49.8 | 34.6 | 61.6 |
+| standby_typical (nA, typical, project row) | <= 1 | 0.869 | | | |
+| standby (nA, project row) | <= 20 | 0.87 | 0.28 | 2.84 | 11.30 |
+| wake (us, project row) | <= 9 | 4.92 | 5.73 | 5.41 | 4.49 |
+| first_row (mV, project row) | <= 1 | 0.059 | 0.384 | 0.135 | 0.061 |
+| average_power (uW, model, typical, project row) | <= 0.2 | 0.135 | | | |
 
-The rows above the standby rows are those of the run before standby was
-added, and have not been tabled again since. After it, on the schematic
-(`make schematic-run`, every row met): power 11.28 uW, ugb_flat_low 0.897
-(ss_cold), ugb_flat_high 1.083 (ss_cold), phase margin 78.2 deg (ff_hot),
-settle_rise 1.28 us and settle_fall 1.22 us (ss_hot), function_mismatch
-0.70% (ss_cold), sat_margin_high 2.77 mV (ff_hot), release margin 35.1 ns
-(ss_hot). The drawn buffer's own rows (`signoff run signoff/rrbuf.toml`,
-extracted): power 11.28 uW, ugb ratios 0.898 and 1.081, phase margin
-72.4 deg, settling 1.22 and 1.25 us. In .ci/run in a fresh clone of
-commit 2b6c5b5, all 35 rows of `signoff run signoff/readout.toml` passed
-with the buffer extracted, and only the planted fault standby_c2_free
-failed, which the next commit mends; that run's figures were not tabled.
-The model_dynamics figures above come from `signoff sim
-signoff/readout.toml model --corner C` on the extracted buffer after the
-model's buffer law was reworked, and its schematic figures were not run
-again. The standby rows' extracted figures come from `signoff sim
-signoff/readout.toml frame seqcheck` on the same netlists, and their
-schematic figures from `make schematic-run`.
+The shutter cost these margins against the run before it (README of commit
+e544c5c, extracted): power and power_low 11.28 to 11.31 uW at tt, with the
+power bench's light doubled for the shorter exposure; model_agreement 0.60
+to 0.97 mV and model_dynamics 0.94 to 1.18 mV at tt; function_mismatch
+0.54% to 0.58% at ss_cold (another draw of the same samples on a changed
+bench). first_row at ss_cold rose from 0.12 to 0.38 mV, on a bench that now
+reads every row of the two-pixel column (doc/failures.rst, note 8.10), and
+wake at ss_cold from 5.64 to 5.73 us. The model rows printed at ff_hot rose
+to 1.88 and 2.78 mV, while model_dynamics at ss_hot fell from 3.18 to
+1.90 mV.
 
 The extracted offset and function_mismatch figures draw their samples
 device by device on the drawn fingers, so they are other draws than the
 schematic's and differ within the spread of a 30-sample sigma.
 
 The model rows compare model/column.sv, with the parameters that the model
-bench fits at that corner, against the transistor column over the column
-bench's judged rows (section 6): model_agreement on the settled CDS output,
-model_dynamics on the signal hold 0.3, 0.6 and 1.0 us after each row's step.
-Both are judged at tt and printed at every corner. model_dynamics meets its
-2 mV with 1.06 mV to spare on the extracted buffer. At the other corners the
-fits are looser (1.7 to 3.2 mV). The project row column_current
-holds the column line current at the reset level (pixel bench) at the
-settling budget's 1 uA, and column_slew holds the column's fall slew in the
-model's block run at 0.3 V in that budget's 0.35 us. The reset level rose by
-about 55 mV at tt with the select in the follower's drain, and the power by
-none: 11.88 uW against 11.93 uW before, with the column current at 1.26
-against 1.29 uA.
+bench fits at that corner, against the transistor column: model_agreement on
+the settled CDS output and model_dynamics on the signal hold 0.3, 0.6 and
+1.0 us after each row's step, over the column bench's judged rows (section
+5), and model_frames on every row's CDS output over the frame bench's two
+frames. All three are judged at tt and printed at every corner. The project
+row column_current holds the column line current at the reset level (pixel
+bench) at the settling budget's 1 uA, and column_slew holds the column's
+fall slew in the model's block run at 0.3 V in that budget's 0.35 us.
 
-Other figures of the same two runs, not rows, schematic then extracted: the
-unity-gain frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and
-1.47 / 1.46 MHz at tt, ss_cold, ss_hot and ff_hot, and the least loop gain
-93 / 93, 95 / 95, 89 / 89 and 83 / 83 dB. The level shifter's pole lies 25.3
-/ 18.1, 29.5 / 21.0, 29.3 / 20.7 and 24.5 / 17.2 times above the unity-gain
-frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and 2.48 /
-2.50 times, and the pole at the mirror gates 23.0 / 23.2, 26.1 / 26.3, 28.4 /
-28.7 and 19.9 / 20.1 times. The buffer's own settling (hold minus column
-within 1 mV of its final difference) is at most 1.22 us rising or falling
-on the extracted buffer. The settling residue at 3 us is at most 0.56 mV
-(ff_hot, extracted). The cds bench's column differences span 36 to 358 mV
-over the four corners (extracted). doc/plots/gm_ugb_vs_vcm.png shows the input gm and the
-unity-gain frequency against common mode at tt (`make plots`, schematic).
+Other figures of earlier runs, not rows, schematic then extracted, from
+before the shutter (whose change leaves the buffer alone): the unity-gain
+frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and 1.47 / 1.46
+MHz at tt, ss_cold, ss_hot and ff_hot, and the least loop gain 93 / 93,
+95 / 95, 89 / 89 and 83 / 83 dB. The level shifter's pole lies 25.3 / 18.1,
+29.5 / 21.0, 29.3 / 20.7 and 24.5 / 17.2 times above the unity-gain
+frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and
+2.48 / 2.50 times, and the pole at the mirror gates 23.0 / 23.2,
+26.1 / 26.3, 28.4 / 28.7 and 19.9 / 20.1 times. In the run of ce08da2 the
+buffer's own settling (hold minus column within 1 mV of its final
+difference) is at most 1.24 us rising or falling, and the settling residue
+at 3 us at most 0.56 mV (ff_hot). The cds bench's column differences span
+38 to 361 mV over the four corners (`signoff sim signoff/readout.toml cds`,
+extracted).
+doc/plots/gm_ugb_vs_vcm.png shows the input gm and the unity-gain frequency
+against common mode at tt (`make plots`, schematic).
 
 The level shifter's pole and zero are compared with equations 3.10 and 3.11
 of the reference thesis (Low-voltage rail-to-rail operational amplifier with
@@ -243,10 +237,18 @@ a row:
   counts (120 pixels, 0.039 uW of the 0.135 uW). The current falls through
   standby, and the model takes it from its own block run after 60 us of
   standby (0.27 nA at tt), below the frame bench's figure after 20 us.
-- model_dynamics is printed above 2 mV at ss_hot (3.18 mV) and ss_cold
-  (2.06 mV), where the model's column knee lags the transistors'.
-  Restoring it needs more follower current, which would cost the 12 uW
-  stretch row, or smaller input pairs, which would cost offset.
+- model_dynamics is printed above 2 mV at ff_hot (2.78 mV), and
+  model_agreement reads 1.88 mV there. Both are judged at tt alone, where
+  they read 1.18 and 0.97 mV.
+- The first read after standby lies 0.38 mV above the steady read at
+  ss_cold, because the lead-in's shutter releases row 0 while the buffer is
+  still waking (doc/failures.rst, note 8.10).
+- The CDS output is held for 0.4 us, from shr falling at tick 66 to the next
+  row's tick 0. A converter behind the column will need it for longer.
+- The two-pixel benches cannot show how a row's dark level depends on the
+  other rows of an array beyond its neighbour. The shutter releases each
+  row alone at the reset level, so none is expected, but no bench with
+  more pixels has been run.
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
   against 3 (two attempts, and more output gm would cost the 12 uW stretch
   row or the bandwidth at ss_hot).
@@ -254,7 +256,8 @@ a row:
   (pixel bench), above the plan's 1 uA, which the project row column_current
   holds as a floor. Longer column-source units brought it from 1.32 to
   1.26 uA at tt (doc/failures.rst, note 7.7).
-- The cds bench takes longer than its aim (section 5).
+- The cds bench takes longer than its aim, about 36 CPU minutes a corner
+  on the extracted buffer (section 5).
 - In a 12-sample mismatch run of the loop bench at ff_hot, two samples put the
   output-side fold cascode xmc2 up to 1.8 mV into triode at 0.15 V, while
   the unity-gain ratios, phase margin and loop gain hold in every sample
@@ -286,14 +289,13 @@ the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
 its rows runs on the extracted buffer too. In .ci/run in a fresh clone of
-commit 2b6c5b5, which added standby, every row of signoff/readout.toml
-passed and its planted fault standby_c2_free failed to give a figure; the
-commit after it mends that, and its own .ci/run had not ended when these
-figures were written. signoff/rrbuf.toml ended SIGNOFF PASS on the same
-layout (`signoff run signoff/rrbuf.toml`, outside CI). The --release runs of both were
-made earlier, in a clean clone of the commit that added the datasheet, and
-have not been repeated since the pixel's select moved into the follower's
-drain.
+commit ce08da2, which added the shutter, every row of
+signoff/readout.toml passed but the cds rows at ss_hot, whose bench gave no
+figure (section 3), and all five planted faults failed their rows as they
+must. signoff/rrbuf.toml did not run there, because `make test` stops at
+the first configuration that fails. The --release runs of both were made
+earlier, in a clean clone of the commit that added the datasheet, and have
+not been repeated since the pixel's select moved into the follower's drain.
 
 Set-up and use, from the project's root:
 
@@ -440,7 +442,8 @@ Run times, each from one run on this 8-core machine:
 | cds bench, 102 rows (714 us), one corner, schematic | 471 to 487 s of CPU time (tt 485, ss_cold 479, ss_hot 471, ff_hot 487) |
 | cds bench, one corner, the buffer extracted | 1130 to 1164 s of wall time, the four corners side by side (20:13:37 to 20:33:01 by the run folders' file times in the .ci/run below) |
 | model bench, one corner, the buffer extracted | 172 to 186 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
-| .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict before standby was added (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s); about 1780 s to the readout verdict of commit 2b6c5b5 (readout rows 1435 s, readout faults 232 s), before the rrbuf rows, so over the 30 minutes by about 100 s once those are added |
+| .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict before standby was added (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s); about 1780 s to the readout verdict of commit 2b6c5b5 (readout rows 1435 s, readout faults 232 s), before the rrbuf rows, so over the 30 minutes by about 100 s once those are added; readout rows 2976 s and readout faults 685 s for commit ce08da2, which added the shutter, with `make schematic-run` sharing the machine for the first 20 minutes |
+| cds bench, one corner, the buffer extracted, with the shutter | about 2160 s of CPU time at tt, alone on four busy cores (`signoff sim signoff/readout.toml cds --corner tt`) |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
