@@ -234,7 +234,8 @@ been through a review of their own yet.
      - The reset switch's channel charge kicked the photodiode 95 mV above
        VDD at ff_hot, where its drain junction leaks forward, and the rising
        step then took 3.89 us with the logic at 1.08 V (doc/failures.rst,
-       note 7.4). shr keeps tick 36, so the slow release ends before it.
+       note 7.4). shr rose one tick later, at tick 36 (now 41, after the
+       shutter), so the slow release ends before it.
    * - Column source units at 4/8 um instead of 2/4 um
      - A higher gm/gds brings the column current at the higher reset level
        nearer the plan's 1 uA (note 7.7).
