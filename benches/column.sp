@@ -1,24 +1,25 @@
 column bench: whole column from photocurrent to CDS output
 * ==============================================================================
-* column.sp   four judged rows from dark to bright
+* column.sp   five judged rows from dark to bright
 * ==============================================================================
 
 .include $ROOT/benches/rowlogic.spice
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/column_bench.spice
 
-* Rows start 7.45 us after the reset release, after the frame's lead-in. Each
-* pixel's first read is discarded, then the photocurrent steps once a row
-* from dark to bright.
+* Rows start 7.45 us after the reset release, after the frame's lead-in.
+* Each pixel's first read is discarded, then the photocurrent, held through
+* each row, steps up at the starts of the second to fifth judged rows, so
+* they run from dark to about 310 mV.
 .param row = 7u
 .param first = {ramp + 9.5u}
-.param rows = 4
+.param rows = 5
 .param tstop = {first + (rows + 2) * row + 0.5u}
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
 .csparam vdd_analog = {vdd}
-.func light(t) = 300p * (t > first + 2 * row) + 600p * (t > first + 3 * row) + 600p * (t > first + 4 * row)
+.func light(t) = 250p * (t > first + 3 * row) + 250p * (t > first + 4 * row) + 250p * (t > first + 5 * row) + 150p * (t > first + 6 * row)
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * column_bench.spice   sequenced two-pixel column for whole-column benches
 * ==============================================================================
 
-* The deck defines light(t), the photocurrent in A of the pixel that integrates.
+* The deck defines light(t), the photocurrent in A of each pixel.
 
 * ------------------------------------------------------------------------------
 * Supplies and bias references
@@ -47,8 +47,7 @@ xlogic clk rst_n en en sel0_n sel1_n prst0_n prst1_n shs shr stby_line row0 vddl
 xcolumn pd0 pd1 sel0_n sel1_n prst0_n prst1_n shs shr ibias_col ibias_buf
 + col buf hold_sig hold_rst 0 vdd 0 column
 
-* A pixel's light is on only while the other pixel is read, so both samples
-* of a row see a still column. Its shutter resets it a little after the
-* middle of that row, so it integrates for the rest of the row alone.
-bphoto0 pd0 0 i = light(time) * v(row0) / {vdd_logic}
-bphoto1 pd1 0 i = light(time) * (1 - v(row0) / {vdd_logic})
+* Both pixels take the same photocurrent, on through their own reads as in
+* use, so the column falls through both samples of a lit row.
+bphoto0 pd0 0 i = light(time)
+bphoto1 pd1 0 i = light(time)

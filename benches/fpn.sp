@@ -40,11 +40,12 @@ ibuf   vdd ibias_buf 200n
 * Row timing
 * ------------------------------------------------------------------------------
 
-* Two rows with the sequencer's ticks: shs falls at 3.0 us, the reset runs
-* from 3.1 to 3.5 us, and shr rises at 3.6 us and falls at 6.6 us. Pixel 0
-* is read first, after 3 us of light, then pixel 1, which stays dark. As
-* in the column, each pixel leaves its first reset while selected, and one
-* pixel is always read: a select line falls 5 ns before the other one rises.
+* Two rows with the sequencer's ticks: shs falls at 3.0 us, the read
+* pixel's reset runs from 3.1 to 4.0 us, and shr rises at 4.1 us and falls
+* at 5.0 us. Pixel 0 is read first, after 3 us of light, then pixel 1, which
+* stays dark. As in the column, each pixel leaves its first reset while
+* selected, and one pixel is always read: a select line falls 5 ns before
+* the other one rises.
 vsel0  sel0_in 0 pwl(0 0 {swap} 0 {swap + edge} {vdd_logic}
 +                    {first + gap} {vdd_logic} {first + gap + edge} 0
 +                    {second} 0 {second + edge} {vdd_logic})
@@ -53,18 +54,18 @@ vsel1  sel1_in 0 pwl(0 0 {ramp} {vdd_logic} {swap + gap} {vdd_logic} {swap + gap
 +                    {second + gap} {vdd_logic} {second + gap + edge} 0)
 vrst0  rst0_in 0 pwl(0 0 {release} 0 {release + edge} {vdd_logic}
 +                    {first + 3.1u} {vdd_logic} {first + 3.1u + edge} 0
-+                    {first + 3.5u} 0 {first + 3.5u + edge} {vdd_logic})
++                    {first + 4.0u} 0 {first + 4.0u + edge} {vdd_logic})
 vrst1  rst1_in 0 pwl(0 0 {swap + 0.5u} 0 {swap + 0.5u + edge} {vdd_logic}
 +                    {second + 3.1u} {vdd_logic} {second + 3.1u + edge} 0
-+                    {second + 3.5u} 0 {second + 3.5u + edge} {vdd_logic})
++                    {second + 4.0u} 0 {second + 4.0u + edge} {vdd_logic})
 vshs   shs_in  0 pwl(0 0 {first} 0 {first + edge} {vdd_logic}
 +                    {first + 3u} {vdd_logic} {first + 3u + edge} 0
 +                    {second} 0 {second + edge} {vdd_logic}
 +                    {second + 3u} {vdd_logic} {second + 3u + edge} 0)
-vshr   shr_in  0 pwl(0 0 {first + 3.6u} 0 {first + 3.6u + edge} {vdd_logic}
-+                    {first + 6.6u} {vdd_logic} {first + 6.6u + edge} 0
-+                    {second + 3.6u} 0 {second + 3.6u + edge} {vdd_logic}
-+                    {second + 6.6u} {vdd_logic} {second + 6.6u + edge} 0)
+vshr   shr_in  0 pwl(0 0 {first + 4.1u} 0 {first + 4.1u + edge} {vdd_logic}
++                    {first + 5.0u} {vdd_logic} {first + 5.0u + edge} 0
++                    {second + 4.1u} 0 {second + 4.1u + edge} {vdd_logic}
++                    {second + 5.0u} {vdd_logic} {second + 5.0u + edge} 0)
 
 * Kit buffers on the logic supply give the shifters real edges, as the
 * decoder's gates do in the column. Ideal edges straight into the shifters
@@ -110,8 +111,8 @@ save v(hold_sig) v(hold_rst) v(col)
 tran 20n $&tstop
 
 * held values 0.2 us after shr falls
-let t_mid = first + 6.8u
-let t_dark = second + 6.8u
+let t_mid = first + 5.2u
+let t_dark = second + 5.2u
 meas tran sig_mid find v(hold_sig) at=$&t_mid
 meas tran rst_mid find v(hold_rst) at=$&t_mid
 meas tran sig_dark find v(hold_sig) at=$&t_dark

@@ -19,7 +19,7 @@ power bench: analog supply over whole rows
 .csparam tstop = {tstop}
 .csparam rows = {rows}
 .csparam vdd_logic = {vdd_logic}
-.func light(t) = 900p
+.func light(t) = 450p
 
 .control
 set num_threads=1

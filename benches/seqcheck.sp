@@ -119,9 +119,12 @@ while row le rows
   meas tran row0_level find v(row0) at=$&t_probe >> measures.log
 
   * The read pixel follows row0, the read row latched while shs is high. The
-  * other pixel is held in reset from the row's second tick to the end of the
-  * read pixel's reset, then addressed alone for its shutter: selected, reset
-  * and released before it is deselected, and left alone after it.
+  * other pixel is held in reset from the row's second tick, addressed alone
+  * for its shutter while still reset, released before it is deselected and
+  * left alone after it. The read pixel is reset from the end of shs and
+  * again once it is addressed after the shutter. Between the two it is free
+  * for about two ticks, which is expected, so only its final release is
+  * judged against shr and for wrong resets.
   if row0_level gt logic_mid
     let pixel = 1
   else
@@ -129,57 +132,71 @@ while row le rows
   end
   * an edge that never comes leaves these, which fail the row
   let read_sel_off = 0
-  let shutter_rst_fall = 1
+  let shutter_sel_on = 1
   let shutter_rst_off = 1
   let shutter_sel_off = 0
   let shutter_sel_max = 1
   let shutter_read_min = 0
   if pixel eq 1
     meas tran t_rst_fall when v(prst1_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
-    meas tran t_rst_rise when v(prst1_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
-    meas tran t_rst_off when v(prst1_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_sel_off when v(sel1_n)=$&low rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_early_max max v(sel1_n) from=$&t_start to=$&t_rst_rise >> measures.log
+    meas tran t_gap_rise when v(prst1_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
+    meas tran t_gap_fall when v(prst1_n)=$&mid fall=1 td=$&t_gap_rise >> measures.log
+    meas tran t_rst_rise when v(prst1_n)=$&mid rise=1 td=$&t_gap_fall >> measures.log
+    meas tran t_rst_off when v(prst1_n)=$&high rise=1 td=$&t_gap_fall >> measures.log
+    meas tran read_sel_off when v(sel1_n)=$&low rise=1 td=$&t_rst_rise >> measures.log
+    let t_shutter = t_rst_fall + 50n
+    meas tran read_early_max max v(sel1_n) from=$&t_start to=$&t_shutter >> measures.log
     let t_held = t_start + 200n
-    let t_unheld = t_rst_rise - 50n
+    let t_unheld = t_gap_rise - 50n
+    let t_reset = t_gap_fall + 50n
+    let t_unreset = t_rst_rise - 50n
     meas tran held_max max v(prst0_n) from=$&t_held to=$&t_unheld >> measures.log
-    meas tran before_sel_min min v(sel0_n) from=$&t_start to=$&t_unheld >> measures.log
-    let t_shutter = t_rst_rise + 50n
-    meas tran shutter_rst_fall when v(prst0_n)=$&mid fall=1 td=$&t_shutter >> measures.log
-    meas tran shutter_rst_off when v(prst0_n)=$&high rise=1 td=$&shutter_rst_fall >> measures.log
-    meas tran shutter_sel_off when v(sel0_n)=$&low rise=1 td=$&shutter_rst_fall >> measures.log
-    let t_selected = shutter_rst_fall - 50n
+    meas tran read_held_max max v(prst1_n) from=$&t_shutter to=$&t_unheld >> measures.log
+    meas tran read_reset_max max v(prst1_n) from=$&t_reset to=$&t_unreset >> measures.log
+    meas tran before_sel_min min v(sel0_n) from=$&t_start to=$&t_shutter >> measures.log
+    meas tran shutter_sel_on when v(sel0_n)=$&mid fall=1 td=$&t_shutter >> measures.log
+    meas tran shutter_rst_off when v(prst0_n)=$&high rise=1 td=$&t_shutter >> measures.log
+    meas tran shutter_sel_off when v(sel0_n)=$&low rise=1 td=$&shutter_sel_on >> measures.log
+    let t_selected = shutter_sel_on + 50n
     let t_after = shutter_sel_off + 100n
     meas tran shutter_sel_max max v(sel0_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
     meas tran shutter_read_min min v(sel1_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
     meas tran read_late_max max v(sel1_n) from=$&t_after to=$&t_end >> measures.log
     let t_released = t_rst_off + 10n
+    let t_free = shutter_rst_off + 10n
     meas tran read_rst_min min v(prst1_n) from=$&t_released to=$&t_end >> measures.log
     meas tran after_sel_min min v(sel0_n) from=$&t_after to=$&t_end >> measures.log
-    meas tran after_rst_min min v(prst0_n) from=$&t_after to=$&t_end >> measures.log
+    meas tran after_rst_min min v(prst0_n) from=$&t_free to=$&t_end >> measures.log
   else
     meas tran t_rst_fall when v(prst0_n)=$&mid fall=1 td=$&t_shs_rise >> measures.log
-    meas tran t_rst_rise when v(prst0_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
-    meas tran t_rst_off when v(prst0_n)=$&high rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_sel_off when v(sel0_n)=$&low rise=1 td=$&t_rst_fall >> measures.log
-    meas tran read_early_max max v(sel0_n) from=$&t_start to=$&t_rst_rise >> measures.log
+    meas tran t_gap_rise when v(prst0_n)=$&mid rise=1 td=$&t_rst_fall >> measures.log
+    meas tran t_gap_fall when v(prst0_n)=$&mid fall=1 td=$&t_gap_rise >> measures.log
+    meas tran t_rst_rise when v(prst0_n)=$&mid rise=1 td=$&t_gap_fall >> measures.log
+    meas tran t_rst_off when v(prst0_n)=$&high rise=1 td=$&t_gap_fall >> measures.log
+    meas tran read_sel_off when v(sel0_n)=$&low rise=1 td=$&t_rst_rise >> measures.log
+    let t_shutter = t_rst_fall + 50n
+    meas tran read_early_max max v(sel0_n) from=$&t_start to=$&t_shutter >> measures.log
     let t_held = t_start + 200n
-    let t_unheld = t_rst_rise - 50n
+    let t_unheld = t_gap_rise - 50n
+    let t_reset = t_gap_fall + 50n
+    let t_unreset = t_rst_rise - 50n
     meas tran held_max max v(prst1_n) from=$&t_held to=$&t_unheld >> measures.log
-    meas tran before_sel_min min v(sel1_n) from=$&t_start to=$&t_unheld >> measures.log
-    let t_shutter = t_rst_rise + 50n
-    meas tran shutter_rst_fall when v(prst1_n)=$&mid fall=1 td=$&t_shutter >> measures.log
-    meas tran shutter_rst_off when v(prst1_n)=$&high rise=1 td=$&shutter_rst_fall >> measures.log
-    meas tran shutter_sel_off when v(sel1_n)=$&low rise=1 td=$&shutter_rst_fall >> measures.log
-    let t_selected = shutter_rst_fall - 50n
+    meas tran read_held_max max v(prst0_n) from=$&t_shutter to=$&t_unheld >> measures.log
+    meas tran read_reset_max max v(prst0_n) from=$&t_reset to=$&t_unreset >> measures.log
+    meas tran before_sel_min min v(sel1_n) from=$&t_start to=$&t_shutter >> measures.log
+    meas tran shutter_sel_on when v(sel1_n)=$&mid fall=1 td=$&t_shutter >> measures.log
+    meas tran shutter_rst_off when v(prst1_n)=$&high rise=1 td=$&t_shutter >> measures.log
+    meas tran shutter_sel_off when v(sel1_n)=$&low rise=1 td=$&shutter_sel_on >> measures.log
+    let t_selected = shutter_sel_on + 50n
     let t_after = shutter_sel_off + 100n
     meas tran shutter_sel_max max v(sel1_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
     meas tran shutter_read_min min v(sel0_n) from=$&t_selected to=$&shutter_rst_off >> measures.log
     meas tran read_late_max max v(sel0_n) from=$&t_after to=$&t_end >> measures.log
     let t_released = t_rst_off + 10n
+    let t_free = shutter_rst_off + 10n
     meas tran read_rst_min min v(prst0_n) from=$&t_released to=$&t_end >> measures.log
     meas tran after_sel_min min v(sel1_n) from=$&t_after to=$&t_end >> measures.log
-    meas tran after_rst_min min v(prst1_n) from=$&t_after to=$&t_end >> measures.log
+    meas tran after_rst_min min v(prst1_n) from=$&t_free to=$&t_end >> measures.log
   end
   meas tran t_shr_on when v(shr)=$&low rise=1 td=$&t_shs_fall >> measures.log
   let read_max = read_early_max
@@ -193,6 +210,13 @@ while row le rows
   let other_rst_min = after_rst_min
   if read_rst_min lt other_rst_min
     let other_rst_min = read_rst_min
+  end
+  * the read pixel counts as held through both of its resets
+  if read_held_max gt held_max
+    let held_max = read_held_max
+  end
+  if read_reset_max gt held_max
+    let held_max = read_reset_max
   end
 
   * first row after reset reads row 0, then rows alternate
@@ -211,8 +235,8 @@ while row le rows
     let held = held + 1
   end
 
-  * the shutter's pixel is addressed alone through its reset and released
-  * before it is deselected, and the read pixel before the shutter
+  * the shutter's pixel is addressed alone through the end of its reset, and
+  * every pixel is released before it is deselected
   if shutter_sel_max lt low
     if shutter_read_min gt high
       if shutter_sel_off gt shutter_rst_off
@@ -233,14 +257,14 @@ while row le rows
   if t_shr_fall - t_shr_rise lt shr_width
     let shr_width = t_shr_fall - t_shr_rise
   end
-  if t_rst_rise - t_rst_fall lt reset_width
-    let reset_width = t_rst_rise - t_rst_fall
+  if t_gap_rise - t_rst_fall lt reset_width
+    let reset_width = t_gap_rise - t_rst_fall
+  end
+  if t_rst_rise - t_gap_fall lt reset_width
+    let reset_width = t_rst_rise - t_gap_fall
   end
   if t_rst_fall - t_shs_fall lt shs_to_reset
     let shs_to_reset = t_rst_fall - t_shs_fall
-  end
-  if shutter_rst_fall - t_shs_fall lt shs_to_reset
-    let shs_to_reset = shutter_rst_fall - t_shs_fall
   end
   if t_shr_rise - t_rst_rise lt reset_to_shr
     let reset_to_shr = t_shr_rise - t_rst_rise

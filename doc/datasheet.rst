@@ -37,8 +37,8 @@ layout's, which comes from `signoff run signoff/rrbuf.toml`.
   VDD - 0.15 V at every corner
 - Phase margin of 72 deg or more with 2 pF on the output
 - A 0.3 V column step settles on the hold capacitor to 1 mV within 1.25 us
-- CDS gain within 0.3% of unity for column differences of 38 to 361 mV,
-  with the photocurrent off while the pixel is read
+- CDS gain within 0.73% of unity for column differences of 42 to 343 mV,
+  with the photocurrent on through both samples of the read
 - Pixel read on its follower at both samples: the column's slope at the
   reset level is within 0.8% of its mid-swing slope, and the CDS output
   spreads by 0.17 mV sigma near 150 mV over 30 mismatch samples at tt
@@ -48,7 +48,8 @@ layout's, which comes from `signoff run signoff/rrbuf.toml`.
 - 11.31 uW a column while it reads at 1.2 V and 27 C, under the stretch
   target of 12 uW
 - Frames of 1 to 255 rows on a start pulse, every row released by a shutter
-  one row before its read and exposed for 61 ticks
+  one row before its read and exposed for 64 ticks, with its reset sample
+  10 ticks after its release
 - Standby between frames at 0.87 nA a column at tt and 11.3 nA at ff_hot,
   the pixels left out, each pixel held in reset drawing a further 0.42 nA
   at tt and 3.0 nA at ff_hot from the pixels' supply (frame bench, after
@@ -139,8 +140,8 @@ shs       output    signal sample
 shr       output    reset sample
 stby      output    high in reset and between frames
 row[7:0]  output    addressed row: the read row, advanced at tick 0 of each row, and the
-                    next row (0 after the last) from tick 36 to tick 39, its shutter
-hold      output    every row but the addressed one held in reset, ticks 1 to 34, and in
+                    next row (0 after the last) from tick 32 to tick 36, its shutter
+hold      output    every row but the addressed one held in reset, ticks 1 to 35, and in
                     reset and standby
 ========= ========= ==========================================================
 
@@ -197,36 +198,40 @@ Tick Event
 1    hold rises, every other row held in reset
 30   shs falls, signal sampled 3 us after the column step
 31   pix_rst_n falls, hard reset of the read row's photodiode
-35   pix_rst_n rises, the reset line is released over about 50 ns,
-     and hold falls
-36   row addresses the next row, the shutter
-37   pix_rst_n falls, the next row's photodiode reset again
-39   pix_rst_n rises, the next row's pixel is released
-40   row addresses the read row again
+32   row addresses the next row, the shutter, held in reset
+36   pix_rst_n rises, the next row's pixel is released over about
+     50 ns, and hold falls
+37   row addresses the read row again
+38   pix_rst_n falls, the read row's photodiode reset again
+40   pix_rst_n rises, the read row's pixel is released
 41   shr rises
-66   shr falls, reset sampled 3.1 us after the reset ends
+50   shr falls, reset sampled 1 us after the read row's release
 ==== ==========================================================
 
 The pixel read at a row therefore gives its signal at tick 30 and, after
-its reset, its reset level at tick 66, and the CDS output of that row is
-hold_rst minus hold_sig. The reset line's slow release lets the reset
-switch's channel charge drain to VDD, which keeps the photodiode's kick at
-ff_hot near 39 mV instead of 95 mV (pixel bench, schematic). shr rises one
-tick after the read row is addressed again.
+its reset, its reset level at tick 50, and the CDS output of that row is
+hold_rst minus hold_sig, valid from tick 50 until shs rises at the next
+row's tick 0 (2 us). The reset line's slow release lets the reset switch's
+channel charge drain to VDD, which keeps the photodiode's kick at ff_hot
+near 39 mV instead of 95 mV (pixel bench, schematic). shr rises one tick
+after the read row's release.
 
 The row decoder beside the array selects the row that row addresses while
 sel is high. The addressed row's pixel follows pix_rst_n, every other row's
 pixel is held in reset while hold is high and left released while it is
-low, and every row's pixel is held in reset while sel is low. Each row's
-shutter therefore finds the next row's pixel at VDD, resets it again while
-it is selected alone, releases it at tick 39 and deselects it one tick
-later. Both releases of a row start from the reset level, so neither
-depends on the light of another row. Every pixel is released selected
-alone and deselected once before each of its samples, so CDS cancels the
-kick that deselection gives its photodiode. A pixel integrates from its
-shutter's release at tick 39 of the row before its read to its signal
-sample at tick 30, 61 ticks in every row of every frame, and through its
-own reset sample from tick 35 to tick 66.
+low, and every row's pixel is held in reset while sel is low. The read
+row's reset at tick 31 brings the column to the reset level, and each
+row's shutter then finds the next row's pixel held at VDD, selects it
+alone, releases it at tick 36 and deselects it one tick later. The read
+row's pixel, free for the two ticks after hold falls, is reset again and
+released at tick 40. Both releases of a row start from the reset level
+with the pixel selected alone, so neither depends on the light of another
+row. A pixel integrates from its shutter's release at tick 36 of the row
+before its read to its signal sample at tick 30, 64 ticks in every row of
+every frame, and its reset sample takes the light of the 10 ticks from its
+release at tick 40 to tick 50, so the CDS output holds the light of 54
+ticks. The address changes only while the two rows concerned are both held
+in reset or both free, so no decoder glitch reaches a released pixel.
 
 Rows come in frames. A start pulse, through its own two-flop synchroniser,
 begins a frame of ROWS rows (a parameter of 1 to 255, 120 by default) when
@@ -244,10 +249,10 @@ row        0    1    two pulses reading, as in the row table above
 
 stby falls on the clock after a start is seen, and the lead-in row begins.
 It is a row of the last row's number that closes neither sample, and it
-holds every pixel in reset until tick 35, so the column and the buffer wake
-onto a still level. Its shutter releases row 0 at tick 39, as every row's
-shutter releases the next row, so the first row's pixel integrates exactly
-as long as in any other row. Row 0 begins 70 clocks after stby falls, and
+holds every pixel in reset until its shutter, so the column and the buffer
+wake onto a still level. Its shutter releases row 0 at tick 36, as every
+row's shutter releases the next row, so the first row's pixel integrates
+exactly as long as in any other row. Row 0 begins 70 clocks after stby falls, and
 its signal is sampled 10 us after it. After the last row's tick
 69, stby rises on the same clock as sel and pix_rst_n fall.
 

@@ -234,8 +234,9 @@ been through a review of their own yet.
      - The reset switch's channel charge kicked the photodiode 95 mV above
        VDD at ff_hot, where its drain junction leaks forward, and the rising
        step then took 3.89 us with the logic at 1.08 V (doc/failures.rst,
-       note 7.4). shr rose one tick later, at tick 36 (now 41, after the
-       shutter), so the slow release ends before it.
+       note 7.4). shr rose one tick later, at tick 36 (now the read row's
+       release is at tick 40 and shr rises at 41), so the slow release ends
+       before it.
    * - Column source units at 4/8 um instead of 2/4 um
      - A higher gm/gds brings the column current at the higher reset level
        nearer the plan's 1 uA (note 7.7).
@@ -392,9 +393,9 @@ buffer extracted, as each place says.
      - Serious
      - Every pixel is held in reset through standby. stby falls one whole
        row before the first read. That lead-in row holds every pixel in
-       reset until tick 35, and its shutter releases the first row at
-       tick 39, as every row's shutter releases the next row, so every
-       pixel integrates for 61 ticks before its read.
+       reset until its shutter releases the first row at tick 36, as every
+       row's shutter releases the next row, so every pixel integrates for
+       64 ticks before its read.
      - Row first_row at every corner, on the two-pixel column under steady
        light, dark and lit; row model_frames at tt; the sequencer's bench,
        which checks every row's CDS after standby with the model.
@@ -427,6 +428,12 @@ buffer extracted, as each place says.
      - Serious
      - A shutter releases each row selected alone, one row before its read.
      - Rows first_row and model_frames.
+   * - H6
+     - Under steady light the reset sample held 31 of 61 ticks of light.
+     - Serious
+     - Shutter at tick 36, read row released at 40, shr 41 to 50, and a
+       3 um sample PMOS.
+     - cds rows, light through the read.
 
 6.1 Standby current by device
 .............................

@@ -496,11 +496,12 @@ that are not kept, as each note says.
    the column settles with a time constant near 77 ns there, so a dark
    pixel read 0.65 mV more after a row held in reset than after a row lit to
    80 mV (frame bench at tt, a crosstalk of about 0.5%). Every row but the
-   addressed one is now held in reset until the read row's reset ends, and
-   the shutter then addresses the next row alone, at VDD, so neither
-   release starts from another row's level. first_row_mv is then 0.06,
-   0.38, 0.14 and 0.06 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim
-   signoff/readout.toml frame --corner C`, buffer extracted).
+   addressed one was then held in reset until the read row's reset ended,
+   and the shutter addressed the next row alone, at VDD, so neither release
+   started from another row's level. first_row_mv was then 0.06, 0.38,
+   0.14 and 0.06 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim
+   signoff/readout.toml frame --corner C`, buffer extracted). Note 9.1
+   changed the order of the two releases.
 
 8.10 First row after standby at ss_cold
    At ss_cold the first read of row 0 after standby lies 0.38 mV above its
@@ -511,3 +512,42 @@ that are not kept, as each note says.
    the frame bench at ss_cold whose buffer and buffer reference are kept out
    of standby, the same figure is 0.04 mV. The row keeps 0.62 mV of margin,
    so the lead-in stays one row long.
+
+9. Light through the read
+-------------------------
+
+The notes below were met when the whole-column benches were given light
+that stays on through a pixel's own read, as in use. Their figures come
+from development runs of a 14-row copy of the cds bench with the light held
+through each row and stepped at each row's start, buffer extracted (`signoff
+sim` at the corner named), and from a DC sweep of the sample switch. None of
+those runs is kept.
+
+9.1 Reset sample that carried half the light
+   The shutter released a row at tick 39 of the row before its read, 61
+   ticks before its signal sample, while the read row's own reset ended at
+   tick 35, 31 ticks before its reset sample at tick 66. Under steady light
+   the reset sample already held 31 ticks of light, so the column difference
+   held only 30, and a 300 mV difference needed the column about 610 mV
+   below its reset level at the signal sample. At ss_cold the difference
+   reached only 274.6 mV before the signal sample met ground, and rows whose
+   signal sample lay below 20 mV read a gain of 1.011 to 1.06. The benches
+   had lit a pixel only while the other row was read, so neither sample saw
+   light. The read row is now reset first, the shutter releases the next
+   row at tick 36, and the read row is reset again and released at tick 40,
+   with shr from tick 41 to tick 50. A read is then exposed for 64 ticks,
+   its reset sample takes 10 of them, and the column reaches 300 mV of
+   difference with its signal sample near 0.28 V at ss_cold.
+
+9.2 Hold lag at the reset sample's level
+   With the new order the gain at ss_cold was still 1.0105 to 1.0110 from
+   150 to 300 mV. Under light the column falls through both samples, and
+   each hold lags it by its time constant, 115 to 175 ns, which is longer at
+   the reset sample's level than at the signal sample's. Most of the excess
+   at ss_cold came from the sample switch, whose 1 um PMOS left the gate at
+   19 kohm at 0.6 V against 5 kohm at 0.4 V. A 3 um PMOS brings it to 12
+   kohm at 0.6 V and the gain to 1.0063 to 1.0078 there (1.0052 to 1.0069
+   at tt). Both devices at 2 um gave 1.0060 to 1.0079 at tt, where the
+   NMOS's larger injection outweighed its lower resistance. What remains
+   is the buffer's own lag, about 20 ns longer at the reset level, and the
+   photodiode's faster fall near VDD, where its capacitance is smaller.

@@ -23,6 +23,12 @@ RAMP  = 5e-6
 FIRST = RAMP + 9.5e-6
 ROW   = 7e-6
 
+# A read is exposed from its shutter's release, tick 36 of the row before,
+# to its signal sample at tick 30, and its reset sample takes the light of
+# the 10 ticks after its release, so its CDS output holds 54 ticks of light.
+EXPOSURE = 6.4e-6
+HELD     = 5.4e-6
+
 # rated CDS swing, from dark
 RATED_SWING = 0.3
 
@@ -31,10 +37,11 @@ RATED_SWING = 0.3
 # Light and linearity
 # ------------------------------------------------------------------------------
 def light_steps(currents):
-    """One photocurrent a row, from the third row on, each read in the row after."""
+    """One photocurrent every two rows, from the third row on, each read in
+    the second of its rows, whose exposure lies wholly in its light."""
     steps = [(0.0, 0.0)]
     for index, amperes in enumerate(currents):
-        steps.append((FIRST + (index + 2) * ROW, amperes))
+        steps.append((FIRST + (2 * index + 2) * ROW, amperes))
     return steps
 
 
@@ -78,21 +85,21 @@ def read_parameters(path):
 
 
 def brightest(values, floor=0.15):
-    """Photocurrent over one row that takes the column from its reset level to floor."""
+    """Photocurrent over one exposure that takes the column from its reset level to floor."""
     gain, curve = values["sf_gain"], values["sf_curve"]
     fall = values["col_line_v"] - floor
     if fall <= 0:
         raise MeasureError("the column's reset level lies below the floor")
     drop = fall / gain if abs(curve) < 1e-9 else (-gain + np.sqrt(gain ** 2 + 2 * curve * fall)) / curve
     charge = values["c_pd"] * drop + values["c_pd_slope"] * drop ** 2 / 2
-    return charge / ROW
+    return charge / EXPOSURE
 
 
 def run_model(params, currents, folder):
     steps = light_steps(currents)
     light = folder / "light.txt"
     light.write_text("".join(f"{t:.12e} {amperes:.6e}\n" for t, amperes in steps))
-    stop = FIRST + (len(currents) + 3) * ROW
+    stop = FIRST + (2 * len(currents) + 3) * ROW
     program = folder / "rows_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)], check=True)
     result = subprocess.run(["vvp", "-n", str(program), f"+model_params={params}", f"+light={light}",
@@ -101,7 +108,7 @@ def run_model(params, currents, folder):
         raise MeasureError("the model run failed: " + (result.stdout + result.stderr)[-400:])
     rows = read_model_rows(result.stdout)
     # the first judged row is dark, read before any light is given
-    outputs = [row.output for row in rows[1:len(currents) + 1]]
+    outputs = [row.output for row in rows[1:2 * len(currents):2]]
     if len(outputs) != len(currents):
         raise MeasureError(f"the model gave {len(outputs)} lit rows, {len(currents)} were given")
     return outputs
@@ -116,7 +123,7 @@ def rated_linearity(charge, output, rated=RATED_SWING):
 
 
 def write_record(path, params, result, currents, outputs, run, floor=True, rated=None):
-    charge_fc = [1e15 * amperes * ROW for amperes in currents]
+    charge_fc = [1e15 * amperes * HELD for amperes in currents]
     brightest_text = ("the photocurrent that takes the column to 0.15 V" if floor
                       else f"{1e12 * currents[-1]:.0f} pA")
     lines = [
@@ -127,7 +134,9 @@ def write_record(path, params, result, currents, outputs, run, floor=True, rated
         "",
         f"The column model was run in Icarus with the parameters of {run}",
         f"({params.name}), over {len(currents)} rows from dark to {brightest_text}.",
-        "Each row's photocurrent flows for one row time (7 us). The",
+        "Each photocurrent is held for two rows and read in the second, whose CDS",
+        "output holds the charge of 5.4 us of it, its 6.4 us exposure less the",
+        "1.0 us before its reset sample. The",
         "table gives the CDS output against the charge, and its deviation from the",
         "best-fit line over the whole range. The target is 1 % of the span from dark",
         "to the rated 300 mV swing.",
@@ -168,7 +177,7 @@ def plot(path, currents, outputs, result, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    charge = [1e15 * amperes * ROW for amperes in currents]
+    charge = [1e15 * amperes * HELD for amperes in currents]
     figure, (transfer, error) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
                                              gridspec_kw={"height_ratios": [2, 1]})
     transfer.plot(charge, [1e3 * value for value in outputs], marker=".", color="tab:blue")
@@ -201,7 +210,7 @@ def main(argv=None):
         currents = list(np.linspace(0, top, args.rows))
         with tempfile.TemporaryDirectory() as folder:
             outputs = run_model(args.params.resolve(), currents, pathlib.Path(folder))
-        charge = [amperes * ROW for amperes in currents]
+        charge = [amperes * HELD for amperes in currents]
         result = linearity(charge, outputs)
         rated = rated_linearity(charge, outputs)
     except (MeasureError, subprocess.CalledProcessError) as error:

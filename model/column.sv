@@ -261,8 +261,10 @@ module column_model #(
         return target + scale * (floor + $ln(1.0 + $exp(late - floor)));
     endfunction
 
-    // Miller node's rate for an input error: the input pair's tanh, scaled by
-    // its tail current, which grows with the pair's common mode at level
+    // Miller node's rate for an input error: the input pair's tanh. Its slew
+    // scales with the tail current, which grows with the pair's common mode
+    // at level, while the constant-gm stage holds its small-signal gain, so
+    // a small error is integrated over buf_tau at every level.
     function automatic real first_stage(input real error, input real level);
         real limit;
         real tail;
@@ -270,7 +272,7 @@ module column_model #(
         tail  = 1.0 + buf_slew_slope * (level - col_line_v);
         if (!(tail > 0))
             $fatal(1, "column_model: the buffer's slew is not positive at %.4g V", level);
-        return limit * tail * $tanh(error / (limit * buf_tau));
+        return limit * tail * $tanh(error / (limit * tail * buf_tau));
     endfunction
 
     // sample switch conductance at the hold's level

@@ -47,14 +47,7 @@ module column_rows_tb;
         .hold      (hold)
     );
 
-    // Each pixel is lit only while the other one is read, as on transistors,
-    // where row0 is the read row latched while shs is high.
-    logic read_row0 = 1'b0;
-
-    always_latch
-        if (shs)
-            read_row0 = row[0];
-
+    // Both pixels take the same light at all times, as on transistors.
     column_model model (
         .sel       (sel),
         .pix_rst_n (pix_rst_n),
@@ -63,8 +56,8 @@ module column_rows_tb;
         .row0      (row[0]),
         .hold      (hold),
         .stby      (1'b0),
-        .light0    (read_row0 ? light : 0.0),
-        .light1    (read_row0 ? 0.0 : light),
+        .light0    (light),
+        .light1    (light),
         .pd0       (pd0),
         .pd1       (pd1),
         .column    (column),

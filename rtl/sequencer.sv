@@ -32,13 +32,13 @@ module sequencer #(
     localparam logic [6:0] HOLD_RISE     = 7'd1;
     localparam logic [6:0] SHS_FALL      = 7'd30;
     localparam logic [6:0] RESET_FALL    = 7'd31;
-    localparam logic [6:0] RESET_RISE    = 7'd35;
-    localparam logic [6:0] SHUTTER_START = 7'd36;
-    localparam logic [6:0] SHUTTER_FALL  = 7'd37;
-    localparam logic [6:0] SHUTTER_RISE  = 7'd39;
-    localparam logic [6:0] SHUTTER_END   = 7'd40;
+    localparam logic [6:0] SHUTTER_START = 7'd32;
+    localparam logic [6:0] SHUTTER_RISE  = 7'd36;
+    localparam logic [6:0] SHUTTER_END   = 7'd37;
+    localparam logic [6:0] READ_FALL     = 7'd38;
+    localparam logic [6:0] RESET_RISE    = 7'd40;
     localparam logic [6:0] SHR_RISE      = 7'd41;
-    localparam logic [6:0] SHR_FALL      = 7'd66;
+    localparam logic [6:0] SHR_FALL      = 7'd50;
     localparam logic [7:0] LAST_ROW      = 8'(ROWS - 1);
 
     // ------------------------------------------------------------------------------
@@ -113,11 +113,11 @@ module sequencer #(
     logic [7:0] next_read_row;
 
     // A frame begins with a lead-in row, a row of the last row's number
-    // without samples, whose pixel is held in reset until tick 35 so that
-    // the column and buffer wake onto the reset level. Its shutter releases
-    // row 0, as every row's shutter releases the next row. Rows 0 to
-    // ROWS - 1 follow. A request during a frame is held and begins the next
-    // frame straight after the last row.
+    // without samples, whose pixel is held in reset, but for two ticks after
+    // the shutter, until tick 40, so that the column and buffer wake onto
+    // the reset level. Its shutter releases row 0, as every row's shutter
+    // releases the next row. Rows 0 to ROWS - 1 follow. A request during a
+    // frame is held and begins the next frame straight after the last row.
     always_comb begin
         next_stby     = stby;
         next_lead_in  = lead_in;
@@ -181,17 +181,20 @@ module sequencer #(
     // ------------------------------------------------------------------------------
 
     // The row decoder resets the addressed row's pixel while pix_rst_n is
-    // low, and every other row's while hold is high. The read row is reset
-    // and released first. hold then lets the others go, and row
-    // addresses the next row alone for its shutter: its pixel, held at VDD,
-    // is reset again for two ticks, so that the column settles from its
-    // small step, and released a tick before it is deselected. Both
+    // low, and every other row's while hold is high. Once the signal is
+    // sampled the read row is reset, which brings the column to the reset
+    // level, and row then addresses the next row alone, held in reset, for
+    // its shutter. That row is released at tick 36, 64 ticks before its own
+    // signal sample, as hold lets the other rows go. The read row is then
+    // addressed again, reset for two more ticks and released at tick 40,
+    // so that its reset sample, which ends at tick 50, carries the light of
+    // only 10 ticks and the column difference holds 54 ticks of it. Both
     // releases start from the reset level, so neither depends on the light
-    // of another row, and every pixel is released selected alone and
-    // deselected once before each sample, so CDS cancels the kick of its
-    // deselection. The last row's shutter takes row 0, which the next
-    // lead-in resets again. hold rises a tick after the row advances, so
-    // that the new read row is never held.
+    // of another row, and every pixel is released selected alone. The last
+    // row's shutter takes row 0, which the next lead-in resets again. hold
+    // rises a tick after the row advances, so that the new read row is
+    // never held, and the address changes only while both rows involved
+    // stay reset or free, so that no decoder glitch reaches a released row.
     logic       shutter;
     logic [7:0] shutter_row;
 
@@ -218,23 +221,23 @@ module sequencer #(
         end else if (next_lead_in) begin
             stby      <= 1'b0;
             sel       <= 1'b1;
-            pix_rst_n <= !(next_tick < RESET_RISE || next_tick >= SHUTTER_FALL && next_tick < SHUTTER_RISE);
+            pix_rst_n <= !(next_tick < SHUTTER_RISE || next_tick >= READ_FALL && next_tick < RESET_RISE);
             shs       <= 1'b0;
             shr       <= 1'b0;
             row       <= shutter ? shutter_row : next_read_row;
-            hold      <= next_tick < RESET_RISE;
+            hold      <= next_tick < SHUTTER_RISE;
         end else begin
             stby      <= 1'b0;
             sel       <= 1'b1;
-            pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < RESET_RISE
-                           || next_tick >= SHUTTER_FALL && next_tick < SHUTTER_RISE);
+            pix_rst_n <= !(next_tick >= RESET_FALL && next_tick < SHUTTER_RISE
+                           || next_tick >= READ_FALL && next_tick < RESET_RISE);
             shs       <= next_tick < SHS_FALL;
             // The reset line is released slowly to spare the photodiode
             // the reset switch's kick, so shr waits one tick after the read
-            // row is addressed again.
+            // row's release.
             shr       <= next_tick >= SHR_RISE && next_tick < SHR_FALL;
             row       <= shutter ? shutter_row : next_read_row;
-            hold      <= next_tick >= HOLD_RISE && next_tick < RESET_RISE;
+            hold      <= next_tick >= HOLD_RISE && next_tick < SHUTTER_RISE;
         end
 
 endmodule

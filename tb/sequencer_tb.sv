@@ -25,19 +25,20 @@ module sequencer_tb #(
     localparam int HOLD_RISE     = 1;
     localparam int SHS_FALL      = 30;
     localparam int RESET_FALL    = 31;
-    localparam int RESET_RISE    = 35;
-    localparam int SHUTTER_START = 36;
-    localparam int SHUTTER_FALL  = 37;
-    localparam int SHUTTER_RISE  = 39;
-    localparam int SHUTTER_END   = 40;
+    localparam int SHUTTER_START = 32;
+    localparam int SHUTTER_RISE  = 36;
+    localparam int SHUTTER_END   = 37;
+    localparam int READ_FALL     = 38;
+    localparam int RESET_RISE    = 40;
     localparam int SHR_RISE      = 41;
-    localparam int SHR_FALL      = 66;
+    localparam int SHR_FALL      = 50;
 
-    // Every read is exposed from its shutter's release to its signal sample.
-    // Its light falls in the rest of the row before, while the other pixel
-    // is read.
-    localparam int EXPOSURE_TICKS = ROW_TICKS - SHUTTER_RISE + SHS_FALL;
-    localparam int LIGHT_TICKS    = ROW_TICKS - SHUTTER_RISE;
+    // Every read is exposed from its shutter's release in the row before to
+    // its signal sample, and its reset sample from its release to shr
+    // falling.
+    localparam int EARLY_TICKS    = ROW_TICKS - SHUTTER_RISE;
+    localparam int EXPOSURE_TICKS = EARLY_TICKS + SHS_FALL;
+    localparam int RESET_TICKS    = SHR_FALL - RESET_RISE;
 
     // CDS tolerance against the closed form
     localparam real CDS_ABS = 0.5e-3;
@@ -68,6 +69,7 @@ module sequencer_tb #(
     int  failures   = 0;
     int  ticks      = 0;
     int  shs_fallen = 0;
+    int  reads      = 0;
     real edge_time  = 0.0;
 
     sequencer #(.ROWS(ROWS)) sequencer (
@@ -75,17 +77,10 @@ module sequencer_tb #(
         .shs (shs), .shr (shr), .stby (stby), .row (row), .hold (hold)
     );
 
-    // Each pixel is lit only while the other one is read, as the benches'
-    // row0 gives it, the read row latched while shs is high.
-    logic read_row0 = 1'b0;
-
-    always_latch
-        if (shs)
-            read_row0 = row[0];
-
+    // Both pixels take the same light at all times.
     column_model #(.STEP_NS(STEP_NS)) model (
         .sel (sel), .pix_rst_n (pix_rst_n), .shs (shs), .shr (shr), .row0 (row[0]), .hold (hold), .stby (stby),
-        .light0 (read_row0 ? light : 0.0), .light1 (read_row0 ? 0.0 : light), .pd0 (pd0), .pd1 (pd1),
+        .light0 (light), .light1 (light), .pd0 (pd0), .pd1 (pd1),
         .column (column), .buffer (buffer), .hold_sig (hold_sig), .hold_rst (hold_rst), .cds (cds)
     );
 
@@ -102,19 +97,35 @@ module sequencer_tb #(
     endtask
 
     // ------------------------------------------------------------------------------
-    // Light of each row and its expected CDS output
+    // Light of each slot and its expected CDS output
     // ------------------------------------------------------------------------------
 
-    // The light given in row n is read in row n + 1.
-    function automatic real light_of(int read);
-        case (read % 5)
-            0: return 0.0;
-            1: return 120.0e-12;
-            2: return 300.0e-12;
-            3: return 60.0e-12;
+    // Light of each row slot, lead-ins included. Eight lights against the
+    // five slots of a four-row frame give every row each pair of lights in
+    // turn: dark, lit through both rows, and lit in only one of them.
+    function automatic real light_of(int slot);
+        case (slot % 8)
+            0:       return 0.0;
+            1:       return 0.0;
+            2:       return 120.0e-12;
+            3:       return 300.0e-12;
+            4:       return 300.0e-12;
+            5:       return 60.0e-12;
+            6:       return 520.0e-12;
             default: return 520.0e-12;
         endcase
     endfunction
+
+    // Steps the light 0.5 ns after the edge that starts the next slot and
+    // returns 1 ns after the edge. A step on a whole ns would race the
+    // model's own 1 ns step, so the light is set between two of them and the
+    // model takes it from the edge on.
+    task automatic next_slot(input real amperes);
+        @(posedge clk);
+        #(0.5);
+        light = amperes;
+        #(0.5);
+    endtask
 
     // c_pd d + c_pd_slope d^2 / 2 = charge
     function automatic real drop_of(real charge);
@@ -125,20 +136,28 @@ module sequencer_tb #(
     endfunction
 
     // The follower's static transfer is the model's own, which the model's
-    // tests check against its closed form. The signal sample takes the light
-    // over light_ticks and dark current over the whole exposure. The reset
-    // sample takes dark current from its release to shr falling. The dark
-    // current's growth with the drop is taken at the light's mean drop over
-    // the exposure, whose light falls after its first ticks.
-    function automatic real expected_cds(real amperes, int light_ticks);
-        real light_charge;
-        real mean_drop;
+    // tests check against its closed form. The signal sample takes the row
+    // before's light over the exposure's early ticks and the read row's
+    // light over the rest. The reset sample takes the read row's light from
+    // its release to shr falling. Both take dark current over their whole
+    // time, its growth with the drop taken at the drop of the mean light
+    // charge.
+    function automatic real expected_cds(real early_light, real late_light);
+        real early_charge;
+        real late_charge;
+        real mean_charge;
         real signal_charge;
+        real reset_light;
         real reset_charge;
-        light_charge  = amperes * light_ticks * TICK_S;
-        mean_drop     = drop_of(light_charge) * 0.5 * light_ticks / EXPOSURE_TICKS;
-        signal_charge = light_charge + (model.i_dark + model.i_dark_slope * mean_drop) * EXPOSURE_TICKS * TICK_S;
-        reset_charge  = model.i_dark * (SHR_FALL - RESET_RISE) * TICK_S;
+        early_charge  = early_light * EARLY_TICKS * TICK_S;
+        late_charge   = late_light * SHS_FALL * TICK_S;
+        mean_charge   = (0.5 * early_charge * EARLY_TICKS + (early_charge + 0.5 * late_charge) * SHS_FALL)
+                        / EXPOSURE_TICKS;
+        signal_charge = early_charge + late_charge
+                        + (model.i_dark + model.i_dark_slope * drop_of(mean_charge)) * EXPOSURE_TICKS * TICK_S;
+        reset_light   = late_light * RESET_TICKS * TICK_S;
+        reset_charge  = reset_light
+                        + (model.i_dark + model.i_dark_slope * drop_of(0.5 * reset_light)) * RESET_TICKS * TICK_S;
         return (1.0 + model.inj_slope) * model.buf_gain
                * (model.follower(model.pd_reset_v - drop_of(reset_charge))
                   - model.follower(model.pd_reset_v - drop_of(signal_charge)));
@@ -194,16 +213,20 @@ module sequencer_tb #(
     endfunction
 
     function automatic logic reset_of(input int tick);
-        return !(tick >= RESET_FALL && tick < RESET_RISE || tick >= SHUTTER_FALL && tick < SHUTTER_RISE);
+        return !(tick >= RESET_FALL && tick < SHUTTER_RISE || tick >= READ_FALL && tick < RESET_RISE);
     endfunction
 
     function automatic logic hold_of(input int tick);
-        return tick >= HOLD_RISE && tick < RESET_RISE;
+        return tick >= HOLD_RISE && tick < SHUTTER_RISE;
     endfunction
 
-    // The lead-in holds its pixel in reset from its start.
+    // The lead-in holds its pixels in reset from its start.
     function automatic logic lead_reset_of(input int tick);
-        return !(tick < RESET_RISE || tick >= SHUTTER_FALL && tick < SHUTTER_RISE);
+        return !(tick < SHUTTER_RISE || tick >= READ_FALL && tick < RESET_RISE);
+    endfunction
+
+    function automatic logic lead_hold_of(input int tick);
+        return tick < SHUTTER_RISE;
     endfunction
 
     task automatic check_state();
@@ -233,7 +256,7 @@ module sequencer_tb #(
 
             if (sequencer.lead_in === 1'b1) begin
                 if (row !== 8'(address_of(ROWS - 1, tick)) || read_row != ROWS - 1 || shs !== 1'b0
-                    || shr !== 1'b0 || pix_rst_n !== lead_reset_of(tick) || hold !== (tick < RESET_RISE))
+                    || shr !== 1'b0 || pix_rst_n !== lead_reset_of(tick) || hold !== lead_hold_of(tick))
                     fail($sformatf("lead-in row %0d shs %b shr %b pix_rst_n %b at tick %0d", row, shs, shr,
                                    pix_rst_n, tick));
             end else if (sequencer.lead_in === 1'b0) begin
@@ -307,13 +330,14 @@ module sequencer_tb #(
     // ------------------------------------------------------------------------------
 
     // Starts just after the edge that begins the lead-in and ends just after
-    // the edge that begins row 0. The last row is addressed, but row 0 from
-    // its shutter's start to its end, shs and shr stay low, and pix_rst_n
-    // rises at tick 35 and pulses low for the shutter's reset.
-    task automatic check_lead_in();
+    // the edge that begins row 0, whose light it then sets. The last row is
+    // addressed, but row 0 for its shutter, and shs and shr stay low.
+    // pix_rst_n rises at tick 36 to release row 0 and pulses low for two
+    // ticks once the last row is addressed again.
+    task automatic check_lead_in(input real next_light);
         logic reset_before;
         bit   shutter_seen_rise;
-        bit   reset_seen_fall;
+        bit   read_seen_fall;
         bit   reset_seen_rise;
 
         if (stby !== 1'b0 || sel !== 1'b1 || pix_rst_n !== 1'b0 || shs !== 1'b0 || shr !== 1'b0
@@ -322,7 +346,7 @@ module sequencer_tb #(
                            pix_rst_n, shs, shr, row));
 
         shutter_seen_rise = 1'b0;
-        reset_seen_fall   = 1'b0;
+        read_seen_fall    = 1'b0;
         reset_seen_rise   = 1'b0;
         for (int tick = 1; tick < ROW_TICKS; tick++) begin
             reset_before = pix_rst_n;
@@ -332,21 +356,20 @@ module sequencer_tb #(
                 fail($sformatf("lead-in left at tick %0d: stby %b sel %b row %0d", tick, stby, sel, row));
             if (shs !== 1'b0 || shr !== 1'b0)
                 fail($sformatf("sample in the lead-in at tick %0d", tick));
-            if (hold !== (tick < RESET_RISE))
+            if (hold !== lead_hold_of(tick))
                 fail($sformatf("lead-in hold %b at tick %0d", hold, tick));
             if (pix_rst_n !== reset_before) begin
-                if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
-                else if (pix_rst_n === 1'b0 && tick == SHUTTER_FALL) reset_seen_fall = 1'b1;
-                else if (pix_rst_n === 1'b1 && tick == SHUTTER_RISE) shutter_seen_rise = 1'b1;
+                if (pix_rst_n === 1'b1 && tick == SHUTTER_RISE) shutter_seen_rise = 1'b1;
+                else if (pix_rst_n === 1'b0 && tick == READ_FALL) read_seen_fall = 1'b1;
+                else if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
                 else fail($sformatf("lead-in pix_rst_n edge to %b at tick %0d", pix_rst_n, tick));
             end
         end
-        if (!(reset_seen_rise && reset_seen_fall && shutter_seen_rise))
-            fail($sformatf("lead-in missed a pix_rst_n edge: reset %b, shutter %b/%b", reset_seen_rise,
-                           reset_seen_fall, shutter_seen_rise));
+        if (!(shutter_seen_rise && read_seen_fall && reset_seen_rise))
+            fail($sformatf("lead-in missed a pix_rst_n edge: shutter %b, reset %b/%b", shutter_seen_rise,
+                           read_seen_fall, reset_seen_rise));
 
-        @(posedge clk);
-        #1;
+        next_slot(next_light);
         if (shs !== 1'b1 || row !== 8'd0)
             fail($sformatf("lead-in is not %0d ticks long", ROW_TICKS));
     endtask
@@ -357,13 +380,13 @@ module sequencer_tb #(
 
     // Starts just after the clock edge on which the row's shs rose, checks
     // each edge at its tick and the row addressed at every tick, and ends
-    // just after the edge that ends the row. The CDS output is read 200 ns
-    // after shr falls.
+    // just after the edge that ends the row, having set the next slot's
+    // light. The CDS output is read 200 ns after shr falls.
     real row_cds;
 
-    task automatic check_row(input int expected_row, input int read, input bit last, output real output_cds);
+    task automatic check_row(input int expected_row, input int slot, input bit last, output real output_cds);
         logic shs_seen_fall, reset_seen_fall, reset_seen_rise, shr_seen_rise, shr_seen_fall;
-        logic shutter_seen_fall, shutter_seen_rise;
+        logic shutter_seen_rise, read_seen_fall;
         logic shs_before, reset_before, shr_before;
 
         if (shs !== 1'b1)
@@ -373,16 +396,13 @@ module sequencer_tb #(
         if (sel !== 1'b1 || stby !== 1'b0)
             fail("sel low or stby high at the row's start");
 
-        // next read's light from this row on
-        light = light_of(read + 1);
-
         shs_seen_fall     = 1'b0;
         reset_seen_fall   = 1'b0;
+        shutter_seen_rise = 1'b0;
+        read_seen_fall    = 1'b0;
         reset_seen_rise   = 1'b0;
         shr_seen_rise     = 1'b0;
         shr_seen_fall     = 1'b0;
-        shutter_seen_fall = 1'b0;
-        shutter_seen_rise = 1'b0;
         row_cds           = 0.0;
         for (int tick = 1; tick < ROW_TICKS; tick++) begin
             shs_before   = shs;
@@ -405,9 +425,9 @@ module sequencer_tb #(
             end
             if (pix_rst_n !== reset_before) begin
                 if (pix_rst_n === 1'b0 && tick == RESET_FALL) reset_seen_fall = 1'b1;
-                else if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
-                else if (pix_rst_n === 1'b0 && tick == SHUTTER_FALL) shutter_seen_fall = 1'b1;
                 else if (pix_rst_n === 1'b1 && tick == SHUTTER_RISE) shutter_seen_rise = 1'b1;
+                else if (pix_rst_n === 1'b0 && tick == READ_FALL) read_seen_fall = 1'b1;
+                else if (pix_rst_n === 1'b1 && tick == RESET_RISE) reset_seen_rise = 1'b1;
                 else fail($sformatf("pix_rst_n edge to %b at tick %0d", pix_rst_n, tick));
             end
             if (shr !== shr_before) begin
@@ -421,15 +441,14 @@ module sequencer_tb #(
                 join_none
         end
         output_cds = row_cds;
-        if (!(shs_seen_fall && shutter_seen_fall && shutter_seen_rise && reset_seen_fall && reset_seen_rise
+        if (!(shs_seen_fall && reset_seen_fall && shutter_seen_rise && read_seen_fall && reset_seen_rise
               && shr_seen_rise && shr_seen_fall))
-            fail($sformatf("row %0d missed an edge: shs fall %b, shutter %b/%b, reset %b/%b, shr %b/%b",
-                           expected_row, shs_seen_fall, shutter_seen_fall, shutter_seen_rise, reset_seen_fall,
+            fail($sformatf("row %0d missed an edge: shs fall %b, reset %b, shutter %b, read %b/%b, shr %b/%b",
+                           expected_row, shs_seen_fall, reset_seen_fall, shutter_seen_rise, read_seen_fall,
                            reset_seen_rise, shr_seen_rise, shr_seen_fall));
 
         // the next row starts on the following tick
-        @(posedge clk);
-        #1;
+        next_slot(light_of(slot + 1));
         if (!last && shs !== 1'b1)
             fail($sformatf("row %0d is not %0d ticks long", expected_row, ROW_TICKS));
     endtask
@@ -443,12 +462,14 @@ module sequencer_tb #(
     // last frame. It ends just after the edge that follows its last row,
     // which begins the next frame's lead-in when one is pending.
     //
-    // Every row's pixel is released by its shutter at tick 39 of the row
+    // Every row's pixel is released by its shutter at tick 36 of the row
     // before its read, row 0's by the lead-in's, so every read is exposed
-    // for the same 61 ticks after standby and back to back.
-    task automatic run_frame(input int lead_edge, input bit back_to_back, input bit next_pending, inout int read);
+    // for the same 64 ticks after standby and back to back. The lead-in
+    // takes slot and row n slot + n + 1.
+    task automatic run_frame(input int lead_edge, input bit back_to_back, input bit next_pending, inout int slot);
         int  lead_start;
-        real amperes;
+        real early_light;
+        real late_light;
         real got;
         real want;
 
@@ -459,27 +480,29 @@ module sequencer_tb #(
             #1;
         end
         lead_start = ticks;
-        light      = light_of(read);
-        check_lead_in();
+        light      = light_of(slot);
+        check_lead_in(light_of(slot + 1));
         if (ticks != lead_start + ROW_TICKS)
             fail($sformatf("first shs rose %0d clocks after the lead-in began", ticks - lead_start));
 
         for (int index = 0; index < ROWS; index++) begin
-            check_row(index, read, index == ROWS - 1, got);
+            check_row(index, slot + index + 1, index == ROWS - 1, got);
             if (index == 0 && shs_fallen != lead_start + ROW_TICKS + SHS_FALL)
                 fail($sformatf("first shs fell %0d clocks after the lead-in began", shs_fallen - lead_start));
 
             if (!SHORT) begin
-                amperes = light_of(read);
-                want    = expected_cds(amperes, LIGHT_TICKS);
+                early_light = light_of(slot + index);
+                late_light  = light_of(slot + index + 1);
+                want        = expected_cds(early_light, late_light);
                 if (got > want + CDS_ABS + CDS_REL * want || got < want - CDS_ABS - CDS_REL * want)
-                    fail($sformatf("row %0d: CDS %.2f mV, expected %.2f mV (%.0f pA over %0d ticks)",
-                                   index, 1.0e3 * got, 1.0e3 * want, 1.0e12 * amperes, LIGHT_TICKS));
+                    fail($sformatf("row %0d: CDS %.2f mV, expected %.2f mV (%.0f pA, then %.0f pA)",
+                                   index, 1.0e3 * got, 1.0e3 * want, 1.0e12 * early_light, 1.0e12 * late_light));
                 else
                     $display("row %0d: CDS %.2f mV, expected %.2f mV", index, 1.0e3 * got, 1.0e3 * want);
             end
-            read++;
+            reads++;
         end
+        slot += ROWS + 1;
 
         if (next_pending) begin
             if (stby !== 1'b0 || sel !== 1'b1 || pix_rst_n !== 1'b0 || shs !== 1'b0 || row !== 8'(ROWS - 1))
@@ -569,7 +592,7 @@ module sequencer_tb #(
     // at the given tick of row 1 with en near an edge, and checks that the
     // held request died with the stop. Then starts a whole frame with start
     // near an edge.
-    task automatic stop_and_start(input int stop_tick, input bit early, inout int read);
+    task automatic stop_and_start(input int stop_tick, input bit early, inout int slot);
         string where;
         int    sampled;
         int    lead_edge;
@@ -589,7 +612,7 @@ module sequencer_tb #(
         check_idle(2 * ROW_TICKS, {"en rise ", where, " an edge"});
 
         pulse_start_near_edge(early, sampled);
-        run_frame(sampled + 2, 1'b0, 1'b0, read);
+        run_frame(sampled + 2, 1'b0, 1'b0, slot);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -611,10 +634,10 @@ module sequencer_tb #(
     // one frame, resets, en stops and a one-edge en drop. The short run
     // takes one frame and one back to back.
     initial begin
-        int read;
+        int slot;
         int sampled;
         int lead_edge;
-        read = 0;
+        slot = 0;
 
         start = !SHORT;
         repeat (5) @(posedge clk);
@@ -629,8 +652,8 @@ module sequencer_tb #(
             pulse_start_near_edge(1'b0, sampled);
             lead_edge = sampled + 2;
             pulse_start_at(lead_edge + 20);
-            run_frame(lead_edge, 1'b0, 1'b1, read);
-            run_frame(0, 1'b1, 1'b0, read);
+            run_frame(lead_edge, 1'b0, 1'b1, slot);
+            run_frame(0, 1'b1, 1'b0, slot);
             check_idle(IDLE_TICKS, "after the frames");
         end else begin
             // A start held high through reset is a request. Two clocks
@@ -639,7 +662,7 @@ module sequencer_tb #(
             en         = 1'b1;
             start_hold = 10;
             rst_n      = 1'b1;
-            run_frame(ticks + 5, 1'b0, 1'b0, read);
+            run_frame(ticks + 5, 1'b0, 1'b0, slot);
             check_idle(IDLE_TICKS, "after the first frame");
 
             // a start in the lead-in, one in row 2, then two in one frame
@@ -649,10 +672,10 @@ module sequencer_tb #(
             pulse_start_at(lead_edge + (ROWS + 1) * ROW_TICKS + 3 * ROW_TICKS + 10);
             pulse_start_at(lead_edge + 2 * (ROWS + 1) * ROW_TICKS + 2 * ROW_TICKS + 10);
             pulse_start_at(lead_edge + 2 * (ROWS + 1) * ROW_TICKS + 4 * ROW_TICKS + 50);
-            run_frame(lead_edge, 1'b0, 1'b1, read);
-            run_frame(0, 1'b1, 1'b1, read);
-            run_frame(0, 1'b1, 1'b1, read);
-            run_frame(0, 1'b1, 1'b0, read);
+            run_frame(lead_edge, 1'b0, 1'b1, slot);
+            run_frame(0, 1'b1, 1'b1, slot);
+            run_frame(0, 1'b1, 1'b1, slot);
+            run_frame(0, 1'b1, 1'b0, slot);
             check_idle(IDLE_TICKS, "after the back-to-back frames");
 
             // reset in standby, then in row 1 with a start held
@@ -665,11 +688,11 @@ module sequencer_tb #(
             reset_at_once("reset in row 1");
             check_idle(2 * ROW_TICKS, "after the reset in row 1");
             pulse_start_near_edge(1'b1, sampled);
-            run_frame(sampled + 2, 1'b0, 1'b0, read);
+            run_frame(sampled + 2, 1'b0, 1'b0, slot);
 
-            // stops in the pixel reset and in the reset sample
-            stop_and_start(RESET_FALL + 2, 1'b1, read);
-            stop_and_start(SHR_RISE + 10, 1'b0, read);
+            // stops in the shutter and in the reset sample
+            stop_and_start(SHUTTER_START + 2, 1'b1, slot);
+            stop_and_start(SHR_RISE + 4, 1'b0, slot);
 
             // en low across a single edge in the lead-in
             pulse_start_near_edge(1'b0, sampled);
@@ -681,10 +704,10 @@ module sequencer_tb #(
             check_stop_latency(sampled, "en low for one edge");
             check_idle(ROW_TICKS, "after en low for one edge");
             pulse_start_near_edge(1'b1, sampled);
-            run_frame(sampled + 2, 1'b0, 1'b0, read);
+            run_frame(sampled + 2, 1'b0, 1'b0, slot);
         end
 
-        $display("rows = %0d", read);
+        $display("rows = %0d", reads);
         $display("failures = %0d", failures);
         $finish;
     end

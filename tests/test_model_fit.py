@@ -380,6 +380,9 @@ def test_first_stage_is_the_input_pairs_tanh():
     assert fit.first_stage(-0.5, 0.825, p) == pytest.approx(-p["buf_slew_fall"], rel=1e-5)
     # 0.3 V below the reset level the tail carries 1 - 0.43 x 0.3 of its current
     assert fit.first_stage(-0.5, 0.525, p) == pytest.approx(-p["buf_slew_fall"] * (1 - 0.129), rel=1e-5)
+    # while a small error still integrates at 1 / buf_tau there and 0.2 V above
+    assert fit.first_stage(-1e-4, 0.525, p) == pytest.approx(-1e-4 / p["buf_tau"], rel=1e-3)
+    assert fit.first_stage(1e-4, 1.025, p) == pytest.approx(1e-4 / p["buf_tau"], rel=1e-3)
     # at one linear range the pair gives tanh(1) of its slew
     error = p["buf_slew_fall"] * p["buf_tau"]
     assert fit.first_stage(-error, 0.825, p) == pytest.approx(-p["buf_slew_fall"] * math.tanh(1), rel=1e-6)

@@ -88,12 +88,12 @@ FRAME_PARAMS = """frame deck
 .param light    = 300p
 """
 
-# A pixel is released by its shutter at tick 39 of the row before its own,
+# A pixel is released by its shutter at tick 36 of the row before its own,
 # and its row samples the signal at tick 30 and, after the reset that ends at
-# tick 35, the reset level at tick 66, both while it is lit, so it integrates
-# for 6.1 and 3.1 us before them.
-SIGNAL_TIME = 6.1e-6
-RESET_TIME  = 3.1e-6
+# tick 40, the reset level at tick 50, both while it is lit, so it integrates
+# for 6.4 and 1.0 us before them.
+SIGNAL_TIME = 6.4e-6
+RESET_TIME  = 1.0e-6
 
 
 def test_frame_times_from_the_deck_params():
@@ -142,7 +142,7 @@ def test_model_reads_both_frames_with_the_lights_swapped(frame_rows):
 
     lit = p["buf_gain"] * (1 + p["inj_slope"]) * (follower(drop(SIGNAL_TIME)) - follower(drop(RESET_TIME)))
     # a tick more or less of light moves a lit read by 1.5 mV
-    assert lit == pytest.approx(0.0430, abs=1e-3)
+    assert lit == pytest.approx(0.0781, abs=1e-3)
     assert [row.pixel for row in rows] == [0, 1] * 4
     expected = [0.0, lit, 0.0, lit, lit, 0.0, lit, 0.0]
     assert [row.output for row in rows] == pytest.approx(expected, abs=0.1e-3)

@@ -47,19 +47,20 @@ def test_light_steps_follow_the_rows():
     steps = model_transfer.light_steps([0.0, 100e-12])
     assert steps[0] == (0.0, 0.0)
     assert steps[1][0] == pytest.approx(5e-6 + 9.5e-6 + 2 * 7e-6)
-    assert steps[2] == (pytest.approx(5e-6 + 9.5e-6 + 3 * 7e-6), 100e-12)
+    # each light is held for two rows
+    assert steps[2] == (pytest.approx(5e-6 + 9.5e-6 + 4 * 7e-6), 100e-12)
 
 
 def test_brightest_row_reaches_the_floor():
     values = {"sf_gain": 0.8, "sf_curve": 0.0, "col_line_v": 0.75, "c_pd": 20e-15, "c_pd_slope": 0.0}
-    # 0.6 V of column is 0.75 V of photodiode, 15 fC over 7 us
-    assert model_transfer.brightest(values) == pytest.approx(15e-15 / 7e-6, rel=1e-9)
+    # 0.6 V of column is 0.75 V of photodiode, 15 fC over the 6.4 us exposure
+    assert model_transfer.brightest(values) == pytest.approx(15e-15 / 6.4e-6, rel=1e-9)
 
 
 def test_curvature_and_capacitance_slope_need_more_charge():
     values = {"sf_gain": 0.8, "sf_curve": -0.2, "col_line_v": 0.85, "c_pd": 20e-15, "c_pd_slope": 4e-15}
     # 0.8 d - 0.1 d^2 = 0.7 V of column gives d = 1 V, then 20 fC + 2 fC
-    assert model_transfer.brightest(values) == pytest.approx(22e-15 / 7e-6, rel=1e-9)
+    assert model_transfer.brightest(values) == pytest.approx(22e-15 / 6.4e-6, rel=1e-9)
 
 
 def test_reset_level_below_the_floor_fails():

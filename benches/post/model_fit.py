@@ -403,13 +403,15 @@ def rest_drive(level, parameters):
 
 
 def first_stage(error, level, parameters):
-    """Miller node's rate for an input error: the input pair's tanh, scaled
-    by its tail current, which grows with the common mode at level."""
+    """Miller node's rate for an input error: the input pair's tanh. Its
+    slew scales with the tail current, which grows with the common mode at
+    level, while the constant-gm stage holds its small-signal gain, so a
+    small error is integrated over buf_tau at every level."""
     limit = parameters["buf_slew_rise"] if error > 0 else parameters["buf_slew_fall"]
     tail = 1 + parameters["buf_slew_slope"] * (level - parameters["col_line_v"])
     if not tail > 0:
         raise MeasureError(f"the buffer's slew is not positive at {level:.3g} V")
-    return limit * tail * math.tanh(error / (limit * parameters["buf_tau"]))
+    return limit * tail * math.tanh(error / (limit * tail * parameters["buf_tau"]))
 
 
 def follower_response(parameters, target, closed, start_output, start_hold):

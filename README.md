@@ -11,7 +11,8 @@ wakes in 4.9 us, and each pixel's first read after standby lies within
 column (frame bench at tt, buffer extracted), for 0.135 uW a column on
 average at 120 rows and 10 frames a second (model bench at tt). Every row is
 released by a shutter one row before its read, so every read is exposed for
-the same 61 ticks.
+the same 64 ticks, and its reset sample follows its release by 10 ticks,
+so that the light stays on through both samples as in use.
 
 The buffer's input stage is the dual n-channel constant-gm stage: a direct
 NMOS pair and an identical pair behind a PMOS source-follower level shifter,
@@ -43,7 +44,7 @@ sequencer, which is synthesisable SystemVerilog.
 | rowdriver | cells/rowdriver.spice | in out vddl vdd vss | Level shifter from the logic supply to VDD with a line driver, for the select and sample lines |
 | resetdriver | cells/resetdriver.spice | in out vddl vdd vss | The same shifter with a starved pull-up (0.15/3 um), which releases the reset lines over about 50 ns |
 | rrbuf | cells/rrbuf.spice, layout/rrbuf.py | inp inn out ibias stby vdd vss | Dual NMOS input pairs, level shifter, sensing switch, folded cascode, class-A output, Miller cap_cmim with rppd, 0.2 uA reference; standby by thick-oxide branch switches and node pulls, c2 to VDD before the output to ground; drawn |
-| sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (1/0.5 um a device), complement inverter, 2 pF cap_cmim |
+| sample | cells/sample.spice | in hold ctl vdd vss | Transmission gate (NMOS 1/0.5 um, PMOS 3/0.5 um), complement inverter, 2 pF cap_cmim |
 | sequencer | rtl/sequencer.sv | clk rst_n en start sel pix_rst_n shs shr stby row hold | 10 MHz, 70 clocks a row, frames of ROWS rows (1 to 255, 120 by default) on a start pulse, each after a lead-in row; in each row a shutter that addresses the next row alone, resets and releases it; standby with every pixel held in reset between frames and in reset; rst_n, en and start each through a two-flop synchroniser |
 
 cells/column.spice wires two pixels with their bench photodiodes (the kit's
@@ -243,8 +244,8 @@ a row:
 - The first read after standby lies 0.38 mV above the steady read at
   ss_cold, because the lead-in's shutter releases row 0 while the buffer is
   still waking (doc/failures.rst, note 8.10).
-- The CDS output is held for 0.4 us, from shr falling at tick 66 to the next
-  row's tick 0. A converter behind the column will need it for longer.
+- The CDS output is held for 2 us, from shr falling at tick 50 to the next
+  row's tick 0.
 - The two-pixel benches cannot show how a row's dark level depends on the
   other rows of an array beyond its neighbour. The shutter releases each
   row alone at the reset level, so none is expected, but no bench with
