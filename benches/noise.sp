@@ -42,8 +42,11 @@ let hold_tran = v(hold_sig)[length(v(hold_sig)) - 1]
 set hold_tran = "$&hold_tran"
 
 * The open reset branch leaves its hold node with leakage alone, on which the
-* operating point fails. A 1 Tohm shunt on every node gives it a path.
-option rshunt=1e12
+* operating point fails. A 100 Gohm shunt on every node gives it a path. With
+* 1 Tohm the operating point at tt fell onto a state with the output near
+* ground once the sample PMOS was 3 um wide. The shunt's noise at the
+* tracking hold is shunted by the switch's few kohm.
+option rshunt=1e11
 op
 let hold_op = v(hold_sig)
 echo "interval = 3.6e-6" > noise_plan.txt

@@ -26,9 +26,9 @@ switches are schematics with junction areas.
 
 The figures in this list are the worst over the four corners with the buffer
 extracted, from `signoff run signoff/readout.toml` in .ci/run of commit
-ce08da2, except the CDS gain's, which comes from `signoff sim
-signoff/readout.toml cds --corner C` on the commit after it, and the
-layout's, which comes from `signoff run signoff/rrbuf.toml`.
+a14e796, except the crossings', which come from the earlier runs that
+doc/crossings.rst names, and the layout's, which comes from `signoff run
+signoff/rrbuf.toml`.
 
 - Input stage of two identical NMOS pairs, one behind a PMOS source-follower
   level shifter, with a current-sensing switch that hands the tail current
@@ -37,33 +37,34 @@ layout's, which comes from `signoff run signoff/rrbuf.toml`.
   VDD - 0.15 V at every corner
 - Phase margin of 72 deg or more with 2 pF on the output
 - A 0.3 V column step settles on the hold capacitor to 1 mV within 1.25 us
-- CDS gain within 0.73% of unity for column differences of 42 to 343 mV,
+- CDS gain within 0.74% of unity for column differences of 42 to 343 mV,
   with the photocurrent on through both samples of the read
 - Pixel read on its follower at both samples: the column's slope at the
   reset level is within 0.8% of its mid-swing slope, and the CDS output
-  spreads by 0.17 mV sigma near 150 mV over 30 mismatch samples at tt
+  spreads by 0.15 mV sigma near 150 mV over 30 mismatch samples at tt
 - Every row line driven from VDD through a level shifter, and every row met
   with the logic supply at 1.08 V under VDD at 1.32 V and the reverse, at
-  ff_hot and ss_cold (doc/crossings.rst)
-- 11.31 uW a column while it reads at 1.2 V and 27 C, under the stretch
+  ff_hot and ss_cold (doc/crossings.rst, run before the light was kept on
+  through the read and not run again since)
+- 11.35 uW a column while it reads at 1.2 V and 27 C, under the stretch
   target of 12 uW
 - Frames of 1 to 255 rows on a start pulse, every row released by a shutter
   one row before its read and exposed for 64 ticks, with its reset sample
   10 ticks after its release
-- Standby between frames at 0.87 nA a column at tt and 11.3 nA at ff_hot,
+- Standby between frames at 0.87 nA a column at tt and 11.4 nA at ff_hot,
   the pixels left out, each pixel held in reset drawing a further 0.42 nA
   at tt and 3.0 nA at ff_hot from the pixels' supply (frame bench, after
   20 us of standby)
 - A wake of 5.73 us or less, and each pixel's first read after standby
-  within 0.38 mV of its next read at the same light, dark and lit, on the
+  within 0.56 mV of its next read at the same light, dark and lit, on the
   two-pixel column (frame bench)
 - 0.135 uW a column on average at 120 rows and 10 frames a second (model
   bench at tt)
 - Buffer drawn in 173.3 by 141.5 um, DRC clean with the kit's whole deck
   and LVS matched
 - Real-number SystemVerilog model whose parameters come from block runs at
-  each corner, within 0.97 mV of the transistor column's CDS, 1.18 mV of
-  its signal hold while settling and 0.29 mV of every row's CDS through two
+  each corner, within 0.97 mV of the transistor column's CDS, 0.84 mV of
+  its signal hold while settling and 0.73 mV of every row's CDS through two
   frames with standby between them, at typical
 
 2. Block diagram and pins
@@ -319,10 +320,12 @@ where a caption says otherwise. Each plot's title names its run.
    CDS output against photocurrent over the whole swing, from the column
    model with the tt parameters of the same run (doc/model_transfer.py).
 
-Over the rated 300 mV swing the model's transfer lies within 0.45% of that
+Over the rated 300 mV swing the model's transfer lies within 0.62% of that
 span of its own best-fit line. Over the whole range down to a 0.15 V column
-the line's gain is 70.9 mV/fC and the worst deviation 1.12% of the span, at
+the line's gain is 70.6 mV/fC and the worst deviation 1.23% of the span, at
 dark, where the photodiode's junction capacitance is smallest (section 8).
+Each photocurrent is held for two rows there and read in the second, whose
+CDS output holds the charge of 5.4 us of it.
 doc/model_transfer.rst holds the table of the transfer, row by row.
 
 7. Layout and area
@@ -363,9 +366,11 @@ column line          the column source sinks S = col_slew (1 + col_slew_slope
                      (col - col_slew_level)) against the follower's
                      S exp((target - col) / (S col_tau)), solved over each step
 first stage          rate' = (r(e) - rate) / buf_lag with e = buf_offset +
-                     buf_gain col - out and r(e) = L k tanh(e / (L buf_tau)),
+                     buf_gain col - out and r(e) = L k tanh(e / (L k buf_tau)),
                      L = buf_slew_rise or buf_slew_fall, k = 1 + buf_slew_slope
-                     (v - col_line_v) at the higher of input and output
+                     (v - col_line_v) at the higher of input and output, so
+                     the slew follows the tail current and the small-signal
+                     gain e / buf_tau does not
 Miller node          dm/dt = rate, drive = m + buf_zero rate
 output node          out_sink (exp((drive - out) / out_slope) - 1 - out_conductance
                      (out - col_line_v)) - Cc rate = g (out - hold) for the
@@ -443,11 +448,12 @@ extracted netlist at every corner) and ends SIGNOFF PASS.
 `signoff run signoff/readout.toml` judges every row of the specification and
 the project's own rows with the buffer extracted, the sequencer's bench,
 reset test and flow, and its five planted faults. In .ci/run of commit
-ce08da2, which added the shutter, every row passed but the cds rows at
-ss_hot, whose light ramp fell 0.9 mV short of the 300 mV of column
-difference that the bench needs, and every planted fault failed its row.
-The commit after it raises the ramp. The README gives every row's figure at
-every corner with the buffer extracted.
+a14e796, which keeps the light on through both samples, every row passed
+and every planted fault failed its row, and both configurations ended
+SIGNOFF PASS. Of the stretch rows, which gate nothing, function_mismatch
+read 1.26% at ss_cold against its 1%, and noise gave no figure at tt, whose
+operating point the commit after it mends. The README gives every row's
+figure at every corner with the buffer extracted.
 
 signoff/pending, which CI prints, is empty. The plan targets below are not
 rows and are not met.
@@ -456,7 +462,7 @@ rows and are not met.
   ff_hot on the extracted buffer, against the plan's 20, and 13.8 times with
   the followers' n-well junctions added (doc/loop_well.rst).
 - The output pole lies 2.50 times above it at ff_hot, against 3.
-- The whole-column cds bench takes about 36 CPU minutes a corner on the
-  extracted buffer, against an aim of 5 CPU minutes.
+- The whole-column cds bench takes about 32 minutes a corner on the
+  extracted buffer in .ci/run, against an aim of 5 CPU minutes.
 - The column current at the reset level is 1.18 to 1.34 uA, above the
   plan's 1 uA.

@@ -458,16 +458,16 @@ the frame bench's milestones after stby falls: the buffer's bias gate within
 2% of its woken level, the output passing a tenth of its level at the end of
 the lead-in, and the output within 10 mV and within 1 mV of the last row's
 read, the row that the lead-in addresses. The figures come from the frame
-bench in .ci/run of commit ce08da2, with the buffer extracted.
+bench in .ci/run of commit a14e796, with the buffer extracted.
 
 ======================================== ======= ======= ====
 Part                                     ss_cold ss_hot  Unit
 ======================================== ======= ======= ====
-Bias gates charged from the reference    0.86    1.73    us
-First stage and c2, to the output's rise 2.79    1.39    us
-Output slew from ground                  1.65    1.80    us
-Final settling to 1 mV                   0.42    0.49    us
-Wake                                     5.73    5.41    us
-Margin to the 9 us row                   3.27    3.59    us
-Margin to the first sample at 10 us      4.27    4.59    us
+Bias gates charged from the reference    0.86    1.74    us
+First stage and c2, to the output's rise 2.80    1.39    us
+Output slew from ground                  1.65    1.79    us
+Final settling to 1 mV                   0.42    0.42    us
+Wake                                     5.73    5.34    us
+Margin to the 9 us row                   3.27    3.66    us
+Margin to the first sample at 10 us      4.27    4.66    us
 ======================================== ======= ======= ====

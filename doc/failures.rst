@@ -551,3 +551,37 @@ those runs is kept.
    NMOS's larger injection outweighed its lower resistance. What remains
    is the buffer's own lag, about 20 ns longer at the reset level, and the
    photodiode's faster fall near VDD, where its capacitance is smaller.
+
+9.3 Model lag that grew at low levels
+   On the new column bench model_agreement read 2.10 mV at tt against
+   2 mV, on the row of 316 mV. Its column difference matched the
+   transistors' within 0.4 mV, but its signal hold lagged the column by
+   148 ns at 0.445 V, where the transistors' lagged by 124 ns, while both
+   lagged by about 147 ns at the reset level. The model's first stage
+   integrated a small error at a rate scaled by the tail current, which
+   grows with the common mode, so its gain fell at low levels, where the
+   constant-gm stage holds the transistors' flat (unity-gain frequency
+   within 4% at tt). The tail now scales only the slew, in the model and in
+   its fit, and the row reads 0.97 mV (`signoff sim signoff/readout.toml
+   model --corner tt`).
+
+9.4 First row after standby under the new order
+   With the shutter at tick 36, row 0's first read after standby lies above
+   its next read by 0.39 mV dark and 0.19 mV lit at tt, and by 0.56 and
+   0.24 mV at ss_hot, against 0.06 and 0.14 mV before (frame bench, `signoff
+   sim signoff/readout.toml frame --corner C`). The lead-in's shutter now
+   releases row 0 3.6 us after stby falls, while the buffer's output is
+   still slewing up from ground, as in note 8.10. In a copy of the frame
+   bench at tt whose buffer and buffer reference are kept out of standby,
+   the figure is 0.064 mV. The row keeps 0.44 mV of margin at ss_hot, so
+   the lead-in stays one row long.
+
+9.5 Noise bench's operating point
+   With the 3 um sample PMOS the noise bench's operating point at tt, after
+   gmin and source stepping failed, fell onto a state with the hold at
+   0.0625 V against 0.5801 V at the end of its supply ramp, and the bench
+   gave no figure (.ci/run of commit a14e796). Every node's shunt went from
+   1 Tohm to 100 Gohm, which finds the ramp's state at every corner (221,
+   201, 228 and 256 uV rms at tt, ss_cold, ss_hot and ff_hot). A 10 Tohm
+   shunt fell onto the same wrong state, and more gmin and source steps
+   stopped on a time step too small.

@@ -2,12 +2,12 @@
 
 enkindle-readout is the column readout of an always-on vision chip on IHP
 SG13G2. It takes a 3T pixel through its column line, a rail-to-rail
-unity-gain buffer and correlated double sampling, at 11.31 uW a column while
+unity-gain buffer and correlated double sampling, at 11.35 uW a column while
 it reads (power bench at tt, buffer extracted). Rows come in frames, and
 between frames the column stands by at 0.87 nA, its pixels left out, while
 each pixel held in reset draws 0.42 nA more from the pixels' supply. It
 wakes in 4.9 us, and each pixel's first read after standby lies within
-0.06 mV of its next read at the same light, dark and lit, on the two-pixel
+0.39 mV of its next read at the same light, dark and lit, on the two-pixel
 column (frame bench at tt, buffer extracted), for 0.135 uW a column on
 average at 120 rows and 10 frames a second (model bench at tt). Every row is
 released by a shutter one row before its read, so every read is exposed for
@@ -105,68 +105,74 @@ shows the cell (`make layout-plot`).
 The table below holds every row of the specification and of the project's own
 configuration, with the buffer as extracted from its layout. The figures come
 from `signoff run signoff/readout.toml` in .ci/run in a fresh clone of commit
-ce08da2 (the buffer extracted, the pixel, row drivers, column source and
-sample switches as schematics), except the cds rows. In that run every row
-passed but the cds rows at ss_hot, whose light ramp reached 299.1 mV of
-column difference against the 300 mV that the bench needs. The next commit
-raised the ramp, and the cds rows come from `signoff sim signoff/readout.toml
-cds --corner C` on that commit. The logic and flow rows come from Icarus and
+a14e796 (the buffer extracted, the pixel, row drivers, column source and
+sample switches as schematics), except the noise row. In that run every row
+passed, and the stretch rows gate nothing: function_mismatch missed its 1%
+and the noise bench gave no figure at tt, whose operating point fell onto
+a wrong state. The next commit gives the noise bench's shunt a lower value,
+and the noise row comes from `signoff sim signoff/readout.toml noise
+--corner C` on that commit. The logic and flow rows come from Icarus and
 the OpenROAD flow in the same run. Rows marked typical are judged at tt
-alone, and the model rows print at every corner. The schematic figures of
+alone, and the model rows print at every corner. The whole-column benches
+light each pixel through its own read, as in use. The schematic figures of
 earlier tables were not run again for the shutter.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| power (uW, typical) | <= 24 | 11.31 | | | |
+| power (uW, typical) | <= 24 | 11.35 | | | |
 | ugb_flat_low (to the value at VDD/2) | >= 0.8 | 0.971 | 0.898 | 0.974 | 0.952 |
 | ugb_flat_high | <= 1.2 | 1.039 | 1.081 | 1.045 | 1.011 |
 | phase_margin (deg) | >= 55 | 79.8 | 86.1 | 81.7 | 72.4 |
-| settle_rise (us) | <= 3 | 0.95 | 1.19 | 1.22 | 0.76 |
+| settle_rise (us) | <= 3 | 0.94 | 1.16 | 1.20 | 0.76 |
 | settle_fall (us) | <= 3 | 0.96 | 1.24 | 1.20 | 1.25 |
 | offset_spread (mV sigma, 30 samples, worst vcm, typical) | <= 3 | 1.54 | | | |
-| cds_gain_low | >= 0.99 | 1.0020 | 1.0014 | 1.0016 | 1.0029 |
-| cds_gain_high | <= 1.01 | 1.0024 | 1.0017 | 1.0018 | 1.0030 |
-| function_typical (% gain error) | <= 1 | 0.23 | | | |
-| function (% gain error) | <= 1 | 0.23 | 0.17 | 0.18 | 0.29 |
-| model_agreement (mV, judged at tt) | <= 2 | 0.97 | 0.89 | 1.48 | 1.88 |
+| cds_gain_low | >= 0.99 | 1.0049 | 1.0031 | 1.0030 | 1.0069 |
+| cds_gain_high | <= 1.01 | 1.0066 | 1.0073 | 1.0063 | 1.0073 |
+| function_typical (% gain error) | <= 1 | 0.67 | | | |
+| function (% gain error) | <= 1 | 0.67 | 0.77 | 0.63 | 0.73 |
+| model_agreement (mV, judged at tt) | <= 2 | 0.97 | 0.89 | 0.72 | 1.04 |
 | logic_bench (failures, Icarus) | 0 | 0 | | | |
 | logic_reset (unknown outputs, Icarus) | 0 | 0 | | | |
 | flow_routed (router violations) | 0 | 0 | | | |
-| flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.6 | | | |
-| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.147 | | | |
-| power_low (uW, stretch) | <= 12 | 11.31 | | | |
-| noise (uV rms, stretch, .noise estimate) | <= 500 | 218 | 201 | 227 | 250 |
-| reset_level (V, project row) | >= 0.5 | 0.825 | 0.648 | 0.693 | 1.014 |
+| flow_setup (ns, slow and fast Liberty, 5% derate) | >= 0 | 78.7 | | | |
+| flow_hold (ns, slow and fast Liberty, 5% derate) | >= 0 | 0.172 | | | |
+| power_low (uW, stretch) | <= 12 | 11.35 | | | |
+| noise (uV rms, stretch, .noise estimate) | <= 500 | 221 | 201 | 228 | 256 |
+| reset_level (V, project row) | >= 0.5 | 0.761 | 0.584 | 0.634 | 0.952 |
 | reset_headroom (V, VDD above it, project row) | >= 0.15 | 0.375 | 0.433 | 0.387 | 0.307 |
 | reset_slope (slope at reset over mid-swing, project row) | >= 0.8 | 0.994 | 0.996 | 0.994 | 0.992 |
 | sat_margin_low (mV, project row) | >= 0 | 17.0 | 18.9 | 6.8 | 7.0 |
 | sat_margin_high (mV, project row) | >= 0 | 21.0 | 25.3 | 5.0 | 2.8 |
 | column_current (uA, project row) | >= 1.0 | 1.26 | 1.18 | 1.21 | 1.34 |
 | column_slew (V/us, model's block run, project row) | >= 0.857 | 0.984 | 0.895 | 0.926 | 1.061 |
-| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 0.58 | | |
-| model_dynamics (mV, judged at tt, project row) | <= 2 | 1.18 | 1.73 | 1.90 | 2.78 |
-| model_frames (mV, judged at tt, project row) | <= 2 | 0.29 | 0.57 | 0.27 | 0.39 |
-| fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.050 | | | |
-| fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.167 | | | |
+| function_mismatch (% worst of 30 samples, project stretch row) | <= 1 | | 1.26, missed | | |
+| model_dynamics (mV, judged at tt, project row) | <= 2 | 0.84 | 1.60 | 1.24 | 2.37 |
+| model_frames (mV, judged at tt, project row) | <= 2 | 0.73 | 0.68 | 0.81 | 0.77 |
+| fpn_dark (mV sigma, 30 samples, project row) | <= 1 | 0.061 | | | |
+| fpn_mid (mV sigma, 30 samples, project row) | <= 1 | 0.146 | | | |
 | row_overlap (project row) | 0 | 0 | 0 | 0 | 0 |
 | row_wrong_reset (project row) | 0 | 0 | 0 | 0 | 0 |
-| row_release_margin (ns, project row) | >= 0 | 60.1 | 49.8 | 34.6 | 61.6 |
-| standby_typical (nA, typical, project row) | <= 1 | 0.869 | | | |
-| standby (nA, project row) | <= 20 | 0.87 | 0.28 | 2.84 | 11.30 |
-| wake (us, project row) | <= 9 | 4.92 | 5.73 | 5.41 | 4.49 |
-| first_row (mV, project row) | <= 1 | 0.059 | 0.384 | 0.135 | 0.061 |
+| row_release_margin (ns, project row) | >= 0 | 59.0 | 48.7 | 33.4 | 60.6 |
+| standby_typical (nA, typical, project row) | <= 1 | 0.873 | | | |
+| standby (nA, project row) | <= 20 | 0.87 | 0.28 | 2.81 | 11.40 |
+| wake (us, project row) | <= 9 | 4.88 | 5.73 | 5.34 | 4.41 |
+| first_row (mV, project row) | <= 1 | 0.388 | 0.198 | 0.562 | 0.060 |
 | average_power (uW, model, typical, project row) | <= 0.2 | 0.135 | | | |
 
-The shutter cost these margins against the run before it (README of commit
-e544c5c, extracted): power and power_low 11.28 to 11.31 uW at tt, with the
-power bench's light doubled for the shorter exposure; model_agreement 0.60
-to 0.97 mV and model_dynamics 0.94 to 1.18 mV at tt; function_mismatch
-0.54% to 0.58% at ss_cold (another draw of the same samples on a changed
-bench). first_row at ss_cold rose from 0.12 to 0.38 mV, on a bench that now
-reads every row of the two-pixel column (doc/failures.rst, note 8.10), and
-wake at ss_cold from 5.64 to 5.73 us. The model rows printed at ff_hot rose
-to 1.88 and 2.78 mV, while model_dynamics at ss_hot fell from 3.18 to
-1.90 mV.
+Keeping the light on through both samples, with the new row order and the
+3 um sample PMOS, cost these margins against the run before it (README of
+commit 4a0e36a, extracted), all of them read on benches whose light now
+flows through the read: function 0.23 to 0.67% at tt, 0.17 to 0.77% at
+ss_cold, 0.18 to 0.63% at ss_hot and 0.29 to 0.73% at ff_hot; cds_gain_high
+1.0024 to 1.0066 at tt and up to 1.0073 at ss_cold and ff_hot; reset_level
+0.825 to 0.761 V at tt and 0.648 to 0.584 V at ss_cold, because the
+brightest row's reset sample now holds 10 ticks of its light; first_row
+0.059 to 0.388 mV at tt and 0.135 to 0.562 mV at ss_hot (doc/failures.rst,
+note 9.4); model_frames 0.29 to 0.73 mV at tt; row_release_margin 34.6 to
+33.4 ns at ss_hot; fpn_dark 0.050 to 0.061 mV; power 11.31 to 11.35 uW at
+tt; and the stretch row function_mismatch 0.58 to 1.26% at ss_cold, now
+missed (section 4). model_dynamics fell from 1.18 to 0.84 mV at tt and
+first_row at ss_cold from 0.384 to 0.198 mV.
 
 The extracted offset and function_mismatch figures draw their samples
 device by device on the drawn fingers, so they are other draws than the
@@ -190,12 +196,12 @@ MHz at tt, ss_cold, ss_hot and ff_hot, and the least loop gain 93 / 93,
 29.5 / 21.0, 29.3 / 20.7 and 24.5 / 17.2 times above the unity-gain
 frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and
 2.48 / 2.50 times, and the pole at the mirror gates 23.0 / 23.2,
-26.1 / 26.3, 28.4 / 28.7 and 19.9 / 20.1 times. In the run of ce08da2 the
+26.1 / 26.3, 28.4 / 28.7 and 19.9 / 20.1 times. In the run of a14e796 the
 buffer's own settling (hold minus column within 1 mV of its final
-difference) is at most 1.24 us rising or falling, and the settling residue
+difference) is at most 1.23 us rising or falling, and the settling residue
 at 3 us at most 0.56 mV (ff_hot). The cds bench's column differences span
-38 to 361 mV over the four corners (`signoff sim signoff/readout.toml cds`,
-extracted).
+42 to 343 mV over the four corners in the run of a14e796, with the light on
+through both samples (extracted).
 doc/plots/gm_ugb_vs_vcm.png shows the input gm and the unity-gain frequency
 against common mode at tt (`make plots`, schematic).
 
@@ -238,18 +244,34 @@ a row:
   counts (120 pixels, 0.039 uW of the 0.135 uW). The current falls through
   standby, and the model takes it from its own block run after 60 us of
   standby (0.27 nA at tt), below the frame bench's figure after 20 us.
-- model_dynamics is printed above 2 mV at ff_hot (2.78 mV), and
-  model_agreement reads 1.88 mV there. Both are judged at tt alone, where
-  they read 1.18 and 0.97 mV.
-- The first read after standby lies 0.38 mV above the steady read at
-  ss_cold, because the lead-in's shutter releases row 0 while the buffer is
-  still waking (doc/failures.rst, note 8.10).
+- model_dynamics is printed above 2 mV at ff_hot (2.37 mV), and
+  model_agreement reads 1.04 mV there. Both are judged at tt alone, where
+  they read 0.84 and 0.97 mV.
+- The stretch row function_mismatch reads 1.26% at ss_cold (sample 6 of
+  30) against its 1%, where it read 0.58% with the light off through the
+  read. With the light on, each hold lags the falling column by 115 to
+  175 ns, longer at the reset sample's level, and the sample's offset moves
+  across the input pair's hand-over on top of that (0.77% without
+  mismatch). Three sample switches were tried (doc/failures.rst, note
+  9.2): the 1 um PMOS (1.0105 to 1.0110 of CDS gain at ss_cold), both
+  devices at 2 um (worse at tt) and the 3 um PMOS kept now. A 6 um PMOS
+  gave a function gain error of 1.33% at ff_hot (column bench, development
+  run), from its injection. A row that gates nothing, it stays printed as
+  missed.
+- Row 0's first read after standby lies up to 0.56 mV above its next read
+  (ss_hot), because the lead-in's shutter releases it while the buffer's
+  output is still slewing up from ground (doc/failures.rst, notes 8.10 and
+  9.4). With the buffer kept awake the same bench gives 0.064 mV at tt.
 - The CDS output is held for 2 us, from shr falling at tick 50 to the next
   row's tick 0.
 - The two-pixel benches cannot show how a row's dark level depends on the
   other rows of an array beyond its neighbour. The shutter releases each
   row alone at the reset level, so none is expected, but no bench with
-  more pixels has been run.
+  more pixels has been run. Beside its neighbour, a dark pixel read after a
+  row lit to 316 mV reads 0.18 to 0.20 mV more than after a dark row at tt
+  and 0.02 to 0.08 mV more at ss_cold (copies of the frame bench with one
+  pixel lit and the other dark, development runs with the sample PMOS still
+  1 um wide, which does not touch the pixels).
 - The output pole is 2.48 to 2.50 times the unity-gain frequency at ff_hot
   against 3 (two attempts, and more output gm would cost the 12 uW stretch
   row or the bandwidth at ss_hot).
@@ -257,8 +279,8 @@ a row:
   (pixel bench), above the plan's 1 uA, which the project row column_current
   holds as a floor. Longer column-source units brought it from 1.32 to
   1.26 uA at tt (doc/failures.rst, note 7.7).
-- The cds bench takes longer than its aim, about 36 CPU minutes a corner
-  on the extracted buffer (section 5).
+- The cds bench takes longer than its aim, about 32 minutes a corner on the
+  extracted buffer in .ci/run (section 5).
 - In a 12-sample mismatch run of the loop bench at ff_hot, two samples put the
   output-side fold cascode xmc2 up to 1.8 mV into triode at 0.15 V, while
   the unity-gain ratios, phase margin and loop gain hold in every sample
@@ -273,7 +295,7 @@ a row:
 The pixel reads on its follower at both samples: the select is a PMOS in the
 follower's drain, so the column's slope against the photodiode at the reset
 level is within 1% of its slope in mid-swing, and CDS cancels the follower's
-threshold (30-sample spread near 0.2 mV, fpn bench). The row lines reach the
+threshold (30-sample spread near 0.15 mV, fpn bench). The row lines reach the
 pixels and sample switches through level shifters onto VDD, and the crossings
 with the logic supply 0.24 V above or below VDD meet every row
 (doc/crossings.rst, with the buffer extracted at the locked corners).
@@ -290,11 +312,10 @@ the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
 its rows runs on the extracted buffer too. In .ci/run in a fresh clone of
-commit ce08da2, which added the shutter, every row of
-signoff/readout.toml passed but the cds rows at ss_hot, whose bench gave no
-figure (section 3), and all five planted faults failed their rows as they
-must. signoff/rrbuf.toml did not run there, because `make test` stops at
-the first configuration that fails. The --release runs of both were made
+commit a14e796, with an empty HOME, every row of signoff/readout.toml
+passed, all five planted faults failed their rows as they must, and both
+configurations ended SIGNOFF PASS (section 3 gives the two stretch rows
+that it printed unmet or without a figure). The --release runs of both were made
 earlier, in a clean clone of the commit that added the datasheet, and have
 not been repeated since the pixel's select moved into the follower's drain.
 
@@ -397,7 +418,8 @@ first reads after standby included. The
 first judged row is left out of that figure, because its hold still carries
 a first read, whose photodiode starts at its power-up level in the
 transistors. The model's buffer has a first stage that saturates as its input pair's
-tanh, with a tail current that grows with common mode and a lag of its own,
+tanh, whose slew follows a tail current that grows with common mode while
+its small-signal gain stays flat, with a lag of its own,
 a Miller node, an output stage with its own current law and the Miller
 capacitor's current, and the sample switches' conductance charging the 2 pF
 holds, each fitted in the buffer's block run, whose rows rest for the
@@ -445,6 +467,7 @@ Run times, each from one run on this 8-core machine:
 | model bench, one corner, the buffer extracted | 172 to 186 s of wall time, beside the cds corners in the same .ci/run, by its run folders' file times |
 | .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict before standby was added (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s); about 1780 s to the readout verdict of commit 2b6c5b5 (readout rows 1435 s, readout faults 232 s), before the rrbuf rows, so over the 30 minutes by about 100 s once those are added; readout rows 2976 s and readout faults 685 s for commit ce08da2, which added the shutter, with `make schematic-run` sharing the machine for the first 20 minutes |
 | cds bench, one corner, the buffer extracted, with the shutter | about 2160 s of CPU time at tt, alone on four busy cores (`signoff sim signoff/readout.toml cds --corner tt`) |
+| .ci/run of commit a14e796, light through the read, empty HOME | 3259 s of wall time (readout rows 2414 s, readout faults 454 s); the cds corners 1900 to 1949 s and the model bench 487 to 553 s a corner, side by side, by the run folders' file times |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
