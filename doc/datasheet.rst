@@ -455,8 +455,8 @@ read 1.26% at ss_cold against its 1%, and noise gave no figure at tt, whose
 operating point the commit after it mends. The README gives every row's
 figure at every corner with the buffer extracted.
 
-signoff/pending, which CI prints, is empty. The plan targets below are not
-rows and are not met.
+signoff/pending, which CI prints, holds the stretch row function_mismatch
+with its reason. The plan targets below are not rows and are not met.
 
 - The level shifter's pole lies 16.4 times above the unity-gain frequency at
   ff_hot on the extracted buffer, against the plan's 20, and 13.8 times with

@@ -223,8 +223,9 @@ The offset bench at three more seeds (`make offset-seeds`, schematic) gave
 ## 4. Open items
 
 signoff/pending lists every row not met and every part not built, with its
-reason, and CI prints it. It is empty now. Plan targets not met, none of them
-a row:
+reason, and CI prints it. It holds one row now: the stretch row
+function_mismatch, missed at ss_cold (below). Plan targets not met, none of
+them a row:
 
 - The level shifter's pole lies 16.4 times above the unity-gain frequency at
   ff_hot and 17.0 times at tt on the extracted buffer, against the plan's 20.
@@ -257,7 +258,7 @@ a row:
   devices at 2 um (worse at tt) and the 3 um PMOS kept now. A 6 um PMOS
   gave a function gain error of 1.33% at ff_hot (column bench, development
   run), from its injection. A row that gates nothing, it stays printed as
-  missed.
+  missed and stands in signoff/pending.
 - Row 0's first read after standby lies up to 0.56 mV above its next read
   (ss_hot), because the lead-in's shutter releases it while the buffer's
   output is still slewing up from ground (doc/failures.rst, notes 8.10 and
