@@ -26,7 +26,7 @@ switches are schematics with junction areas.
 
 The figures in this list are the worst over the four corners with the buffer
 extracted, from `signoff run signoff/readout.toml` in .ci/run of commit
-a14e796, except the crossings', which come from the earlier runs that
+3ab3700, except the crossings', which come from the earlier runs that
 doc/crossings.rst names, and the layout's, which comes from `signoff run
 signoff/rrbuf.toml`.
 
@@ -174,11 +174,11 @@ Hold capacitors, each                         2                     pF
 
 The tables in this section are written by doc/characteristics.py from the
 figures that each bench printed in its run folder (`make datasheet`). The
-first comes from the run with the buffer extracted, the second from the
-same benches on the schematic. Both were written before the shutter was
-added and have not been written again, because the benches were not run on
-the schematic since. Section 1 and the README's results table give the
-figures with the shutter, with the buffer extracted.
+first comes from the run with the buffer extracted (`signoff run
+signoff/readout.toml` in .ci/run of commit 3ab3700), the second from the
+same benches on the schematic (`make schematic-run` on commit 83363cd,
+whose circuits and benches commit 3ab3700 leaves unchanged). Both light
+each pixel through its own read.
 
 .. include:: characteristics.rst
 
@@ -276,7 +276,8 @@ thick-oxide switch, as a shared generator's would.
 -----------------
 
 The curves below are made by the scripts beside them in doc/plots/ from the
-run folders of `signoff run signoff/readout.toml` (buffer extracted), except
+run folders of `signoff run signoff/readout.toml` (buffer extracted) in
+.ci/run of commit 3ab3700, except
 where a caption says otherwise. Each plot's title names its run.
 
 .. figure:: plots/loop_corners.png
@@ -313,7 +314,7 @@ where a caption says otherwise. Each plot's title names its run.
 
    Average supply power of one column against frame rate at 120 rows, from
    the column model with the block runs' currents (model bench at tt,
-   schematic, doc/plots/plot_average_power.py).
+   buffer extracted, doc/plots/plot_average_power.py).
 
 .. figure:: plots/cds_transfer.png
 
@@ -448,11 +449,10 @@ extracted netlist at every corner) and ends SIGNOFF PASS.
 `signoff run signoff/readout.toml` judges every row of the specification and
 the project's own rows with the buffer extracted, the sequencer's bench,
 reset test and flow, and its five planted faults. In .ci/run of commit
-a14e796, which keeps the light on through both samples, every row passed
+3ab3700, which keeps the light on through both samples, every row passed
 and every planted fault failed its row, and both configurations ended
 SIGNOFF PASS. Of the stretch rows, which gate nothing, function_mismatch
-read 1.26% at ss_cold against its 1%, and noise gave no figure at tt, whose
-operating point the commit after it mends. The README gives every row's
+read 1.26% at ss_cold against its 1%. The README gives every row's
 figure at every corner with the buffer extracted.
 
 signoff/pending, which CI prints, holds the stretch row function_mismatch

@@ -105,17 +105,15 @@ shows the cell (`make layout-plot`).
 The table below holds every row of the specification and of the project's own
 configuration, with the buffer as extracted from its layout. The figures come
 from `signoff run signoff/readout.toml` in .ci/run in a fresh clone of commit
-a14e796 (the buffer extracted, the pixel, row drivers, column source and
-sample switches as schematics), except the noise row. In that run every row
-passed, and the stretch rows gate nothing: function_mismatch missed its 1%
-and the noise bench gave no figure at tt, whose operating point fell onto
-a wrong state. The next commit gives the noise bench's shunt a lower value,
-and the noise row comes from `signoff sim signoff/readout.toml noise
---corner C` on that commit. The logic and flow rows come from Icarus and
-the OpenROAD flow in the same run. Rows marked typical are judged at tt
-alone, and the model rows print at every corner. The whole-column benches
-light each pixel through its own read, as in use. The schematic figures of
-earlier tables were not run again for the shutter.
+3ab3700 (the buffer extracted, the pixel, row drivers, column source and
+sample switches as schematics). In that run every row passed, and the
+stretch rows gate nothing: function_mismatch missed its 1% (section 4). The
+logic and flow rows come from Icarus and the OpenROAD flow in the same run.
+Rows marked typical are judged at tt alone, and the model rows print at
+every corner. The whole-column benches light each pixel through its own
+read, as in use. The datasheet's electrical tables (section 4 there) give
+the same benches on the schematic too (`make schematic-run` on commit
+83363cd, whose circuits and benches commit 3ab3700 leaves unchanged).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -188,20 +186,20 @@ row column_current holds the column line current at the reset level (pixel
 bench) at the settling budget's 1 uA, and column_slew holds the column's
 fall slew in the model's block run at 0.3 V in that budget's 0.35 us.
 
-Other figures of earlier runs, not rows, schematic then extracted, from
-before the shutter (whose change leaves the buffer alone): the unity-gain
-frequency at VDD/2 is 1.49 / 1.48, 1.39 / 1.39, 1.05 / 1.04 and 1.47 / 1.46
-MHz at tt, ss_cold, ss_hot and ff_hot, and the least loop gain 93 / 93,
-95 / 95, 89 / 89 and 83 / 83 dB. The level shifter's pole lies 25.3 / 18.1,
-29.5 / 21.0, 29.3 / 20.7 and 24.5 / 17.2 times above the unity-gain
-frequency, the output pole 2.64 / 2.64, 2.92 / 2.92, 3.17 / 3.18 and
-2.48 / 2.50 times, and the pole at the mirror gates 23.0 / 23.2,
-26.1 / 26.3, 28.4 / 28.7 and 19.9 / 20.1 times. In the run of a14e796 the
-buffer's own settling (hold minus column within 1 mV of its final
-difference) is at most 1.23 us rising or falling, and the settling residue
-at 3 us at most 0.56 mV (ff_hot). The cds bench's column differences span
-42 to 343 mV over the four corners in the run of a14e796, with the light on
-through both samples (extracted).
+Other figures, not rows, schematic (`make schematic-run` on commit 83363cd)
+then extracted (.ci/run of commit 3ab3700): the unity-gain frequency at
+VDD/2 is 1.47 / 1.46, 1.38 / 1.37, 1.04 / 1.03 and 1.46 / 1.44 MHz at tt,
+ss_cold, ss_hot and ff_hot, and the least loop gain 95 / 95, 97 / 97,
+91 / 91 and 84 / 84 dB. The level shifter's pole lies 23.4 / 17.0,
+27.0 / 19.5, 27.0 / 19.3 and 22.9 / 16.4 times above the unity-gain
+frequency, the output pole 2.68 / 2.70, 3.00 / 3.02, 3.25 / 3.27 and
+2.51 / 2.54 times, and the pole at the mirror gates 23.5 / 23.9,
+26.9 / 27.3, 29.1 / 29.6 and 20.3 / 20.6 times. The buffer's own settling
+(hold minus column within 1 mV of its final difference) is at most 1.27 /
+1.23 us rising or falling, and the settling residue at 3 us at most 0.56 /
+0.56 mV (ff_hot). The cds bench's column differences span 42 to 343 mV
+over the four corners in both runs, with the light on through both
+samples.
 doc/plots/gm_ugb_vs_vcm.png shows the input gm and the unity-gain frequency
 against common mode at tt (`make plots`, schematic).
 
@@ -313,10 +311,10 @@ the drawn buffer alone: DRC with the kit's whole deck, LVS, extraction, and
 the power, bandwidth, phase margin and settling rows on the extracted
 netlist. signoff/readout.toml gives the buffer its layout, so every one of
 its rows runs on the extracted buffer too. In .ci/run in a fresh clone of
-commit a14e796, with an empty HOME, every row of signoff/readout.toml
+commit 3ab3700, with an empty HOME, every row of signoff/readout.toml
 passed, all five planted faults failed their rows as they must, and both
-configurations ended SIGNOFF PASS (section 3 gives the two stretch rows
-that it printed unmet or without a figure). The --release runs of both were made
+configurations ended SIGNOFF PASS (section 3 gives the stretch row that it
+printed unmet). The --release runs of both were made
 earlier, in a clean clone of the commit that added the datasheet, and have
 not been repeated since the pixel's select moved into the follower's drain.
 
@@ -469,6 +467,7 @@ Run times, each from one run on this 8-core machine:
 | .ci/run in a fresh clone, empty HOME | 1659 s of wall time from start to verdict before standby was added (readout rows 1320 s, readout faults 179 s, rrbuf rows 100 s); about 1780 s to the readout verdict of commit 2b6c5b5 (readout rows 1435 s, readout faults 232 s), before the rrbuf rows, so over the 30 minutes by about 100 s once those are added; readout rows 2976 s and readout faults 685 s for commit ce08da2, which added the shutter, with `make schematic-run` sharing the machine for the first 20 minutes |
 | cds bench, one corner, the buffer extracted, with the shutter | about 2160 s of CPU time at tt, alone on four busy cores (`signoff sim signoff/readout.toml cds --corner tt`) |
 | .ci/run of commit a14e796, light through the read, empty HOME | 3259 s of wall time (readout rows 2414 s, readout faults 454 s); the cds corners 1900 to 1949 s and the model bench 487 to 553 s a corner, side by side, by the run folders' file times |
+| .ci/run of commit 3ab3700, the same circuits and benches, empty HOME | 4186 s of wall time (readout rows 3212 s, readout faults 661 s); the cds corners 2513 to 2706 s and the model bench 677 to 709 s a corner, side by side, by the run folders' file times; the cds bench's time-out is 60 minutes a corner |
 
 The schematic cds times are the user time of `signoff sim
 signoff/readout.toml cds --corner C` under /usr/bin/time, the four corners
