@@ -26,8 +26,8 @@ switches are schematics with junction areas.
 
 The figures in this list are the worst over the four corners with the buffer
 extracted, from `signoff run signoff/readout.toml` in .ci/run of commit
-3ab3700, except the crossings', which come from the earlier runs that
-doc/crossings.rst names, and the layout's, which comes from `signoff run
+3ab3700, except the crossings', which come from the run that
+doc/crossings.rst names (section 2 there), and the layout's, which comes from `signoff run
 signoff/rrbuf.toml`.
 
 - Input stage of two identical NMOS pairs, one behind a PMOS source-follower
@@ -44,8 +44,8 @@ signoff/rrbuf.toml`.
   spreads by 0.15 mV sigma near 150 mV over 30 mismatch samples at tt
 - Every row line driven from VDD through a level shifter, and every row met
   with the logic supply at 1.08 V under VDD at 1.32 V and the reverse, at
-  ff_hot and ss_cold (doc/crossings.rst, run before the light was kept on
-  through the read and not run again since)
+  ff_hot and ss_cold (doc/crossings.rst, with the light on through the
+  read)
 - 11.35 uW a column while it reads at 1.2 V and 27 C, under the stretch
   target of 12 uW
 - Frames of 1 to 255 rows on a start pulse, every row released by a shutter

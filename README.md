@@ -297,7 +297,8 @@ level is within 1% of its slope in mid-swing, and CDS cancels the follower's
 threshold (30-sample spread near 0.15 mV, fpn bench). The row lines reach the
 pixels and sample switches through level shifters onto VDD, and the crossings
 with the logic supply 0.24 V above or below VDD meet every row
-(doc/crossings.rst, with the buffer extracted at the locked corners).
+(doc/crossings.rst, with the buffer extracted at the locked corners and the
+light on through the read).
 
 ## 5. Verification
 
